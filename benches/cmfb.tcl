@@ -1,0 +1,59 @@
+# Clocked CMFB bench: settled level and common-mode step
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib sweda bench.tcl]
+namespace import ::sweda::bench::*
+
+set variant [lindex $argv 0]
+if {$variant eq ""} {
+    error "usage: tclsh benches/cmfb.tcl VARIANT"
+}
+set spec [spec $variant]
+set period [period $spec]
+set vicm [dict get $spec vicm]
+set vcm [dict get $spec vcm]
+set step 0.1
+set settled 96
+set cycles 160
+
+# Clocked run with a step on VCM after the settling block
+#
+# The step moves the target of the CMFB by 100 mV at the start of cycle 96.
+puts "cmfb: clocked run with a VCM step"
+set at [expr {$settled * $period}]
+set body [join [list [dut $variant] \
+    [string map [list "Vcm vcm 0 dc $vcm ac 0" "Vcm vcm 0 pwl(0 $vcm ${at}n $vcm [expr {$at + 1}]n [expr {$vcm + $step}])"] [sources $spec]] \
+    [clocks $spec] "Vinp inp 0 dc $vicm\nVinn inn 0 dc $vicm" \
+    [ideal_cmfb $vcm release]] \n]
+set control [join [list \
+    "tran 1n [expr {$cycles * $period}]n" \
+    "let vocm = (v(outp) + v(outn)) / 2" \
+    "wrdata cmstep.txt vocm"] \n]
+run cmstep [deck "cmfb: VCM step" $body $control] {}
+set points [samples [file join [setting DIR] cmstep.txt]]
+
+# Settled level before the step
+set before [settled_cm [lrange $points 0 end] $period $settled]
+set error_mv [expr {abs($before - $vcm) * 1e3}]
+
+# Cycles to settle within 1% of the step and stay there
+set after [settled_cm $points $period $cycles]
+if {abs(($after - $before) - $step) > 0.2 * $step} {
+    error "cmfb: the output common mode moved [format %.1f [expr {($after - $before) * 1e3}]] mV for a [expr {$step * 1e3}] mV step"
+}
+set band [expr {0.01 * $step}]
+set settle_cycles -1
+for {set cycle [expr {$cycles - 1}]} {$cycle >= $settled} {incr cycle -1} {
+    set value [at $points [expr {($cycle + 0.5) * $period * 1e-9}]]
+    if {abs($value - $after) > $band} {
+        set settle_cycles [expr {$cycle + 1 - $settled}]
+        break
+    }
+}
+if {$settle_cycles < 0} {
+    error "cmfb: no cycle before the settled level lay outside the band, so the step was not seen"
+}
+
+figure cm_error_mv $error_mv
+figure cm_settle_cycles $settle_cycles
+figure cm_settled_v $before

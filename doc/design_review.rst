@@ -1,0 +1,210 @@
+Design review findings
+======================
+
+This table follows the findings of the Design review of the SWEDA plan, one
+row per finding. Each row gives the case that failed, how the plan was changed
+for it, and the test or run that must show the change holds. You can read the
+status column to see which findings are settled. A row is updated when the
+test that covers it lands in the repository. None of these tests exists yet,
+so every row reads "not run yet".
+
+The review names a covering test for each serious finding only. For the minor
+findings, the test or run given here is taken from the SWEDA architecture,
+sections Verification and Studies outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 28 18 6
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR-1, kT/C check on switch noise
+     - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so
+       ``.noise`` of a closed transmission gate into 1 pF reads only 0.52 to
+       0.79 of the kT/C power over the corners (46.5 uV against 64.4 uV at tt
+       27 C). The hand value also counted one phase on a drawn 1 pF, while the
+       integrator samples noise in both phases and the MIM capacitance moves
+       by 11 to 13% with the cap corner. The 10% check would fail at every
+       corner and no SNDR figure would be produced.
+     - Serious
+     - Every ``.noise`` deck replaces each closed switch with a resistor
+       equal to its on-resistance from an ``.op`` at the same corner and
+       signal level, and keeps the kit MIM capacitor. The hand value is
+       4kT/C1 differential with that corner's extracted C1. The OTA noise run
+       opens the CMFB switches, and the 10% check is kept.
+     - A tcltest on a 1 kOhm and 1 pF network (64.3 uV), with a doubled
+       capacitor case that must fail. The ``loop`` bench printing its kT/C
+       ratio at all nine corners.
+     - not run yet
+   * - DR-2, exact count in the density row
+     - The row passes only at 352 ones of 512, and the count is
+       352 + 256 delta - delta_u1. In a numpy model of the loop, a gain of
+       60 dB gives 351, as do 24 of 67 gains between 60 and 93 dB and an
+       input error of 5e-4 FS. Two-phase switching adds a sampling error of
+       -0.19% at 0.3 V. Only about 11 to 15% of correct designs would pass at
+       all five corners, and a later 1 dB change could flip the row.
+     - Serious
+     - Both integrators are reset before the start-up cycles, the 3/8 input
+       is an exact ratio of the bench reference, and delayed phases (phi1d,
+       phi2d) open the right-plate switches first. The bench prints the first
+       integrator's state at the first and last counted decision. A numpy
+       model predicts each corner's count from the extracted gain, a_eff and
+       offset and must agree with the transistor-level count. The OTA is not
+       tuned to land a count. If 352 cannot be held, the row goes to the
+       pending list as out of reach, with its analysis and three recorded
+       attempts.
+     - The ``density`` bench at five corners with the predicted count beside
+       it. A tcltest in which a bitstream of 351 ones fails the row. The
+       density robustness study at input shifts of plus and minus 0.05% FS.
+     - not run yet
+   * - DR-3, SNDR budget from the linear formula
+     - The ideal second-order 1-bit loop at OSR 128 peaks at 83.5 to 83.8 dB
+       near -6 dBFS, with the first integrator at 1.37 VREF, while the linear
+       formula gives about 100 dB. With VREF near 1.0 to 1.1 V differential
+       and the hand cut's noise, most of it 1/f noise of the NMOS fold sinks,
+       about 81 dB is left before settling and distortion. The 90 dB stretch
+       row cannot be reached.
+     - Serious
+     - The budget prints the peak SQNR of a simulated 1-bit loop beside the
+       formula and sizes noise against the simulated figure. Circuit noise in
+       band is held at or below half the quantization noise (about 82 dB in
+       all). The fold sinks and PMOS sources get large gate area at low
+       gm/ID, and VREF is set as large as the simulated integrator swing and
+       the OTA's measured swing allow. The stretch row is recorded as out of
+       reach by analysis.
+     - The budget's simulated SQNR within 1 dB of the numpy loop. The
+       ``loop`` bench printing its noise shares and its SNDR at ss_hot.
+     - not run yet
+   * - DR-4, SNDR from a single record
+     - A 4096-point record has 16 bins in the 10 kHz band. Over 200 start
+       offsets the ideal loop at -6 dBFS reads 83.9 +- 2.6 dB, and the peak
+       of a nine-level sweep reads 87.0 dB against a true 83.5 dB. The
+       symmetric window of ``np.hanning`` reads 78.9 dB and fails the 80 dB
+       row on a perfect loop. The trnoise sources differ between runs, so the
+       figure also moves from run to run.
+     - Serious
+     - Each coherent 4096-point record gets a periodic Hann window, and the
+       power spectra of eight consecutive records after start-up are
+       averaged. The tone is placed on an odd bin, the signal takes bins k-2
+       to k+2, and the amplitude grid is fixed. The numpy checker is anchored
+       on the ideal bitstream and flags a symmetric window.
+     - Ten repeated tt runs of ``loop`` agreeing within 0.5 dB. The numpy
+       checker matching the Tcl spectrum within 0.5 dB and rejecting a
+       symmetric window.
+     - not run yet
+   * - DR-5, CI time on two cores
+     - A model load takes 3.2 s and a transient behavioural loop of 4608
+       cycles takes 19 s. With nine corners, two variants and nine amplitude
+       levels, ``loop`` alone needs 51 CPU-minutes and the whole run about
+       124, which is over 62 minutes on 2 cores even with perfect packing.
+       The stage budgets also summed to 47 minutes, not 45.
+     - Serious
+     - The behavioural loop is sampled-data. It evaluates settling, slew and
+       clipping in closed form once per phase with a coarse time step. The
+       amplitude sweep is coarse-to-fine with five levels. Every bench is
+       timed once at tt and its time is kept in the user guide.
+     - ``make test`` under ``taskset -c 0,1`` ending within 60 minutes, with
+       its time recorded.
+     - not run yet
+   * - DR-6, cascode length fault
+     - With 0.5 um cascodes at the hand cut, gm/gds falls to 31 to 42 and the
+       gain drops from 89 dB to 65 to 67 dB at tt, ss 70 C and ff 70 C. A
+       second estimate gives 58 to 62.5 dB. An honest sizing can therefore
+       stay above the 60 dB gain row, and the higher gain that DR-2 asks for
+       makes the fault harder to catch.
+     - Serious
+     - Lengths are chosen on gain, swing, offset and 1/f noise alone and not
+       to catch the fault. The sizer writes the fault-case gain at each
+       corner into its prediction file. The fault is planted as specified,
+       and if it is not caught it stays on the pending list with the gain
+       seen.
+     - The sign-off run with ``cascode_min_l``, with the predicted fault-case
+       gain beside it.
+     - not run yet
+   * - DR-7, cell names of the two variants
+     - Both variants and the modulator used the cell name ``sweda_ota``. The
+       extracted netlists and reports of one variant would overwrite the
+       other's, and the modulator could simulate the 5 pF OTA.
+     - Serious
+     - Cell names carry the variant (``sweda_ota_c2p``, ``sweda_ota_c5p``).
+       The OTA sign-off configuration takes the variant from its variables
+       and names the design ``ota-$variant``. CI runs both variants in full,
+       and the modulator uses ``sweda_ota_c2p``.
+     - Two report.json files, one per variant, each with its own extracted
+       netlist.
+     - not run yet
+   * - DR-8, VGS bar without a VDS axis
+     - Without a VDS axis in the tables, a clean design's VGS differs by 11
+       to 20 mV (nfet) and 18 to 30 mV (pfet) between VDS of 0.4 V and
+       1.65 V, which misses a bar well under 15 mV. The ss and ff swap that
+       the bar has to catch moves VGS by 59 to 98 mV. At L = 2 um, gm/gds
+       changes by up to four times between 0.45 V and 1.0 V, so the gain
+       predicted at the swing edge would be optimistic.
+     - Serious
+     - The tables carry a VDS axis (at least 0.3, 0.8 and 1.65 V), and each
+       lookup interpolates at the device's predicted VDS. The bar on
+       ``vgs_err_mv`` is set from the prediction error measured at all nine
+       corners and is written down with that measurement.
+     - The ``predict`` bench at nine corners. The ``swap_ss_ff`` fault
+       caught by the VGS prediction row.
+     - not run yet
+   * - m-1, slew rate of the hand cut
+     - The fold sinks carry less current than the tail, so the hand cut
+       slews at about 19 to 21 V/us, short of the 30 V/us stretch row.
+     - Minor
+     - The spec dict gets a slew entry. A tail of about 80 uA and sinks of
+       about 85 uA, about 210 uA in all, reach 33 V/us.
+     - The ``slew`` bench against the 30 V/us stretch row.
+     - not run yet
+   * - m-2, signal transfer function
+     - A Boser-Wooley loop with two delaying integrators has an STF of z^-2,
+       not the textbook z^-1 that the specification names.
+     - Minor
+     - The budget gives the textbook NTF (1-z^-1)^2 and STF z^-1 beside the
+       loop's own z^-2, and the loop uses z^-2.
+     - The budget printed by ``make budget``.
+     - not run yet
+   * - m-3, second integrator in phase 1
+     - In phase 1 the second OTA drives about 0.5 pF with a feedback factor
+       near 0.9. The loop then crosses over at 120 to 160 MHz with about
+       50 deg of phase margin, which is below the open-loop row.
+     - Minor
+     - No change to the design, because the margin and settling in each
+       phase are measured as a study and not gated as a row.
+     - The integrator phases study.
+     - not run yet
+   * - m-4, via fault on a via array
+     - If the tail reaches the input pair through a via array, deleting one
+       cut leaves the net connected and LVS still passes.
+     - Minor
+     - The ``tail_via_removed`` patch deletes the whole via site where the
+       tail reaches the pair's common source.
+     - The sign-off run with ``tail_via_removed``, which must fail LVS.
+     - not run yet
+   * - m-5, language of the layout check
+     - A layout check written in Python would share its language with the
+       independent numpy checker, which the project keeps apart.
+     - Minor
+     - The layout check is written in Magic Tcl or in KLayout's DRC
+       language.
+     - The layout check, with the ``guard_ring_deleted`` fault that it must
+       catch.
+     - not run yet
+   * - m-6, tail headroom and switch resistance
+     - No case failed. At ss 0 C with the input common mode at 1.2 V, the
+       thick-oxide tail keeps 0.72 V of headroom, and a 4/8 um transmission
+       gate stays below 1.93 kOhm from 0.3 to 3.0 V.
+     - Minor
+     - None, because both cases hold.
+     - The OTA sign-off benches and ``density`` at ss_cold, and the crossings
+       study at slow and cold.
+     - not run yet
+
+Cases from the second review
+============================
+
+Each case is entered here once its shortest simulation has been run.

@@ -1,0 +1,226 @@
+# Bench helpers for sign-off commands
+
+namespace eval ::sweda::bench {
+    namespace export setting spec dut sources period clocks phases ideal_cmfb deck run samples at phase_mean settled_cm figure
+}
+
+# Sign-off setting from the environment
+proc ::sweda::bench::setting {name} {
+    set key SIGNOFF_$name
+    if {![info exists ::env($key)] || $::env($key) eq ""} {
+        error "bench: $key is not set"
+    }
+    return $::env($key)
+}
+
+# Spec dict of a variant
+proc ::sweda::bench::spec {variant} {
+    set path [file join specs ota_$variant.tcl]
+    if {![file exists $path]} {
+        error "bench: no spec dict $path"
+    }
+    set spec [uplevel #0 [list source $path]]
+    foreach key {cl_pf vcm vicm ibias_ua fs_mhz} {
+        if {![dict exists $spec $key] || ![string is double -strict [dict get $spec $key]]} {
+            error "bench: $path has no number $key"
+        }
+    }
+    return $spec
+}
+
+proc ::sweda::bench::dut {variant} {
+    return "Xdut vdd 0 inp inn outp outn ibias vcm phi1 phi1b phi2 phi2b cmfb sweda_ota_$variant"
+}
+
+# Supply, bias, references and loads
+proc ::sweda::bench::sources {spec {vcm_ac 0}} {
+    set vicm [dict get $spec vicm]
+    set lines {}
+    lappend lines "Vdd vdd 0 {vdd}"
+    lappend lines "Ib vdd ibias [dict get $spec ibias_ua]u"
+    lappend lines "Vcm vcm 0 dc [dict get $spec vcm] ac $vcm_ac"
+    lappend lines "Cloadp outp 0 [dict get $spec cl_pf]p"
+    lappend lines "Cloadn outn 0 [dict get $spec cl_pf]p"
+    return [join $lines \n]
+}
+
+# Clock period in ns
+proc ::sweda::bench::period {spec} {
+    return [expr {1000.0 / [dict get $spec fs_mhz]}]
+}
+
+# Non-overlapping two-phase clock and complements
+proc ::sweda::bench::clocks {spec} {
+    set period [period $spec]
+    set edge 1.0
+    set gap 10.0
+    set width [expr {$period / 2.0 - 2.0 * $gap - $edge}]
+    set second [expr {$period / 2.0 + $gap}]
+    set lines {}
+    foreach {name delay} [list phi1 $gap phi2 $second] {
+        set timing "${delay}n ${edge}n ${edge}n ${width}n ${period}n"
+        lappend lines "V$name $name 0 pulse(0 {vdd} $timing)"
+        lappend lines "V${name}b ${name}b 0 pulse({vdd} 0 $timing)"
+    }
+    return [join $lines \n]
+}
+
+# Static phases: the named phase closed, the other open
+proc ::sweda::bench::phases {closed} {
+    set lines {}
+    foreach phase {phi1 phi2} {
+        if {$phase eq $closed} {
+            lappend lines "V$phase $phase 0 {vdd}" "V${phase}b ${phase}b 0 0"
+        } else {
+            lappend lines "V$phase $phase 0 0" "V${phase}b ${phase}b 0 {vdd}"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Ideal continuous-time CMFB for the DC operating point
+#
+# The controlled source holds the output common mode at the target. With
+# path "inductor" it reaches the CMFB port through 1 MH, open at every
+# frequency of interest; with path "release" a switch opens it at 1 ns, so
+# a transient starts from that point and the clocked CMFB takes over.
+proc ::sweda::bench::ideal_cmfb {target path} {
+    set lines {}
+    lappend lines "Ecmfb cmfb_ideal 0 vol={v(ibias) + 100 * ((v(outp) + v(outn)) / 2 - $target)}"
+    switch -- $path {
+        inductor {
+            lappend lines "Lcmfb cmfb_ideal cmfb 1e6"
+        }
+        release {
+            lappend lines "Vrelease release 0 pwl(0 1 1n 1 2n 0)"
+            lappend lines "Srelease cmfb_ideal cmfb release 0 release_switch"
+            lappend lines ".model release_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)"
+        }
+        default {
+            error "bench: unknown CMFB path $path"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Deck text around a body and a control block
+proc ::sweda::bench::deck {title body control} {
+    set header [file normalize [setting HEADER]]
+    set netlist [file normalize [setting NETLIST]]
+    return "* $title\n.include $header\n.include $netlist\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
+}
+
+# Run one deck in the run folder; returns the printed figures
+proc ::sweda::bench::run {name text expected} {
+    set folder [setting DIR]
+    set path [file join $folder $name.sp]
+    set log [file join $folder $name.out]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path >& $log} message]
+    cd $here
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {$failed} {
+        error "bench: ngspice failed on $name: [string range $message 0 400]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line]
+                || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|meas.*failed} $line]} {
+            error "bench: $name: $line"
+        }
+    }
+
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> key value]
+                && [string is double -strict $value]} {
+            dict set figures [string tolower $key] $value
+        }
+    }
+    foreach key $expected {
+        if {![dict exists $figures $key]} {
+            error "bench: $name printed no $key (see $log)"
+        }
+    }
+    return $figures
+}
+
+# Samples of a wrdata file: {time value ...} pairs
+proc ::sweda::bench::samples {path} {
+    if {![file exists $path]} {
+        error "bench: no data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set points {}
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 2} {
+            error "bench: garbled line in $path: $line"
+        }
+        lassign $fields time value
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "bench: garbled line in $path: $line"
+        }
+        lappend points $time $value
+    }
+    if {[llength $points] == 0} {
+        error "bench: $path is empty"
+    }
+    return $points
+}
+
+# Value of sampled points at a time, by linear interpolation
+proc ::sweda::bench::at {points time} {
+    set previous {}
+    foreach {t v} $points {
+        if {$t >= $time} {
+            if {$previous eq {}} {
+                return $v
+            }
+            lassign $previous t0 v0
+            if {$t == $t0} {
+                return $v
+            }
+            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous [list $t $v]
+    }
+    error "bench: time $time lies past the last sample"
+}
+
+# Mean of the samples at the end of each phase 1, over cycles first to last - 1
+proc ::sweda::bench::phase_mean {points period_ns first last} {
+    if {$last <= $first} {
+        error "bench: empty cycle range $first to $last"
+    }
+    set sum 0.0
+    for {set cycle $first} {$cycle < $last} {incr cycle} {
+        set sum [expr {$sum + [at $points [expr {($cycle + 0.5) * $period_ns * 1e-9}]]}]
+    }
+    return [expr {$sum / ($last - $first)}]
+}
+
+# Settled output common mode of a clocked run, or an error if still moving
+proc ::sweda::bench::settled_cm {points period_ns cycles} {
+    set early [phase_mean $points $period_ns [expr {$cycles - 32}] [expr {$cycles - 16}]]
+    set late [phase_mean $points $period_ns [expr {$cycles - 16}] $cycles]
+    if {abs($late - $early) > 0.5e-3} {
+        error "bench: the clocked output common mode has not settled:\
+            [format %.4f $early] V, then [format %.4f $late] V"
+    }
+    return $late
+}
+
+proc ::sweda::bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+package provide sweda::bench 0.1

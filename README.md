@@ -1,0 +1,69 @@
+# SWEDA
+
+SWEDA sizes the loop OTA of a second-order switched-capacitor delta-sigma modulator on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) at 3.3 V. From a sizes dict it writes the ngspice netlist of a fully differential folded-cascode OTA with a switched-capacitor CMFB, draws the layout in Magic and hands the block to `signoff`, which runs DRC, LVS and extraction and holds the extracted block to the specification at every corner.
+
+The OTA in this release is the c2p variant (2 pF per side), sized by hand. Its sizes are in `specs/ota_c2p_sizes.tcl` and the hand calculation behind them is in `doc/hand_sizing.md`.
+
+## Tools you need
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
+| Tcl 8.6 with tcllib | the flow, the benches and the unit tests (tcltest) |
+| ngspice 45 | every simulation |
+| Magic 8.3 | the layout script |
+| netgen, KLayout | called by `signoff` |
+| the sky130A PDK under `$PDK_ROOT` | models, Magic device generators, DRC rules |
+
+`.ci/run` installs Tcl and tcllib from Debian's packages where they are missing, and stops with a message if one of the other tools is not on the PATH.
+
+## Set-up commands
+
+    make          # netlist and layout of the c2p OTA under build/ota/c2p/
+    make test     # unit tests, netlist, layout, a whole signoff run, then the open items
+
+`make test` fails when `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`, so the run passes CI but the block is not signed off.
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make netlist` | copies the sizes to `build/ota/VARIANT/sizes.tcl` and writes `sweda_ota_VARIANT.spice` |
+| `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` |
+| `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
+| `make unit` | the tcltest files under `tests/` |
+
+`VARIANT` defaults to `c2p`.
+
+## Sign-off configuration
+
+`signoff/ota.toml` includes the locked limits in `signoff/ota.limits.toml`, which are copied from the project's lock and are never edited. To check that the copies still match, run `signoff lock`. The configuration adds the benches and two rows of the project's own.
+
+| bench | prints | how |
+|---|---|---|
+| `ac` | gain_db, ugf_mhz, pm_deg | open loop, CL per side from the spec dict, phase-2 switches closed, a continuous-time CMFB reaching the CMFB port through 1 MH for the DC point only, and a resistor 1/(fs Cs) from each output to VCM for the clocked switched capacitor |
+| `supply` | current_ua | clocked at 2.56 MHz, average over 32 cycles, IBIAS drawn from VDD |
+| `cmfb` | cm_error_mv, cm_settle_cycles | clocked, the settled output common mode against VCM, then a 100 mV step on VCM |
+
+The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
+
+The project's own rows are `cm_error` (at most 30 mV) and `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench).
+
+## Open items
+
+`signoff/pending` lists every row, cell and fault that is not met yet, with its reason. A row is removed only when its item passes. `tests/misses` lists self-made test cases that fail and are kept.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `bin/` | `sweda`, the command-line entry |
+| `lib/sweda/` | the Tcl library: netlist writer, bench helpers |
+| `specs/` | spec dicts and hand sizes |
+| `layout/` | the Magic Tcl layout script |
+| `benches/` | sign-off benches |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | hand sizing, design review table |
+| `tests/` | tcltest files, `misses` |

@@ -1,0 +1,72 @@
+# Hand sizing of the c2p OTA
+
+The c2p OTA is a fully differential folded cascode with a PMOS input pair, NMOS fold sinks and cascodes, PMOS cascodes and current sources, a wide-swing bias from the 10 uA IBIAS and a switched-capacitor CMFB. This page gives the hand calculation behind `specs/ota_c2p_sizes.tcl`. The sizer replaces these sizes in a later release, and you can compare its results with the figures here.
+
+## Currents
+
+Every PMOS source device is built from one unit, a 4/2 um finger that carries 5 uA, and every NMOS sink from a 3/2 um finger that carries 5 uA. The bias diodes are two fingers each, so each mirror ratio is a finger count.
+
+| device | fingers | current |
+|---|---|---|
+| tail | 16 | 80 uA |
+| fold sink, fixed part, per side | 12 | 60 uA |
+| fold sink, CMFB part, per side | 6 | 30 uA |
+| PMOS source, per side | 10 | 50 uA |
+| cascode branch, per side | | 90 - 40 = 50 uA |
+| bias branches (IBIAS, VBP, VCN, VCP) | 2 each | 4 x 10 uA |
+
+The total is 80 + 2 x 50 + 40 = 220 uA, under the 300 uA limit. The sinks carry 90 uA, more than the 80 uA tail, so neither cascode turns off while the pair is fully steered. Each output then slews at about 40 uA into 2.26 pF, or about 18 V/us, which is 35 V/us differential against the 30 V/us stretch row.
+
+A third of each sink is driven by the CMFB. At balance the CMFB part carries exactly its share when its gate sits at the IBIAS voltage, which is the level the switched capacitors are precharged to.
+
+## Input pair and UGF
+
+The UGF row asks for 20 MHz with 2 pF per side. The CMFB capacitors add 0.2 pF (sense) and 0.05 pF (switched), so the load is about 2.26 pF before wiring. For 30 MHz at tt, with room for the 18% loss of gm from 0 C to 70 C and for wiring, the pair needs
+
+    gm = 2 pi x 30 MHz x 2.26 pF = 430 uS per side.
+
+At 40 uA per side that is gm/ID of about 11. The pair is drawn at gm/ID of about 13 (4 instances of 2 x 10/1 um per side, moderate inversion), which gives 527 uS per side at tt (ac.test, operating point at tt) and a hand UGF of 527 uS / (2 pi x 2.25 pF) = 37.3 MHz.
+
+## Gain
+
+The fold node sees the sinks and the pair drains, and each cascode multiplies that resistance by its intrinsic gain. With the device values of the operating point at tt:
+
+| term | value |
+|---|---|
+| fold node, 1 / (sum of gds) | 85.6 kOhm |
+| NMOS side, r6 + R_fold (1 + (gm6 + gmb6) r6) | 54 MOhm |
+| PMOS side, r8 + R_src (1 + gm8 r8) | 29 MOhm |
+| switched capacitor, 1 / (fs Cs) | 6.8 MOhm |
+| output, all in parallel | 5.0 MOhm |
+
+The gain is 527 uS x 5.0 MOhm = 2635, or 68.4 dB. Without the switched-capacitor load it would be about 80 dB, so the clocked CMFB costs about 12 dB. The `ac` bench therefore loads each output with 1/(fs Cs) from the switched capacitance measured at the corner.
+
+The PMOS cascodes sit in their own n-wells with the bulk on the source. With the bulk on VDD the impact-ionisation current of the thick-oxide PMOS cascode flows to the well and bypasses the cascode, and at ff and 0 C the gain fell to 51 dB.
+
+## Cascode bias
+
+VCN comes from a weak NMOS diode (1/4 um) fed by a PMOS mirror, and VCP from a weak PMOS diode (1.3/2 um) fed by an NMOS mirror. They put about 0.5 V across the fold sinks and the PMOS sources. The IBIAS diode and the VBP diode each have a cascode replica with the main cascodes' current density, so the reference devices see nearly the same VDS as the devices they set.
+
+## Switches and capacitors
+
+The CMFB switches are transmission gates. The NMOS is the 0.42/0.5 um minimum, because the right-plate switches work near 1.05 V, where the PMOS is nearly off and the NMOS channel charge sets the injection. A 1/0.5 um NMOS moved the settled output common mode 34 mV above VCM, the minimum NMOS 19 mV. The PMOS is 2/0.5 um.
+
+| capacitor | size | value at tt |
+|---|---|---|
+| sense, C_sense | 10 x 10 um MIM | 206 fF |
+| switched, C_switch | 5 x 5 um MIM | 53 fF |
+
+The output common mode settles within 1% of a VCM step in about 20 clock cycles.
+
+## Simulated figures
+
+The figures below come from `signoff sim signoff/ota.toml BENCH --schematic` on the schematic at all nine corners. The extracted figures are in the sign-off report.
+
+| figure | worst | corner |
+|---|---|---|
+| gain | 66.2 dB | ss_hot |
+| UGF | 31.7 MHz | ss_hot |
+| phase margin | 84.1 deg | ff_hot |
+| supply current | 234 uA | ff_cold |
+| settled output common mode error | 20.9 mV | fs_hot |
+| CMFB settling | 21 cycles | ff_hot |
