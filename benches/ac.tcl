@@ -59,6 +59,9 @@ set body [join [list [dut $variant] [sources $spec] [phases phi2] $inputs \
     [ideal_cmfb $vocm inductor] \
     "Rscp outp vcm $resistance" "Rscn outn vcm $resistance"] \n]
 set control [join [list \
+    "op" \
+    "let bias_v = v(ibias)" \
+    "print bias_v" \
     "ac dec 20 0.1 1e9" \
     "let gain = db(v(outp) - v(outn))" \
     "let phase = 180 / pi * cph(v(outp) - v(outn))" \
@@ -68,7 +71,10 @@ set control [join [list \
     "let ugf_mhz = ugf / 1e6" \
     "let pm_deg = 180 + phase_at_ugf" \
     "print ugf_mhz pm_deg"] \n]
-set open [run open [deck "ac: open loop" $body $control] {gain_db ugf_mhz pm_deg}]
+set open [run open [deck "ac: open loop" $body $control] {bias_v gain_db ugf_mhz pm_deg}]
+if {[dict get $open bias_v] < 0.7} {
+    error "ac: the bias did not start, IBIAS sits at [dict get $open bias_v] V"
+}
 
 figure gain_db [dict get $open gain_db]
 figure ugf_mhz [dict get $open ugf_mhz]

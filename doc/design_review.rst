@@ -208,3 +208,40 @@ Cases from the second review
 ============================
 
 Each case is entered here once its shortest simulation has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 22 6
+
+   * - Case
+     - What the shortest run showed
+     - Fix
+     - Covered by
+     - Status
+   * - 1, clocked CMFB load hidden from gain and swing
+     - The case holds. At tt the switched capacitor (57 fF on each output,
+       with its wiring) loads each output with 6.8 MOhm. The open-loop gain
+       with the phase-2 switches held closed is about 76 dB and falls to
+       68.2 dB with that load. A clocked open-loop transient of two copies of
+       the block at plus and minus 0.1 mV gives 68.4 dB.
+     - The ``ac`` bench measures the switched capacitance at each corner from
+       the VCM current in phase 1 less that in phase 2, and loads each output
+       with 1/(fs C) to VCM. The hand sizing counts the same load.
+     - ``tests/ac.test`` (bench against the clocked transient within 1 dB,
+       and against the hand calculation); the ``ac`` bench at nine corners.
+       The swing bench is not built yet and carries the rule in its pending
+       row.
+     - passed at tt
+   * - 2, real CMFB level never held to a limit
+     - The case holds. With the CMFB clocked, the output common mode settles
+       18 to 21 mV above VCM over the nine corners. About 13 mV comes from the
+       sink and source currents at the bias point, the rest from the charge
+       of the right-plate switches. A 1/0.5 um NMOS switch gave 34 mV at tt.
+     - The right-plate switches use the minimum NMOS. The ``ac`` bench holds
+       its ideal CMFB to the clocked level of the same corner. The ``cmfb``
+       bench measures the settled level and the settling after a 100 mV VCM
+       step, with the project's own rows ``cm_error`` (at most 30 mV) and
+       ``cm_settle`` (at most 32 cycles).
+     - The ``cmfb`` bench at nine corners. The swing and loop benches are not
+       built yet and carry the rule in their pending rows.
+     - passed on the schematic

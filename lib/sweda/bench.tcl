@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export setting spec dut sources period clocks phases ideal_cmfb deck run samples at phase_mean settled_cm figure
+    namespace export finite setting spec dut sources period clocks phases ideal_cmfb deck run samples at phase_mean settled_cm figure
 }
 
 # Sign-off setting from the environment
@@ -13,6 +13,14 @@ proc ::sweda::bench::setting {name} {
     return $::env($key)
 }
 
+# A finite number, not nan or inf
+proc ::sweda::bench::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {$value == $value && abs($value) != Inf}]
+}
+
 # Spec dict of a variant
 proc ::sweda::bench::spec {variant} {
     set path [file join specs ota_$variant.tcl]
@@ -21,7 +29,7 @@ proc ::sweda::bench::spec {variant} {
     }
     set spec [uplevel #0 [list source $path]]
     foreach key {cl_pf vcm vicm ibias_ua fs_mhz} {
-        if {![dict exists $spec $key] || ![string is double -strict [dict get $spec $key]]} {
+        if {![dict exists $spec $key] || ![finite [dict get $spec $key]]} {
             error "bench: $path has no number $key"
         }
     }
@@ -38,6 +46,11 @@ proc ::sweda::bench::sources {spec {vcm_ac 0}} {
     set lines {}
     lappend lines "Vdd vdd 0 {vdd}"
     lappend lines "Ib vdd ibias [dict get $spec ibias_ua]u"
+
+    # Gmin stepping can settle on a starved bias with the extracted block
+    # at ff and 0 C, though a power-up transient starts it, so the DC
+    # point is given a hint near the IBIAS diode's voltage.
+    lappend lines ".nodeset v(ibias)=1.0"
     lappend lines "Vcm vcm 0 dc [dict get $spec vcm] ac $vcm_ac"
     lappend lines "Cloadp outp 0 [dict get $spec cl_pf]p"
     lappend lines "Cloadn outn 0 [dict get $spec cl_pf]p"
@@ -112,7 +125,7 @@ proc ::sweda::bench::deck {title body control} {
 
 # Run one deck in the run folder; returns the printed figures
 proc ::sweda::bench::run {name text expected} {
-    set folder [setting DIR]
+    set folder [file normalize [setting DIR]]
     set path [file join $folder $name.sp]
     set log [file join $folder $name.out]
     set channel [open $path w]
@@ -131,7 +144,8 @@ proc ::sweda::bench::run {name text expected} {
     }
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b} $line]
-                || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|meas.*failed} $line]} {
+                || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|meas.*failed} $line]
+                || [regexp -nocase {ignored!|not a valid .* line} $line]} {
             error "bench: $name: $line"
         }
     }
@@ -166,7 +180,7 @@ proc ::sweda::bench::samples {path} {
             error "bench: garbled line in $path: $line"
         }
         lassign $fields time value
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
+        if {![finite $time] || ![finite $value]} {
             error "bench: garbled line in $path: $line"
         }
         lappend points $time $value
@@ -179,6 +193,9 @@ proc ::sweda::bench::samples {path} {
 
 # Value of sampled points at a time, by linear interpolation
 proc ::sweda::bench::at {points time} {
+    if {![finite $time]} {
+        error "bench: time is not a number: '$time'"
+    }
     set previous {}
     foreach {t v} $points {
         if {$t >= $time} {
@@ -210,6 +227,9 @@ proc ::sweda::bench::phase_mean {points period_ns first last} {
 
 # Settled output common mode of a clocked run, or an error if still moving
 proc ::sweda::bench::settled_cm {points period_ns cycles} {
+    if {$cycles < 32} {
+        error "bench: $cycles cycles are too few to judge settling, 32 at least"
+    }
     set early [phase_mean $points $period_ns [expr {$cycles - 32}] [expr {$cycles - 16}]]
     set late [phase_mean $points $period_ns [expr {$cycles - 16}] $cycles]
     if {abs($late - $early) > 0.5e-3} {

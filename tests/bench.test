@@ -1,0 +1,616 @@
+# Bench helper tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib sweda bench.tcl]
+set scratch [file join $root build tests]
+
+# Keep the environment the tests change
+set touched {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_X SPICE_USERINIT_DIR PATH}
+set kept {}
+foreach key $touched {
+    if {[info exists ::env($key)]} {
+        dict set kept $key $::env($key)
+    }
+}
+
+# Write a scratch file
+proc Write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Read a file whole
+proc Read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Points holding one level over each clock cycle
+#
+# Each cycle gets two points with its level, at its start and at 0.9 of it,
+# so a sample in mid-cycle reads the level exactly.
+proc Levels {period levels} {
+    set points {}
+    set cycle 0
+    foreach level $levels {
+        lappend points [expr {$cycle * $period * 1e-9}] $level \
+            [expr {($cycle + 0.9) * $period * 1e-9}] $level
+        incr cycle
+    }
+    return $points
+}
+
+# Write points as wrdata does
+proc WaveText {points} {
+    set lines {}
+    foreach {time value} $points {
+        lappend lines [format " %.8e  %.8e " $time $value]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Round for comparison
+proc Round {value} {
+    return [format %.6f $value]
+}
+
+puts "bench: samples"
+set folder [file join $scratch bench_samples]
+file delete -force $folder
+file mkdir $folder
+
+test samples-missing {a missing data file fails naming it} -body {
+    ::sweda::bench::samples [file join $folder none.txt]
+} -returnCodes error -match glob -result {*no data file*none.txt}
+
+test samples-empty {an empty data file fails} -body {
+    ::sweda::bench::samples [Write [file join $folder empty.txt] ""]
+} -returnCodes error -match glob -result {bench:*empty.txt*}
+
+test samples-blank {a data file of blank lines fails} -body {
+    ::sweda::bench::samples [Write [file join $folder blank.txt] "\n  \n\n"]
+} -returnCodes error -match glob -result {bench:*blank.txt*}
+
+test samples-one-field {a line with one field fails} -body {
+    ::sweda::bench::samples [Write [file join $folder one.txt] " 0.0  1.5\n 1e-9\n 2e-9  1.5\n"]
+} -returnCodes error -match glob -result {*garbled line*1e-9}
+
+test samples-word {a line with a word for a value fails} -body {
+    ::sweda::bench::samples [Write [file join $folder word.txt] " 0.0  1.5\n 1e-9  volts\n"]
+} -returnCodes error -match glob -result {*garbled line*volts}
+
+test samples-word-time {a line with a word for a time fails} -body {
+    ::sweda::bench::samples [Write [file join $folder time.txt] " 0.0  1.5\n later  1.5\n"]
+} -returnCodes error -match glob -result {*garbled line*later*}
+
+test samples-nan {a value of nan or inf fails} -body {
+    set accepted {}
+    foreach value {nan inf -inf} {
+        set path [Write [file join $folder $value.txt] " 0.0  1.5\n 1e-9  $value\n"]
+        if {![catch {::sweda::bench::samples $path}]} {
+            lappend accepted $value
+        }
+    }
+    set accepted
+} -result {}
+
+test samples-pairs {a two-column wrdata file gives time and value pairs} -body {
+    ::sweda::bench::samples [Write [file join $folder good.txt] \
+        " 0.00000000e+00  1.50000000e+00 \n 1.00000000e-09  1.62500000e+00 \n"]
+} -result {0.00000000e+00 1.50000000e+00 1.00000000e-09 1.62500000e+00}
+
+puts "bench: at"
+
+test at-rising {interpolates on a rising segment} -body {
+    ::sweda::bench::at {0 1.0 4 3.0} 1
+} -result 1.5
+
+test at-falling {interpolates on a falling segment} -body {
+    ::sweda::bench::at {0 3.0 4 1.0} 1
+} -result 2.5
+
+test at-before {a time before the first sample gives the first value} -body {
+    ::sweda::bench::at {1 2.0 3 4.0} 0
+} -result 2.0
+
+test at-last {the time of the last sample gives the last value} -body {
+    ::sweda::bench::at {1 2.0 3 4.0} 3
+} -result 4.0
+
+test at-past {a time just past the last sample fails} -body {
+    ::sweda::bench::at {1 2.0 3 4.0} 3.000001
+} -returnCodes error -match glob -result {*past the last sample*}
+
+test at-no-points {no points fail} -body {
+    ::sweda::bench::at {} 0
+} -returnCodes error -match glob -result {bench:*}
+
+test at-garbled-time {a time that is not a number fails} -body {
+    set accepted {}
+    foreach time {{} later} {
+        if {![catch {::sweda::bench::at {1 2.0 3 4.0} $time} value]} {
+            lappend accepted "'$time' gave $value"
+        }
+    }
+    set accepted
+} -result {}
+
+puts "bench: phase_mean"
+
+test phase-mean-range {mean of the levels of cycles first to last - 1} -body {
+    set points [Levels 100 {0.000 0.001 0.002 0.003 0.004 0.005}]
+    Round [::sweda::bench::phase_mean $points 100 2 5]
+} -result 0.003000
+
+test phase-mean-mid-cycle {each cycle is sampled half a period in} -body {
+    Round [::sweda::bench::phase_mean {0 0 1e-6 1000} 100 0 2]
+} -result 100.000000
+
+test phase-mean-one {a range of one cycle gives its level} -body {
+    set points [Levels 100 {0.000 0.001 0.002 0.003}]
+    Round [::sweda::bench::phase_mean $points 100 1 2]
+} -result 0.001000
+
+test phase-mean-empty {a range with last equal to first fails} -body {
+    ::sweda::bench::phase_mean [Levels 100 {1 1 1 1}] 100 2 2
+} -returnCodes error -match glob -result {*empty cycle range*}
+
+test phase-mean-reversed {a range with last below first fails} -body {
+    ::sweda::bench::phase_mean [Levels 100 {1 1 1 1}] 100 3 1
+} -returnCodes error -match glob -result {*empty cycle range*}
+
+test phase-mean-past {a range past the data fails} -body {
+    ::sweda::bench::phase_mean [Levels 100 {1 1 1 1}] 100 2 5
+} -returnCodes error -match glob -result {*past the last sample*}
+
+puts "bench: settled_cm"
+
+# Points of two 16-cycle blocks
+proc Blocks {early late} {
+    return [Levels 100 [concat [lrepeat 16 $early] [lrepeat 16 $late]]]
+}
+
+test settled-flat {settled data passes} -body {
+    Round [::sweda::bench::settled_cm [Blocks 1.65 1.65] 100 32]
+} -result 1.650000
+
+test settled-late-mean {the result is the mean of the late block only} -body {
+    set levels [concat [lrepeat 16 1.6504] [lrepeat 8 1.6502 1.6498]]
+    Round [::sweda::bench::settled_cm [Levels 100 $levels] 100 32]
+} -result 1.650000
+
+test settled-rise-under {a rise just under 0.5 mV passes} -body {
+    Round [::sweda::bench::settled_cm [Blocks 1.65 1.65049] 100 32]
+} -result 1.650490
+
+test settled-fall-under {a fall just under 0.5 mV passes} -body {
+    Round [::sweda::bench::settled_cm [Blocks 1.65 1.64951] 100 32]
+} -result 1.649510
+
+test settled-rise-over {a rise just over 0.5 mV fails} -body {
+    ::sweda::bench::settled_cm [Blocks 1.65 1.65051] 100 32
+} -returnCodes error -match glob -result {*has not settled*}
+
+test settled-fall-over {a fall just over 0.5 mV fails} -body {
+    ::sweda::bench::settled_cm [Blocks 1.65 1.64949] 100 32
+} -returnCodes error -match glob -result {*has not settled*}
+
+test settled-last-blocks {only the last two blocks are compared} -body {
+    set levels [concat [lrepeat 8 1.0] [lrepeat 16 1.65] [lrepeat 16 1.65051]]
+    ::sweda::bench::settled_cm [Levels 100 $levels] 100 40
+} -returnCodes error -match glob -result {*has not settled*}
+
+test settled-short {fewer than 32 cycles fail} -body {
+    ::sweda::bench::settled_cm [Levels 100 [lrepeat 31 1.65]] 100 31
+} -returnCodes error -match glob -result {bench:*}
+
+test settled-long {more cycles than the data hold fail} -body {
+    ::sweda::bench::settled_cm [Blocks 1.65 1.65] 100 33
+} -returnCodes error -match glob -result {*past the last sample*}
+
+puts "bench: spec"
+set folder [file join $scratch bench_spec]
+file delete -force $folder
+
+# Write a spec dict as its file holds it
+proc SpecText {pairs} {
+    return "dict create $pairs\n"
+}
+
+set good {variant test cl_pf 2.0 vcm 1.65 vicm 1.2 ibias_ua 10 fs_mhz 2.56}
+Write [file join $folder specs ota_good.tcl] [SpecText $good]
+foreach key {cl_pf vcm vicm ibias_ua fs_mhz} {
+    set pairs $good
+    dict unset pairs $key
+    Write [file join $folder specs ota_no_$key.tcl] [SpecText $pairs]
+}
+foreach {name value} {two two nan nan empty {""}} {
+    set pairs $good
+    dict set pairs cl_pf $value
+    Write [file join $folder specs ota_cl_$name.tcl] [SpecText $pairs]
+}
+
+# Read a spec from the scratch folder
+proc Spec {variant} {
+    set here [pwd]
+    cd $::folder
+    set failed [catch {::sweda::bench::spec $variant} result]
+    cd $here
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+test spec-good {a full spec dict is returned} -body {
+    dict get [Spec good] cl_pf
+} -result 2.0
+
+test spec-none {a variant with no spec dict fails naming the file} -body {
+    Spec none
+} -returnCodes error -match glob -result {*specs/ota_none.tcl*}
+
+test spec-missing-keys {a dict missing any needed key fails naming it} -body {
+    set accepted {}
+    foreach key {cl_pf vcm vicm ibias_ua fs_mhz} {
+        if {![catch {Spec no_$key} message] || ![string match "*no number $key" $message]} {
+            lappend accepted $key
+        }
+    }
+    set accepted
+} -result {}
+
+test spec-word {a cl_pf that is a word fails naming it} -body {
+    Spec cl_two
+} -returnCodes error -match glob -result {*no number cl_pf}
+
+test spec-empty {an empty cl_pf fails naming it} -body {
+    Spec cl_empty
+} -returnCodes error -match glob -result {*no number cl_pf}
+
+test spec-nan {a cl_pf of nan fails naming it} -body {
+    Spec cl_nan
+} -returnCodes error -match glob -result {*no number cl_pf}
+
+puts "bench: setting"
+
+test setting-unset {an unset setting fails naming it} -body {
+    unset -nocomplain ::env(SIGNOFF_X)
+    ::sweda::bench::setting X
+} -returnCodes error -match glob -result {*SIGNOFF_X is not set}
+
+test setting-empty {an empty setting fails naming it} -body {
+    set ::env(SIGNOFF_X) ""
+    ::sweda::bench::setting X
+} -returnCodes error -match glob -result {*SIGNOFF_X is not set}
+
+test setting-set {a set setting gives its value} -body {
+    set ::env(SIGNOFF_X) 3.3
+    ::sweda::bench::setting X
+} -result 3.3
+
+unset -nocomplain ::env(SIGNOFF_X)
+
+puts "bench: ideal_cmfb"
+
+test ideal-cmfb-unknown {an unknown path fails naming it} -body {
+    ::sweda::bench::ideal_cmfb 1.65 resistor
+} -returnCodes error -match glob -result {*unknown CMFB path resistor}
+
+test ideal-cmfb-empty {an empty path fails} -body {
+    ::sweda::bench::ideal_cmfb 1.65 ""
+} -returnCodes error -match glob -result {*unknown CMFB path*}
+
+test ideal-cmfb-paths {each known path reaches the CMFB port} -body {
+    list [regexp {Lcmfb cmfb_ideal cmfb} [::sweda::bench::ideal_cmfb 1.65 inductor]] \
+        [regexp {Srelease cmfb_ideal cmfb} [::sweda::bench::ideal_cmfb 1.65 release]]
+} -result {1 1}
+
+puts "bench: run (ngspice)"
+set folder [file join $scratch bench_run]
+file delete -force $folder
+file mkdir $folder
+
+# Run ngspice with no user init, as plain ngspice
+unset -nocomplain ::env(SPICE_USERINIT_DIR)
+set ::env(SIGNOFF_DIR) $folder
+set ::env(SIGNOFF_HEADER) [Write [file join $folder header.spice] "* divider header\n.param vdd=1\n"]
+set ::env(SIGNOFF_NETLIST) [Write [file join $folder cells.spice] \
+    ".subckt divider top mid\nR1 top mid 1k\nR2 mid 0 1k\n.ends divider\n"]
+
+# Divide the supply in two
+set divider "V1 top 0 {vdd}\nX1 top mid divider"
+set half "op\nlet half = v(mid)\nprint half"
+
+test run-figure {a printed figure is returned} -body {
+    set figures [::sweda::bench::run good [::sweda::bench::deck divider $divider $half] half]
+    Round [dict get $figures half]
+} -result 0.500000
+
+test run-not-printed {an expected figure that is not printed fails naming it} -body {
+    ::sweda::bench::run quiet [::sweda::bench::deck divider $divider $half] {half quarter}
+} -returnCodes error -match glob -result {*printed no quarter*}
+
+test run-unknown-device {a device with an unknown model fails} -body {
+    ::sweda::bench::run unknown [::sweda::bench::deck divider "$divider\nQ1 mid 0 top nomodel" $half] half
+} -returnCodes error -match glob -result {bench:*}
+
+test run-bad-line {a line ngspice can't parse fails} -body {
+    ::sweda::bench::run syntax [::sweda::bench::deck divider "$divider\nfoo bar" $half] half
+} -returnCodes error -match glob -result {bench:*}
+
+test run-ignored-line {a resistor line ngspice ignores for want of a value fails} -body {
+    ::sweda::bench::run ignored [::sweda::bench::deck divider "$divider\nR3 mid 0" $half] half
+} -returnCodes error -match glob -result {bench:*}
+
+test run-failed-meas {a measurement ngspice can't make fails} -body {
+    set control "tran 1n 4n\nmeas tran cross when v(mid)=2\nprint cross"
+    ::sweda::bench::run meas [::sweda::bench::deck divider $divider $control] cross
+} -returnCodes error -match glob -result {bench:*}
+
+test run-no-header {a header that is not there fails} -body {
+    set header $::env(SIGNOFF_HEADER)
+    set ::env(SIGNOFF_HEADER) [file join $folder none.spice]
+    set failed [catch {::sweda::bench::run header [::sweda::bench::deck divider $divider $half] half} message]
+    set ::env(SIGNOFF_HEADER) $header
+    list $failed [string match bench:* $message]
+} -result {1 1}
+
+test run-wrdata {a wrdata file of a transient reads back as pairs} -body {
+    set control "tran 1n 4n\nwrdata half.txt v(mid)"
+    ::sweda::bench::run wrdata [::sweda::bench::deck divider $divider $control] {}
+    set points [::sweda::bench::samples [file join $folder half.txt]]
+    set levels {}
+    foreach {time value} $points {
+        lappend levels [Round $value]
+    }
+    list [expr {[llength $points] > 4}] [lsort -unique $levels] [format %.1e [lindex $points end-1]]
+} -result {1 0.500000 4.0e-09}
+
+puts "bench: cmfb and ac benches against a stand-in ngspice"
+
+# Stand-in for ngspice
+#
+# It copies NAME.wave to the deck's wrdata file and prints NAME.print, so a
+# bench's measurement runs on set waveforms and figures in a fraction of a
+# second.
+set stand [file join $scratch bench_stand]
+file delete -force $stand
+set fake [Write [file join $stand bin ngspice] {#!/usr/bin/env tclsh
+# Stand-in for ngspice
+
+set deck [lindex $argv end]
+set stem [file rootname $deck]
+set channel [open $deck r]
+set text [read $channel]
+close $channel
+
+# Copy the set waveform
+if {[regexp -line {^wrdata (\S+)} $text -> data] && [file exists $stem.wave]} {
+    file copy -force $stem.wave $data
+}
+
+# Print the set figures
+if {[file exists $stem.print]} {
+    set channel [open $stem.print r]
+    puts -nonewline [read $channel]
+    close $channel
+}
+}]
+file attributes $fake -permissions 0755
+Write [file join $stand specs ota_stand.tcl] \
+    [SpecText {variant stand cl_pf 2.0 vcm 1.5 vicm 1.2 ibias_ua 10 fs_mhz 1}]
+set ::env(SIGNOFF_HEADER) [Write [file join $stand header.spice] "* stand-in header\n"]
+set ::env(SIGNOFF_NETLIST) [Write [file join $stand cells.spice] "* stand-in netlist\n"]
+set ::env(SIGNOFF_VDD) 3.3
+
+# Run a bench on set files and return its figures
+proc Stand {bench files} {
+    set folder [file join $::stand run]
+    file delete -force $folder
+    file mkdir $folder
+    dict for {name text} $files {
+        Write [file join $folder $name] $text
+    }
+
+    set here [pwd]
+    set path $::env(PATH)
+    cd $::stand
+    set ::env(PATH) [file join $::stand bin]:$path
+    set ::env(SIGNOFF_DIR) $folder
+    set failed [catch {exec [info nameofexecutable] [file join $::root benches $bench.tcl] stand 2>@1} output]
+    set ::env(PATH) $path
+    cd $here
+    if {$failed} {
+        error "$bench failed: $output"
+    }
+
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Levels of a 100 mV VCM step at cycle 96, offsets from the new level after it
+proc StepLevels {before after offsets} {
+    set levels [lrepeat 96 $before]
+    foreach offset $offsets {
+        lappend levels [expr {$after + $offset}]
+    }
+    while {[llength $levels] < 160} {
+        lappend levels $after
+    }
+    return $levels
+}
+
+# Run the cmfb bench on a step response
+proc Step {before after offsets} {
+    return [Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 [StepLevels $before $after $offsets]]]]]
+}
+
+# Count settle cycles of a step response
+proc SettleCycles {offsets} {
+    return [dict get [Step 1.51 1.61 $offsets] cm_settle_cycles]
+}
+
+test cmfb-figures {settled level, its error and the settle cycles} -body {
+    set figures [Step 1.51 1.61 {-0.05 -0.02 -0.005 -0.0011}]
+    list [dict get $figures cm_settled_v] [dict get $figures cm_error_mv] [dict get $figures cm_settle_cycles]
+} -result {1.51 10 4}
+
+test cmfb-deck-step {the deck steps VCM by 100 mV at cycle 96} -body {
+    Step 1.51 1.61 {-0.05}
+    regexp -line -inline {^Vcm .*} [Read [file join $stand run cmstep.sp]]
+} -result {{Vcm vcm 0 pwl(0 1.5 96000.0n 1.5 96001.0n 1.6)}}
+
+test cmfb-band-inside {a last offset just inside the 1 mV band is settled} -body {
+    SettleCycles {-0.05 -0.02 -0.005 -0.0009}
+} -result 3
+
+test cmfb-band-over {an overshoot just outside the band counts} -body {
+    SettleCycles {0.05 0.02 0.005 0.0011}
+} -result 4
+
+test cmfb-band-over-inside {an overshoot just inside the band is settled} -body {
+    SettleCycles {0.05 0.02 0.005 0.0009}
+} -result 3
+
+test cmfb-ringing {ringing counts to the last cycle outside the band} -body {
+    SettleCycles {-0.05 0.02 -0.005 0.0011 -0.0005}
+} -result 4
+
+test cmfb-late-excursion {a cycle outside the band after settling counts} -body {
+    SettleCycles [concat {-0.05} [lrepeat 23 0.0] 0.002]
+} -result 25
+
+test cmfb-first-cycle {only the first cycle after the step outside the band is one cycle} -body {
+    SettleCycles {-0.0011}
+} -result 1
+
+test cmfb-no-cycle-out {no cycle outside the band fails} -body {
+    Step 1.51 1.61 {-0.0009}
+} -returnCodes error -match glob -result {*step was not seen*}
+
+test cmfb-step-sizes {a response 20% off the step fails, just inside passes} -body {
+    set outcomes {}
+    foreach moved {0.079 0.081 0.119 0.121 -0.1 0.0} {
+        set failed [catch {Step 1.51 [expr {1.51 + $moved}] {-0.05}} message]
+        lappend outcomes $moved [expr {$failed && [string match "*moved*mV for a*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {0.079 fails 0.081 passes 0.119 passes 0.121 fails -0.1 fails 0.0 fails}
+
+test cmfb-moving-before {a level still moving before the step fails} -body {
+    set levels [StepLevels 1.51 1.61 {-0.05}]
+    set levels [lreplace $levels 80 95 {*}[lrepeat 16 1.5106]]
+    Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 $levels]]]
+} -returnCodes error -match glob -result {*has not settled*}
+
+test cmfb-moving-after {a level still moving at the end fails} -body {
+    set levels [StepLevels 1.51 1.61 {-0.05}]
+    set levels [lreplace $levels 144 159 {*}[lrepeat 16 1.6094]]
+    Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 $levels]]]
+} -returnCodes error -match glob -result {*has not settled*}
+
+test cmfb-no-wave {no waveform from the run fails} -body {
+    Stand cmfb {}
+} -returnCodes error -match glob -result {*no data file*cmstep.txt*}
+
+test cmfb-short-wave {a waveform that stops early fails} -body {
+    Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 [lrange [StepLevels 1.51 1.61 {-0.05}] 0 149]]]]
+} -returnCodes error -match glob -result {*past the last sample*}
+
+# Files of an ac run
+proc AcFiles {c1 c2 open} {
+    return [dict create \
+        settle.wave [WaveText [Levels 1000 [lrepeat 128 1.52]]] \
+        load.print "c1 = $c1\nc2 = $c2\n" \
+        open.print $open]
+}
+
+# Figures of the open-loop deck
+proc OpenText {figures} {
+    set lines {}
+    dict for {key value} $figures {
+        lappend lines "$key = $value"
+    }
+    return "[join $lines \n]\n"
+}
+
+set printed {bias_v 1.1e+00 gain_db 6.5e+01 ugf_mhz 2.5e+01 pm_deg 7.0e+01}
+set open [OpenText $printed]
+
+test ac-figures {figures from set loads and responses} -body {
+    set figures [Stand ac [AcFiles 1.02e-13 2.0e-15 $open]]
+    lmap key {gain_db ugf_mhz pm_deg cm_clocked_v switched_ff rsc_mohm} {dict get $figures $key}
+} -result {65 25 70 1.52 50 20}
+
+test ac-deck-target {the load deck holds the output at the settled level} -body {
+    Stand ac [AcFiles 1.02e-13 2.0e-15 $open]
+    regexp {/ 2 - ([-+.0-9e]+)\)} [Read [file join $stand run load.sp]] -> target
+    expr {abs($target - 1.52) < 1e-9}
+} -result 1
+
+test ac-switched-order {phase 1 must load more than phase 2, in both orders} -body {
+    set outcomes {}
+    foreach {c1 c2} {2.1e-15 2.0e-15 2.0e-15 2.1e-15 2.0e-15 2.0e-15} {
+        set failed [catch {Stand ac [AcFiles $c1 $c2 $open]} message]
+        lappend outcomes [expr {$failed && [string match "*no switched capacitance*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {passes fails fails}
+
+test ac-not-printed {each open-loop figure not printed fails naming it} -body {
+    set accepted {}
+    foreach key [dict keys $printed] {
+        set files [AcFiles 1.02e-13 2.0e-15 [OpenText [dict remove $printed $key]]]
+        if {![catch {Stand ac $files} message] || ![string match "*printed no $key *" $message]} {
+            lappend accepted $key
+        }
+    }
+    set accepted
+} -result {}
+
+test ac-bias {an IBIAS level just under 0.7 V fails, just over passes} -body {
+    set outcomes {}
+    foreach bias {0.69 0.71} {
+        set files [AcFiles 1.02e-13 2.0e-15 [OpenText [dict replace $printed bias_v $bias]]]
+        set failed [catch {Stand ac $files} message]
+        lappend outcomes $bias [expr {$failed && [string match "*bias did not start*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {0.69 fails 0.71 passes}
+
+test ac-moving {a clocked common mode still moving fails} -body {
+    set files [AcFiles 1.02e-13 2.0e-15 $open]
+    dict set files settle.wave [WaveText [Levels 1000 [concat [lrepeat 112 1.52] [lrepeat 16 1.5206]]]]
+    Stand ac $files
+} -returnCodes error -match glob -result {*has not settled*}
+
+test ac-no-wave {no common-mode waveform fails} -body {
+    set files [AcFiles 1.02e-13 2.0e-15 $open]
+    dict unset files settle.wave
+    Stand ac $files
+} -returnCodes error -match glob -result {*no data file*cm.txt*}
+
+# Restore the environment
+foreach key $touched {
+    if {[dict exists $kept $key]} {
+        set ::env($key) [dict get $kept $key]
+    } else {
+        unset -nocomplain ::env($key)
+    }
+}
+
+cleanupTests
