@@ -5,7 +5,7 @@ OTA := build/ota/$(VARIANT)
 CELL := sweda_ota_$(VARIANT)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout signoff unit test pending misses clean
+.PHONY: all netlist layout views signoff unit test pending misses clean
 
 all: netlist layout
 
@@ -25,6 +25,10 @@ $(OTA)/$(CELL).gds: $(OTA)/sizes.tcl layout/ota.tcl lib/sweda/netlist.tcl
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
 
 layout: $(OTA)/$(CELL).gds
+
+# Committed hand-over views
+views: layout
+	cp $(OTA)/$(CELL).lef views/$(CELL).lef
 
 # Sign-off of one variant
 signoff: netlist layout

@@ -9,13 +9,13 @@ The OTA in this release is the c2p variant (2 pF per side), sized by hand. Its s
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
-| Tcl 8.6 with tcllib | the flow, the benches and the unit tests (tcltest) |
+| Tcl 8.6 | the flow, the benches and the unit tests (tcltest) |
 | ngspice 45 | every simulation |
 | Magic 8.3 | the layout script |
 | netgen, KLayout | called by `signoff` |
 | the sky130A PDK under `$PDK_ROOT` | models, Magic device generators, DRC rules |
 
-`.ci/run` installs Tcl and tcllib from Debian's packages where they are missing, and stops with a message if one of the other tools is not on the PATH.
+`.ci/run` installs Tcl and make from Debian's packages where they are missing, and stops with a message if one of the other tools is not on the PATH.
 
 ## Set-up commands
 
