@@ -5,8 +5,8 @@ This table follows the findings of the Design review of the SWEDA plan, one
 row per finding. Each row gives the case that failed, how the plan was changed
 for it, and the test or run that must show the change holds. You can read the
 status column to see which findings are settled. A row is updated when the
-test that covers it lands in the repository. None of these tests exists yet,
-so every row reads "not run yet".
+test that covers it lands in the repository. Figures in the status column
+come from the ``signoff run signoff/ota.toml`` of the OTA first cut.
 
 The review names a covering test for each serious finding only. For the minor
 findings, the test or run given here is taken from the SWEDA architecture,
@@ -124,7 +124,7 @@ sections Verification and Studies outside CI.
        seen.
      - The sign-off run with ``cascode_min_l``, with the predicted fault-case
        gain beside it.
-     - not run yet
+     - caught at 59.2 dB (ss_hot); no prediction yet
    * - DR-7, cell names of the two variants
      - Both variants and the modulator used the cell name ``sweda_ota``. The
        extracted netlists and reports of one variant would overwrite the
@@ -136,7 +136,7 @@ sections Verification and Studies outside CI.
        and the modulator uses ``sweda_ota_c2p``.
      - Two report.json files, one per variant, each with its own extracted
        netlist.
-     - not run yet
+     - c2p only
    * - DR-8, VGS bar without a VDS axis
      - Without a VDS axis in the tables, a clean design's VGS differs by 11
        to 20 mV (nfet) and 18 to 30 mV (pfet) between VDS of 0.4 V and
@@ -159,7 +159,7 @@ sections Verification and Studies outside CI.
      - The spec dict gets a slew entry. A tail of about 80 uA and sinks of
        about 85 uA, about 210 uA in all, reach 33 V/us.
      - The ``slew`` bench against the 30 V/us stretch row.
-     - not run yet
+     - sized (80 uA tail, 90 uA sinks); bench not built
    * - m-2, signal transfer function
      - A Boser-Wooley loop with two delaying integrators has an STF of z^-2,
        not the textbook z^-1 that the specification names.
@@ -184,7 +184,7 @@ sections Verification and Studies outside CI.
      - The ``tail_via_removed`` patch deletes the whole via site where the
        tail reaches the pair's common source.
      - The sign-off run with ``tail_via_removed``, which must fail LVS.
-     - not run yet
+     - caught by LVS
    * - m-5, language of the layout check
      - A layout check written in Python would share its language with the
        independent numpy checker, which the project keeps apart.
@@ -226,12 +226,15 @@ Each case is entered here once its shortest simulation has been run.
        the block at plus and minus 0.1 mV gives 68.4 dB.
      - The ``ac`` bench measures the switched capacitance at each corner from
        the VCM current in phase 1 less that in phase 2, and loads each output
-       with 1/(fs C) to VCM. The hand sizing counts the same load.
+       with 1/(fs C) to VCM. The hand sizing counts the same load. The layout
+       keeps the switched plates inside a compact CMFB cluster, because a
+       first layout put 100 fF of wiring on each left plate and took the
+       extracted gain down to 59.7 dB.
      - ``tests/ac.test`` (bench against the clocked transient within 1 dB,
        and against the hand calculation); the ``ac`` bench at nine corners.
        The swing bench is not built yet and carries the rule in its pending
        row.
-     - passed at tt
+     - passed at tt; extracted gain 65.2 to 68.4 dB over nine corners
    * - 2, real CMFB level never held to a limit
      - The case holds. With the CMFB clocked, the output common mode settles
        18 to 21 mV above VCM over the nine corners. About 13 mV comes from the
@@ -244,4 +247,4 @@ Each case is entered here once its shortest simulation has been run.
        ``cm_settle`` (at most 32 cycles).
      - The ``cmfb`` bench at nine corners. The swing and loop benches are not
        built yet and carry the rule in their pending rows.
-     - passed on the schematic
+     - passed; extracted error 5.7 to 11.1 mV, settling 20 to 26 cycles

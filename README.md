@@ -31,7 +31,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | target | does |
 |---|---|
 | `make netlist` | copies the sizes to `build/ota/VARIANT/sizes.tcl` and writes `sweda_ota_VARIANT.spice` |
-| `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` |
+| `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF |
+| `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
 | `make unit` | the tcltest files under `tests/` |
 
@@ -50,6 +51,24 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
 
 The project's own rows are `cm_error` (at most 30 mV) and `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench).
+
+## Layout
+
+`layout/ota.tcl` draws the block with the kit's Magic device generators from the same sizes and topology as the netlist. The block has three rows. The NMOS cascodes and the interdigitated fold sinks face up from the bottom. The middle row holds the PMOS cascodes in their own wells, the CMFB cluster, and the common-centroid input pair in its own n-well with an n-tap guard ring on TAIL inside a p-tap ring. The PMOS sources, the tail and the PMOS bias face down from the top. The CMFB cluster keeps the switched-capacitor plates inside itself, because every femtofarad on a left plate is switched onto an output each cycle. Metal 1 and metal 3 run horizontally, metal 2 and metal 4 vertically, and every port is labelled on metal 3 in the top cell.
+
+## Faults
+
+Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project before it rebuilds what the patch touches. A fault that is not caught stays in `signoff/pending` with what was seen.
+
+| fault | planted change | must fail |
+|---|---|---|
+| cascode_min_l | every cascode length, the bias replicas too, at 0.5 um | spec:gain |
+| tail_half | two tail instances of four | spec:ugf |
+| out_short_cascode | OUTP on the FOLDP track over the NMOS cascodes | lvs |
+| tail_via_removed | the via site where TAIL reaches the pair's common source | lvs |
+| spacing_cut | one gate bar of the VCN diode under metal 1 spacing | drc |
+| guard_ring_deleted | the pair's guard ring | the layout check (`make layout-check`, not built yet) |
+| swap_ss_ff | ss and ff table lookups swapped | spec:vgs_prediction (tables and sizer not built yet) |
 
 ## Open items
 

@@ -60,13 +60,15 @@ The output common mode settles within 1% of a VCM step in about 20 clock cycles.
 
 ## Simulated figures
 
-The figures below come from `signoff sim signoff/ota.toml BENCH --schematic` on the schematic at all nine corners. The extracted figures are in the sign-off report.
+The schematic figures come from `signoff sim signoff/ota.toml BENCH --schematic` and the extracted ones from `signoff run signoff/ota.toml`, both at all nine corners. Each entry is the worst corner.
 
-| figure | worst | corner |
+| figure | schematic | extracted |
 |---|---|---|
-| gain | 66.2 dB | ss_hot |
-| UGF | 31.7 MHz | ss_hot |
-| phase margin | 84.1 deg | ff_hot |
-| supply current | 234 uA | ff_cold |
-| settled output common mode error | 20.9 mV | fs_hot |
-| CMFB settling | 21 cycles | ff_hot |
+| gain | 66.2 dB (ss_hot) | 65.2 dB (ss_hot) |
+| UGF | 31.7 MHz (ss_hot) | 30.8 MHz (ss_hot) |
+| phase margin | 84.1 deg (ff_hot) | 80.1 deg (ff_hot) |
+| supply current | 234 uA (ff_cold) | 234 uA (fs_cold) |
+| settled output common mode error | 20.9 mV (fs_hot) | 11.1 mV (fs_hot) |
+| CMFB settling | 21 cycles (ff_hot) | 26 cycles (sf_hot) |
+
+The extracted common-mode error is smaller than the schematic's. A likely cause is the wiring on the CMFB node (about 80 fF), which shares the charge that the right-plate switches inject, but no separate run has isolated it.
