@@ -4,10 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sweda bench.tcl]
 namespace import ::sweda::bench::*
 
-set variant [lindex $argv 0]
-if {$variant eq ""} {
-    error "usage: tclsh benches/supply.tcl VARIANT"
-}
+set variant [variant supply $argv]
 set spec [spec $variant]
 set period [period $spec]
 set vicm [dict get $spec vicm]

@@ -1092,8 +1092,8 @@ proc ::sweda::layout::route {plan} {
     }
 
     # Tracks over the span of their stubs and trunks. Only packed tracks are
-    # checked against each other, so that a track shared by hand can join
-    # two nets on purpose.
+    # checked against each other, so that a track shared in a written order
+    # can join two nets on purpose.
     set half [expr {[Rule track_width] / 2.0}]
     set packed {}
     dict for {key xs} $reach {

@@ -35,7 +35,7 @@ proc OperatingPoint {folder cm} {
     return [::sweda::bench::run handop [::sweda::bench::deck "hand op" $body $control] $names]
 }
 
-# Gain and UGF by hand from the device values
+# Hand calculation of gain and UGF
 proc Hand {op rsc} {
     set gm [expr {4 * [dict get $op pair_2_gm]}]
     set fold [expr {6 * [dict get $op sink_1_gds] + 3 * [dict get $op sink_cmfb_1_gds] + 4 * [dict get $op pair_2_gds]}]

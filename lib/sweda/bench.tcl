@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite setting spec dut sources period clocks phases ideal_cmfb deck run samples at phase_mean settled_cm figure
+    namespace export finite variant setting spec dut sources period clocks phases ideal_cmfb deck run samples at phase_mean settled_cm figure
 }
 
 # Sign-off setting from the environment
@@ -19,6 +19,14 @@ proc ::sweda::bench::finite {value} {
         return 0
     }
     return [expr {$value == $value && abs($value) != Inf}]
+}
+
+# Variant named on a bench's command line
+proc ::sweda::bench::variant {bench arguments} {
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh benches/$bench.tcl VARIANT"
+    }
+    return [lindex $arguments 0]
 }
 
 # Spec dict of a variant

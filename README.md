@@ -2,7 +2,7 @@
 
 SWEDA sizes the loop OTA of a second-order switched-capacitor delta-sigma modulator on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) at 3.3 V. From a sizes dict it writes the ngspice netlist of a fully differential folded-cascode OTA with a switched-capacitor CMFB, draws the layout in Magic and hands the block to `signoff`, which runs DRC, LVS and extraction and holds the extracted block to the specification at every corner.
 
-The OTA in this release is the c2p variant (2 pF per side), sized by hand. Its sizes are in `specs/ota_c2p_sizes.tcl` and the hand calculation behind them is in `doc/hand_sizing.md`.
+The OTA in this release is the c2p variant (2 pF per side), with hand sizes. They are in `specs/ota_c2p_sizes.tcl` and the hand calculation behind them is in `doc/hand_sizing.md`.
 
 ## Tools you need
 
