@@ -50,7 +50,7 @@ misses:
 test:
 	tclsh tests/all.tcl
 	$(MAKE) netlist layout VARIANT=c2p
-	signoff run signoff/ota.toml -D variant=c2p; status=$$?; \
+	signoff run signoff/ota.toml -D variant=c2p -v; status=$$?; \
 		$(MAKE) --no-print-directory pending misses; exit $$status
 
 clean:

@@ -70,6 +70,19 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | guard_ring_deleted | the pair's guard ring | the layout check (`make layout-check`, not built yet) |
 | swap_ss_ff | ss and ff table lookups swapped | spec:vgs_prediction (tables and sizer not built yet) |
 
+## Run times
+
+These times were taken once on an 8-core machine. Each bench time is one run at tt on the schematic.
+
+| run | time |
+|---|---|
+| `ac` bench | 23 s |
+| `supply` bench | 12 s |
+| `cmfb` bench | 26 s |
+| unit tests (`make unit`) | 1.5 min |
+| `make layout` | 2 s |
+| `.ci/run` from a clean clone | 10 min 52 s |
+
 ## Open items
 
 `signoff/pending` lists every row, cell and fault that is not met yet, with its reason. A row is removed only when its item passes. `tests/misses` lists self-made test cases that fail and are kept.
