@@ -30,7 +30,7 @@ run cmstep [deck "cmfb: VCM step" $body $control] {}
 set points [samples [file join [setting DIR] cmstep.txt]]
 
 # Settled level before the step
-set before [settled_cm [lrange $points 0 end] $period $settled]
+set before [settled_cm $points $period $settled]
 set error_mv [expr {abs($before - $vcm) * 1e3}]
 
 # Cycles to settle within 1% of the step and stay there

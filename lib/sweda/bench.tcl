@@ -50,7 +50,6 @@ proc ::sweda::bench::dut {variant} {
 
 # Supply, bias, references and loads
 proc ::sweda::bench::sources {spec {vcm_ac 0}} {
-    set vicm [dict get $spec vicm]
     set lines {}
     lappend lines "Vdd vdd 0 {vdd}"
     lappend lines "Ib vdd ibias [dict get $spec ibias_ua]u"
