@@ -19,8 +19,12 @@ set cycles 128
 set body [join [list [dut $variant] [sources $spec] [clocks $spec] $inputs \
     [ideal_cmfb [dict get $spec vcm] release]] \n]
 set stop [expr {$cycles * $period}]
-set control "tran 1n ${stop}n\nlet vocm = (v(outp) + v(outn)) / 2\nwrdata cm.txt vocm"
-run settle [deck "ac: clocked common mode" $body $control] {}
+set control [join [list \
+    "tran 1n ${stop}n" \
+    "meas tran bias_v find v(ibias) at=${stop}n" \
+    "let vocm = (v(outp) + v(outn)) / 2" \
+    "wrdata cm.txt vocm"] \n]
+biased ac [run settle [deck "ac: clocked common mode" $body $control] {bias_v}]
 
 set vocm [settled_cm [samples [file join [setting DIR] cm.txt]] $period $cycles]
 
@@ -69,9 +73,7 @@ set control [join [list \
     "let pm_deg = 180 + phase_at_ugf" \
     "print ugf_mhz pm_deg"] \n]
 set open [run open [deck "ac: open loop" $body $control] {bias_v gain_db ugf_mhz pm_deg}]
-if {[dict get $open bias_v] < 0.7} {
-    error "ac: the bias did not start, IBIAS sits at [dict get $open bias_v] V"
-}
+biased ac $open
 
 figure gain_db [dict get $open gain_db]
 figure ugf_mhz [dict get $open ugf_mhz]

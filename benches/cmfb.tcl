@@ -24,9 +24,10 @@ set body [join [list [dut $variant] \
     [ideal_cmfb $vcm release]] \n]
 set control [join [list \
     "tran 1n [expr {$cycles * $period}]n" \
+    "meas tran bias_v find v(ibias) at=[expr {$cycles * $period}]n" \
     "let vocm = (v(outp) + v(outn)) / 2" \
     "wrdata cmstep.txt vocm"] \n]
-run cmstep [deck "cmfb: VCM step" $body $control] {}
+biased cmfb [run cmstep [deck "cmfb: VCM step" $body $control] {bias_v}]
 set points [samples [file join [setting DIR] cmstep.txt]]
 
 # Settled level before the step

@@ -21,9 +21,11 @@ set body [join [list [dut $variant] [sources $spec] [clocks $spec] \
     [ideal_cmfb [dict get $spec vcm] release]] \n]
 set control [join [list \
     "tran 1n [expr {$cycles * $period}]n" \
+    "meas tran bias_v find v(ibias) at=[expr {$cycles * $period}]n" \
     "meas tran supply_a avg i(vdd) from=[expr {$first * $period}]n to=[expr {$cycles * $period}]n" \
     "let current_ua = -supply_a * 1e6" \
     "print current_ua"] \n]
-set run [run supply [deck "supply: clocked current" $body $control] {current_ua}]
+set run [run supply [deck "supply: clocked current" $body $control] {bias_v current_ua}]
+biased supply $run
 
 figure current_ua [dict get $run current_ua]

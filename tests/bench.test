@@ -456,7 +456,8 @@ proc StepLevels {before after offsets} {
 
 # Run the cmfb bench on a step response
 proc Step {before after offsets} {
-    return [Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 [StepLevels $before $after $offsets]]]]]
+    return [Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 [StepLevels $before $after $offsets]]] \
+        cmstep.print "bias_v = 1.1\n"]]
 }
 
 # Count settle cycles of a step response
@@ -514,27 +515,53 @@ test cmfb-step-sizes {a response 20% off the step fails, just inside passes} -bo
 test cmfb-moving-before {a level still moving before the step fails} -body {
     set levels [StepLevels 1.51 1.61 {-0.05}]
     set levels [lreplace $levels 80 95 {*}[lrepeat 16 1.5106]]
-    Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 $levels]]]
+    Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 $levels]] cmstep.print "bias_v = 1.1\n"]
 } -returnCodes error -match glob -result {*has not settled*}
 
 test cmfb-moving-after {a level still moving at the end fails} -body {
     set levels [StepLevels 1.51 1.61 {-0.05}]
     set levels [lreplace $levels 144 159 {*}[lrepeat 16 1.6094]]
-    Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 $levels]]]
+    Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 $levels]] cmstep.print "bias_v = 1.1\n"]
 } -returnCodes error -match glob -result {*has not settled*}
 
 test cmfb-no-wave {no waveform from the run fails} -body {
-    Stand cmfb {}
+    Stand cmfb [dict create cmstep.print "bias_v = 1.1\n"]
 } -returnCodes error -match glob -result {*no data file*cmstep.txt*}
 
 test cmfb-short-wave {a waveform that stops early fails} -body {
-    Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 [lrange [StepLevels 1.51 1.61 {-0.05}] 0 149]]]]
+    Stand cmfb [dict create cmstep.wave [WaveText [Levels 1000 [lrange [StepLevels 1.51 1.61 {-0.05}] 0 149]]] \
+        cmstep.print "bias_v = 1.1\n"]
 } -returnCodes error -match glob -result {*past the last sample*}
+
+test cmfb-bias {an IBIAS level just under 0.7 V at the end of the run fails, just over passes} -body {
+    set outcomes {}
+    foreach bias {0.69 0.71} {
+        set files [dict create cmstep.wave [WaveText [Levels 1000 [StepLevels 1.51 1.61 {-0.05}]]] \
+            cmstep.print "bias_v = $bias\n"]
+        set failed [catch {Stand cmfb $files} message]
+        lappend outcomes $bias [expr {$failed && [string match "*bias did not start*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {0.69 fails 0.71 passes}
+
+test supply-bias {a supply run whose bias did not start fails, however low its current} -body {
+    set outcomes {}
+    foreach bias {0.69 0.71} {
+        set failed [catch {Stand supply [dict create supply.print "bias_v = $bias\ncurrent_ua = 12.0\n"]} message]
+        lappend outcomes $bias [expr {$failed && [string match "*bias did not start*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {0.69 fails 0.71 passes}
+
+test supply-not-printed {a supply run that prints no bias level fails} -body {
+    Stand supply [dict create supply.print "current_ua = 230.0\n"]
+} -returnCodes error -match glob -result {*printed no bias_v*}
 
 # Files of an ac run
 proc AcFiles {c1 c2 open} {
     return [dict create \
         settle.wave [WaveText [Levels 1000 [lrepeat 128 1.52]]] \
+        settle.print "bias_v = 1.1\n" \
         load.print "c1 = $c1\nc2 = $c2\n" \
         open.print $open]
 }

@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec dut sources period clocks phases ideal_cmfb deck run samples at phase_mean settled_cm figure
+    namespace export finite variant setting spec dut sources period clocks phases ideal_cmfb deck run samples at phase_mean settled_cm biased figure
 }
 
 # Sign-off setting from the environment
@@ -244,6 +244,17 @@ proc ::sweda::bench::settled_cm {points period_ns cycles} {
             [format %.4f $early] V, then [format %.4f $late] V"
     }
     return $late
+}
+
+# Guard against a starved bias
+#
+# A DC point with IBIAS far under its diode voltage leaves the block dead,
+# and a dead block reads as a low supply current or a quiet output.
+proc ::sweda::bench::biased {bench figures} {
+    set level [dict get $figures bias_v]
+    if {$level < 0.7} {
+        error "$bench: the bias did not start, IBIAS sits at $level V"
+    }
 }
 
 proc ::sweda::bench::figure {name value} {

@@ -50,6 +50,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 
 The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
 
+Every bench also reads the IBIAS voltage and fails when it lies under 0.7 V, because a DC point with a starved bias leaves the block dead and its figures would read as a low current or a quiet output.
+
 The project's own rows are `cm_error` (at most 30 mV) and `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench).
 
 ## Layout
