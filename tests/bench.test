@@ -351,6 +351,11 @@ test run-ignored-line {a resistor line ngspice ignores for want of a value fails
     ::sweda::bench::run ignored [::sweda::bench::deck divider "$divider\nR3 mid 0" $half] half
 } -returnCodes error -match glob -result {bench:*}
 
+test run-error-line {an Error line in the log fails, though every figure is printed} -body {
+    set control "op\nlet probe = @m.xnone.mnone\[gm\]\nlet half = v(mid)\nprint half"
+    ::sweda::bench::run errorline [::sweda::bench::deck divider $divider $control] half
+} -returnCodes error -match glob -result {bench: errorline: Error*}
+
 test run-failed-meas {a measurement ngspice can't make fails} -body {
     set control "tran 1n 4n\nmeas tran cross when v(mid)=2\nprint cross"
     ::sweda::bench::run meas [::sweda::bench::deck divider $divider $control] cross

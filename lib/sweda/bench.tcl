@@ -150,7 +150,7 @@ proc ::sweda::bench::run {name text expected} {
         error "bench: ngspice failed on $name: [string range $message 0 400]"
     }
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line]
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]
                 || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|meas.*failed} $line]
                 || [regexp -nocase {ignored!|not a valid .* line} $line]} {
             error "bench: $name: $line"
