@@ -5,9 +5,35 @@ OTA := build/ota/$(VARIANT)
 CELL := sweda_ota_$(VARIANT)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout views signoff unit test pending misses clean
+TABLES := build/tables
+DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
+CORNERS := tt ss ff sf fs
+TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
+
+.PHONY: all tables charts doc-charts slice netlist layout views signoff unit test pending misses clean
 
 all: netlist layout
+
+# Device tables, one per device and corner
+$(TABLE_FILES) &: lib/sweda/tables.tcl bin/sweda
+	bin/sweda tables $(TABLES)
+
+tables: $(TABLE_FILES)
+
+# Charts of the tables at tt, 27 C and VDS 0.8 V
+charts: tables
+	bin/sweda charts $(TABLES) build/charts
+
+# Charts of the user guide
+doc-charts: charts
+	mkdir -p doc/charts
+	cp build/charts/*.png doc/charts/
+
+# Slice of the tables for the unit tests
+slice:
+	bin/sweda tables -corners tt -temps "0 27" -lengths "0.5 0.6" -vds "0.3 0.8" -vgs "0.6 1.6 0.01" build/slice
+	mkdir -p tests/cases/tables
+	cp build/slice/*_tt.csv tests/cases/tables/
 
 # Sizes and netlist
 $(OTA)/sizes.tcl: specs/ota_$(VARIANT)_sizes.tcl
@@ -46,8 +72,9 @@ misses:
 	@echo "== tests/misses"
 	@cat tests/misses
 
-# Whole test: unit tests, build, sign-off, open items
+# Whole test: tables, unit tests, build, sign-off, open items
 test:
+	$(MAKE) tables charts
 	tclsh tests/all.tcl
 	$(MAKE) netlist layout VARIANT=c2p
 	signoff run signoff/ota.toml -D variant=c2p -v; status=$$?; \

@@ -4,6 +4,8 @@ SWEDA sizes the loop OTA of a second-order switched-capacitor delta-sigma modula
 
 The OTA in this release is the c2p variant (2 pF per side), with hand sizes. They are in `specs/ota_c2p_sizes.tcl` and the hand calculation behind them is in `doc/hand_sizing.md`.
 
+The device tables give gm/ID data of both devices at the five process corners, swept by ngspice, for the sizer of a later release. `doc/tables.md` is their user guide.
+
 ## Tools you need
 
 | tool | use |
@@ -11,16 +13,18 @@ The OTA in this release is the c2p variant (2 pF per side), with hand sizes. The
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
 | Tcl 8.6 | the flow, the benches and the unit tests (tcltest) |
 | ngspice 45 | every simulation |
+| gnuplot | the charts of the device tables |
 | Magic 8.3 | the layout script |
 | netgen, KLayout | called by `signoff` |
 | the sky130A PDK under `$PDK_ROOT` | models, Magic device generators, DRC rules |
 
-`.ci/run` installs Tcl and make from Debian's packages where they are missing, and stops with a message if one of the other tools is not on the PATH.
+`.ci/run` installs Tcl, make and gnuplot (gnuplot-nox) from Debian's packages where they are missing, and stops with a message if one of the other tools is not on the PATH.
 
 ## Set-up commands
 
     make          # netlist and layout of the c2p OTA under build/ota/c2p/
-    make test     # unit tests, netlist, layout, a whole signoff run, then the open items
+    make tables   # device tables under build/tables/
+    make test     # tables, charts, unit tests, netlist, layout, a whole signoff run, then the open items
 
 `make test` fails when `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
 
@@ -30,6 +34,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 
 | target | does |
 |---|---|
+| `make tables` | sweeps both devices at tt, ss, ff, sf and fs and writes `build/tables/DEVICE_CORNER.csv` |
+| `make charts` | draws the charts of the tt tables into `build/charts/` |
+| `make doc-charts` | copies the charts to `doc/charts/`, where the user guide shows them |
+| `make slice` | writes the small tables in `tests/cases/tables/` that the unit tests read |
 | `make netlist` | copies the sizes to `build/ota/VARIANT/sizes.tcl` and writes `sweda_ota_VARIANT.spice` |
 | `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF |
 | `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
@@ -70,18 +78,20 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | tail_via_removed | the via site where TAIL reaches the pair's common source | lvs |
 | spacing_cut | one gate bar of the VCN diode under metal 1 spacing | drc |
 | guard_ring_deleted | the pair's guard ring | the layout check (`make layout-check`, not built yet) |
-| swap_ss_ff | ss and ff table lookups swapped | spec:vgs_prediction (tables and sizer not built yet) |
+| swap_ss_ff | ss and ff table lookups swapped | spec:vgs_prediction (sizer not built yet) |
 
 ## Run times
 
-These times were taken once on an 8-core machine. Each bench time is one run at tt on the schematic.
+These times were taken once on an 8-core machine. Each bench time is one run at tt on the schematic. The table times are a benchmark, not a timed test.
 
 | run | time |
 |---|---|
+| `make tables`, five corners | 19.6 s |
+| `make tables` under `taskset -c 0,1` | 34 s |
 | `ac` bench | 23 s |
 | `supply` bench | 12 s |
 | `cmfb` bench | 26 s |
-| unit tests (`make unit`) | 1.5 min |
+| unit tests (`make unit`) | 1 min 45 s |
 | `make layout` | 2 s |
 | `.ci/run` from a clean clone | 10 min 52 s |
 
@@ -94,10 +104,10 @@ These times were taken once on an 8-core machine. Each bench time is one run at 
 | folder | holds |
 |---|---|
 | `bin/` | `sweda`, the command-line entry |
-| `lib/sweda/` | the Tcl library: netlist writer, bench helpers |
+| `lib/sweda/` | the Tcl library: device tables and their charts, netlist writer, bench helpers |
 | `specs/` | spec dicts and hand sizes |
 | `layout/` | the Magic Tcl layout script |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | hand sizing, design review table |
-| `tests/` | tcltest files, `misses` |
+| `doc/` | device tables, hand sizing, design review table |
+| `tests/` | tcltest files, `cases/` (the table slice), `misses` |
