@@ -6,7 +6,9 @@ row per finding. Each row gives the case that failed, how the plan was changed
 for it, and the test or run that must show the change holds. You can read the
 status column to see which findings are settled. A row is updated when the
 test that covers it lands in the repository. Figures in the status column
-come from the ``signoff run signoff/ota.toml`` of the OTA first cut.
+come from the ``signoff run signoff/ota.toml`` of the OTA first cut, except
+the DR-8 shift, which comes from a lookup in the tables that ``make tables``
+builds.
 
 The review names a covering test for each serious finding only. For the minor
 findings, the test or run given here is taken from the SWEDA architecture,
@@ -151,7 +153,9 @@ sections Verification and Studies outside CI.
        corners and is written down with that measurement.
      - The ``predict`` bench at nine corners. The ``swap_ss_ff`` fault
        caught by the VGS prediction row.
-     - not run yet
+     - Tables built with VDS from 0.2 to 3.3 V. The ss to ff VGS shift of a
+       10/1 um nfet at 20 uA and 27 C is 74.1 mV (``doc/tables.md``). The
+       ``predict`` bench is not run yet.
    * - m-1, slew rate of the hand cut
      - The fold sinks carry less current than the tail, so the hand cut
        slews at about 19 to 21 V/us, short of the 30 V/us stretch row.

@@ -10,7 +10,7 @@ This writes `build/tables/DEVICE_CORNER.csv`, for example `build/tables/nfet_g5v
 
 One worker process is started for each corner. It runs one ngspice deck, which loads the models once, holds every length of both devices as its own instance, and sweeps VGS once for each temperature and VDS. The temperature is changed between sweeps with `option temp`, without a reload. The worker then writes the two tables of its corner. Each worker has its own folder under `build/tables/run/CORNER/` with its deck and logs. A progress line is printed as each corner ends.
 
-On this machine (8 cores) a full build of the five corners took 19.6 s, measured once with `bin/sweda tables build/tables`. Each worker spent about 10 s in ngspice and the rest reading its sweeps and writing its tables.
+On this machine (8 cores) a full build of the five corners took 19.6 s in its first run and 12.3 s inside a clean-clone `.ci/run`, and 34 s under `taskset -c 0,1`. Most of each worker's time is spent in ngspice, the rest reading its sweeps and writing its tables.
 
 ## The device and the grid
 
