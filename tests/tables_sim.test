@@ -265,7 +265,7 @@ test sim-hot {tt at 70 C, set by option temp in the table deck and by .temp in t
     Misses $tables tt 70
 } -result {}
 
-# Planted: the PMOS current and gm/ID written with the kit's sign
+# Planted: the PMOS current and gm/ID written as the current into the drain
 proc FlipPmos {folder} {
     foreach path [glob -directory $folder pfet_*.csv] {
         set channel [open $path r]

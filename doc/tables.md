@@ -81,10 +81,10 @@ This draws the charts below into `build/charts/` from the tt tables at 27 C and 
 | cgg, cgd, cgs | 1% | 0.12% at most | 0.18% at most |
 | cdb, csb, vth, vdsat | 1% | 0.00% | 0.00% |
 
-The figures are from one run of `tclsh tests/tables_sim.test`. The same bars hold at ss and ff at 27 C and at tt at 70 C, where the table deck sets the temperature with `option temp` and the direct deck with `.temp`. The fT of the table lies 6 to 7% under the current-gain crossing because the drain current also carries the transcapacitance cdg, which gm / (2 pi cgg) leaves out. A set of tables with the PMOS current written with the kit's sign, or with the ss and ff files exchanged, fails these comparisons, and both are planted in the same test.
+The figures are from one run of `tclsh tests/tables_sim.test`. The same bars hold at ss and ff at 27 C and at tt at 70 C, where the table deck sets the temperature with `option temp` and the direct deck with `.temp`. The fT of the table lies 6 to 7% under the current-gain crossing because the drain current also carries the transcapacitance cdg, which gm / (2 pi cgg) leaves out. A set of tables with the PMOS current written as the current into the drain (negative, with a negative gm/ID), or with the ss and ff files exchanged, fails these comparisons, and both are planted in the same test.
 
-The junction columns include the sidewall along the gate edge, which the kit's model counts even with no drawn diffusion. For the PMOS that part is about a third of the junction.
+The junction columns include the sidewall along the gate edge, which the kit's model counts even with no drawn diffusion. In one direct AC run made for this guide, which compared copies with and without drawn diffusion, that part was about a third of the PMOS junction and a twelfth of the NMOS one.
 
 ## Spread between ss and ff
 
-A 10/1 um NMOS drawn as two 5 um fingers at 20 uA and 27 C needs 1.0108 V of VGS at ss and 0.9367 V at ff (VDS = 0.8 V), 74.1 mV apart. The shift is 73.9 mV at VDS = 0.3 V and 74.4 mV at 1.65 V. Its gm is 189.3 uS at ss and 193.8 uS at ff, 207.1 uS at tt and 0 C and 171.1 uS at tt and 70 C. A single 10 um finger gives 198.5 uS and 202.4 uS at ss and ff in a direct run, so the finger width moves gm by about 5% at a fixed current through the model's bins. A lookup with ss and ff exchanged therefore moves VGS by about 74 mV and gm by about 2%.
+A 10/1 um NMOS drawn as two 5 um fingers at 20 uA and 27 C needs 1.0108 V of VGS at ss and 0.9367 V at ff (VDS = 0.8 V), 74.1 mV apart. The shift is 73.9 mV at VDS = 0.3 V and 74.4 mV at 1.65 V. Its gm is 189.3 uS at ss and 193.8 uS at ff, 207.1 uS at tt and 0 C and 171.1 uS at tt and 70 C. A single 10 um finger gives 198.5 uS and 202.4 uS at ss and ff in a direct DC sweep made for this guide, so the finger width moves gm by about 5% at a fixed current through the model's bins. A lookup with ss and ff exchanged therefore moves VGS by about 74 mV and gm by about 2%.
