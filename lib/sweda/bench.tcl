@@ -130,6 +130,19 @@ proc ::sweda::bench::deck {title body control} {
     return "* $title\n.include $header\n.include $netlist\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
 }
 
+# Lines of an ngspice log that void its run
+proc ::sweda::bench::errors {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]
+                || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|meas.*failed} $line]
+                || [regexp -nocase {could not find|unknown subckt|ignored!|not a valid .* line} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
 # Run one deck in the run folder; returns the printed figures
 proc ::sweda::bench::run {name text expected} {
     set folder [file normalize [setting DIR]]
@@ -149,12 +162,9 @@ proc ::sweda::bench::run {name text expected} {
     if {$failed} {
         error "bench: ngspice failed on $name: [string range $message 0 400]"
     }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line]
-                || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|meas.*failed} $line]
-                || [regexp -nocase {ignored!|not a valid .* line} $line]} {
-            error "bench: $name: $line"
-        }
+    set errors [errors $output]
+    if {[llength $errors]} {
+        error "bench: $name: [lindex $errors 0]"
     }
 
     set figures {}

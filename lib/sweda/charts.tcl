@@ -53,8 +53,6 @@ proc ::sweda::charts::Data {device corner temp vds path} {
 
 # Draw the charts of every device; returns the PNG paths
 proc ::sweda::charts::draw {tables out args} {
-    variable charts
-    variable fields
     set options [dict merge {corner tt temp 27 vds 0.8} $args]
     dict with options {}
     if {[auto_execok gnuplot] eq ""} {

@@ -1,5 +1,7 @@
 # Device tables of the thick-oxide devices
 
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
 namespace eval ::sweda::tables {
     namespace export devices corners columns axes library build load grid lookup folder
 
@@ -425,19 +427,12 @@ proc ::sweda::tables::Drain {name channel out} {
     lappend Finished $name
 }
 
-# Lines of an ngspice log that void a run
+# Lines of an ngspice log that void its run
 proc ::sweda::tables::LogErrors {log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line]
-                || [regexp -nocase {could not find|no such vector|timestep too small|aborted|unknown subckt} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
+    return [::sweda::bench::errors $text]
 }
 
 proc ::sweda::tables::Processors {} {
