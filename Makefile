@@ -10,7 +10,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice netlist layout views signoff unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget netlist layout views signoff unit test pending misses clean
 
 all: netlist layout
 
@@ -34,6 +34,10 @@ slice:
 	bin/sweda tables -corners tt -temps "0 27" -lengths "0.5 0.6" -vds "0.3 0.8" -vgs "0.6 1.6 0.01" build/slice
 	mkdir -p tests/cases/tables
 	cp build/slice/*_tt.csv tests/cases/tables/
+
+# Loop budget, printed, and the OTA limits for the sizer
+budget:
+	bin/sweda budget build/budget
 
 # Sizes and netlist
 $(OTA)/sizes.tcl: specs/ota_$(VARIANT)_sizes.tcl
@@ -74,7 +78,7 @@ misses:
 
 # Whole test: tables, unit tests, build, sign-off, open items
 test:
-	$(MAKE) tables charts
+	$(MAKE) tables charts budget
 	tclsh tests/all.tcl
 	$(MAKE) netlist layout VARIANT=c2p
 	signoff run signoff/ota.toml -D variant=c2p -v; status=$$?; \

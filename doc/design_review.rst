@@ -8,7 +8,7 @@ status column to see which findings are settled. A row is updated when the
 test that covers it lands in the repository. Figures in the status column
 come from the ``signoff run signoff/ota.toml`` of the OTA first cut, except
 the DR-8 shift, which comes from a lookup in the tables that ``make tables``
-builds.
+builds, and the DR-3 and m-2 figures, which ``make budget`` prints.
 
 The review names a covering test for each serious finding only. For the minor
 findings, the test or run given here is taken from the SWEDA architecture,
@@ -80,7 +80,11 @@ sections Verification and Studies outside CI.
        reach by analysis.
      - The budget's simulated SQNR within 1 dB of the numpy loop. The
        ``loop`` bench printing its noise shares and its SNDR at ss_hot.
-     - not run yet
+     - Budget covered: ``make budget`` prints the formula (100.2 dB) beside
+       the simulated loop (83.5 dB at -7 dBFS, 81.6 dB with the noise
+       budget spent), and the numpy checker matches it at every amplitude
+       (``checker-peak`` in ``tests/budget.test``). The ``loop`` bench is
+       not built yet.
    * - DR-4, SNDR from a single record
      - A 4096-point record has 16 bins in the 10 kHz band. Over 200 start
        offsets the ideal loop at -6 dBFS reads 83.9 +- 2.6 dB, and the peak
@@ -171,7 +175,10 @@ sections Verification and Studies outside CI.
      - The budget gives the textbook NTF (1-z^-1)^2 and STF z^-1 beside the
        loop's own z^-2, and the loop uses z^-2.
      - The budget printed by ``make budget``.
-     - not run yet
+     - Covered: ``make budget`` prints NTF (1-z^-1)^2, STF z^-1 and the
+       loop's z^-2, and derives the loop's own NTF and STF from its gains
+       (``transfer-gains`` in ``tests/budget.test``). The loop of the budget
+       uses z^-2, which the numpy checker confirms bit for bit.
    * - m-3, second integrator in phase 1
      - In phase 1 the second OTA drives about 0.5 pF with a feedback factor
        near 0.9. The loop then crosses over at 120 to 160 MHz with about

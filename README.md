@@ -6,25 +6,31 @@ The OTA in this release is the c2p variant (2 pF per side), with hand sizes. The
 
 The device tables give gm/ID data of both devices at the five process corners, swept by ngspice, for the sizer of a later release. `doc/tables.md` is their user guide.
 
+The loop budget simulates the ideal second-order modulator and turns its specification into limits on the OTA (gain, UGF, slew rate, swing, switch on-resistance and noise), which it writes for the sizer. `doc/budget.rst` is its user guide.
+
 ## Tools you need
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
 | Tcl 8.6 | the flow, the benches and the unit tests (tcltest) |
+| tcllib | FFT of the loop budget (`math::fourier`), command-line options (`cmdline`) |
+| Python 3 with numpy | the independent checker in `tests/check/`, and nothing else |
+| patch | applies the deliberate test bugs of the unit tests to copies |
 | ngspice 45 | every simulation |
 | gnuplot | the charts of the device tables |
 | Magic 8.3 | the layout script |
 | netgen, KLayout | called by `signoff` |
 | the sky130A PDK under `$PDK_ROOT` | models, Magic device generators, DRC rules |
 
-`.ci/run` installs Tcl, make and gnuplot (gnuplot-nox) from Debian's packages where they are missing, and stops with a message if one of the other tools is not on the PATH.
+`.ci/run` installs Tcl, tcllib, make, gnuplot (gnuplot-nox), numpy (python3-numpy) and patch from Debian's packages where they are missing, and stops with a message if one of the other tools is not on the PATH. The checker runs under `$PYTHON_EXE` when that Python has numpy, and under Debian's `/usr/bin/python3` otherwise.
 
 ## Set-up commands
 
     make          # netlist and layout of the c2p OTA under build/ota/c2p/
     make tables   # device tables under build/tables/
-    make test     # tables, charts, unit tests, netlist, layout, a whole signoff run, then the open items
+    make budget   # the loop budget, printed, and build/budget/ota_limits.tcl
+    make test     # tables, charts, budget, unit tests, netlist, layout, a whole signoff run, then the open items
 
 `make test` fails when `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
 
@@ -38,6 +44,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make charts` | draws the charts of the tt tables into `build/charts/` |
 | `make doc-charts` | copies the charts to `doc/charts/`, where the user guide shows them |
 | `make slice` | writes the small tables in `tests/cases/tables/` that the unit tests read |
+| `make budget` | prints the loop budget and writes `build/budget/ota_limits.tcl` and `budget.txt` |
 | `make netlist` | copies the sizes to `build/ota/VARIANT/sizes.tcl` and writes `sweda_ota_VARIANT.spice` |
 | `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF |
 | `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
@@ -88,10 +95,11 @@ These times were taken once on an 8-core machine. Each bench time is one run at 
 |---|---|
 | `make tables`, five corners | 12.3 s |
 | `make tables` under `taskset -c 0,1` | 34 s |
+| `make budget` | 7.6 s |
 | `ac` bench | 23 s |
 | `supply` bench | 12 s |
 | `cmfb` bench | 26 s |
-| unit tests (`make unit`) | 1 min 45 s |
+| unit tests (`make unit`) | 2 min 9 s |
 | `make layout` | 2 s |
 | `.ci/run` from a clean clone | 13 min 40 s |
 
@@ -104,10 +112,10 @@ These times were taken once on an 8-core machine. Each bench time is one run at 
 | folder | holds |
 |---|---|
 | `bin/` | `sweda`, the command-line entry |
-| `lib/sweda/` | the Tcl library: device tables and their charts, netlist writer, bench helpers |
-| `specs/` | spec dicts and hand sizes |
+| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, netlist writer, bench helpers |
+| `specs/` | spec dicts of the OTA and the modulator, and hand sizes |
 | `layout/` | the Magic Tcl layout script |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | device tables, hand sizing, design review table |
-| `tests/` | tcltest files, `cases/` (the table slice), `misses` |
+| `doc/` | device tables, loop budget, hand sizing, design review table |
+| `tests/` | tcltest files, `check/` (the numpy checker), `cases/` (the table slice, budget cases and test bugs), `misses` |
