@@ -280,7 +280,10 @@ fed from the first one's new state, and the checker rejects both.
 
 ``tests/budget_sim.test`` runs a 22 x 22 um MIM capacitor in ngspice at tt,
 at the low cap corner and at the high one (0.9825, 0.8648 and 1.1036 pF), and
-holds ``cap_low_ratio`` and ``cap_high_ratio`` to the ratios within 1%.
+holds ``cap_low_ratio`` and ``cap_high_ratio`` to the ratios within 1%. It
+also runs ``.noise`` on 1 kOhm into 1 pF at 300 K, which reads 64.35 uV
+against the budget's kT/C of 64.4 uV, and a 2 pF network that must miss that
+figure.
 
 What the budget leaves out
 --------------------------

@@ -8,7 +8,8 @@ status column to see which findings are settled. A row is updated when the
 test that covers it lands in the repository. Figures in the status column
 come from the ``signoff run signoff/ota.toml`` of the OTA first cut, except
 the DR-8 shift, which comes from a lookup in the tables that ``make tables``
-builds, and the DR-3 and m-2 figures, which ``make budget`` prints.
+builds, and the DR-1, DR-3 and m-2 figures, which ``make budget`` and
+``tests/budget_sim.test`` print.
 
 The review names a covering test for each serious finding only. For the minor
 findings, the test or run given here is taken from the SWEDA architecture,
@@ -41,7 +42,10 @@ sections Verification and Studies outside CI.
      - A tcltest on a 1 kOhm and 1 pF network (64.3 uV), with a doubled
        capacitor case that must fail. The ``loop`` bench printing its kT/C
        ratio at all nine corners.
-     - not run yet
+     - Tcltest in place: ``ktc-noise`` in ``tests/budget_sim.test`` reads
+       64.35 uV from ngspice against the budget's 64.4 uV, and the 2 pF case
+       fails. The budget counts 4kT/C1 over both phases on the low-corner
+       C1. The ``loop`` bench is not built yet.
    * - DR-2, exact count in the density row
      - The row passes only at 352 ones of 512, and the count is
        352 + 256 delta - delta_u1. In a numpy model of the loop, a gain of

@@ -101,7 +101,7 @@ These times were taken once on an 8-core machine. Each bench time is one run at 
 | `cmfb` bench | 26 s |
 | unit tests (`make unit`) | 2 min 9 s |
 | `make layout` | 2 s |
-| `.ci/run` from a clean clone | 13 min 40 s |
+| `.ci/run` from a clean clone | 12 min 31 s |
 
 ## Open items
 
