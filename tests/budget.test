@@ -355,6 +355,10 @@ test spec-negative-osr {a negative band fails as a spec key and as an OSR} -body
     list [SpecError {band_hz -10e3}] [catch {::sweda::budget::osr [dict replace $spec band_hz -10e3]} message] $message
 } -result {{budget: band_hz '-10e3' is not above 0} 1 {budget: OSR -128.0 from fs_hz 2.56e6 and band_hz -10e3 is not above 0}}
 
+test spec-zero-band {a band of 0 gives no OSR, with a message} -body {
+    list [catch {::sweda::budget::osr [dict replace $spec band_hz 0]} message] $message
+} -result {1 {budget: band_hz is 0, which gives no OSR}}
+
 test spec-order {the loop is second order only} -body {
     list [SpecError {order 3}] [SpecError {order 1}]
 } -result {{budget: order '3' is not supported (orders 0, 1, 2)} {budget: the loop is second order, not order 1}}

@@ -46,7 +46,7 @@ proc ::sweda::budget::transfer {coefficients f fs} {
         set imaginary [expr {$imaginary - $c * sin($k * $theta)}]
         incr k
     }
-    return [list [expr {hypot($real, $imaginary)}] [expr {atan2($imaginary, $real) * 180.0 / $pi}]]
+    return [Polar [list $real $imaginary]]
 }
 
 # NTF (1 - z^-1)^order
@@ -205,6 +205,9 @@ proc ::sweda::budget::example_96db {} {
 proc ::sweda::budget::osr {spec} {
     set fs [dict get $spec fs_hz]
     set band [dict get $spec band_hz]
+    if {$band == 0} {
+        error "budget: band_hz is 0, which gives no OSR"
+    }
     if {$fs / (2.0 * $band) <= 0} {
         error "budget: OSR [expr {$fs / (2.0 * $band)}] from fs_hz $fs and band_hz $band is not above 0"
     }
