@@ -3,6 +3,9 @@
 VARIANT ?= c2p
 OTA := build/ota/$(VARIANT)
 CELL := sweda_ota_$(VARIANT)
+SPEC := specs/ota_$(VARIANT).tcl
+LIMITS := build/budget/ota_limits.tcl
+SIZED := $(OTA)/sizes.tcl $(OTA)/$(CELL).spice $(OTA)/predicted.csv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 TABLES := build/tables
@@ -10,7 +13,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget netlist layout views signoff unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout views signoff report unit test pending misses clean
 
 all: netlist layout
 
@@ -39,15 +42,16 @@ slice:
 budget:
 	bin/sweda budget build/budget
 
-# Sizes and netlist
-$(OTA)/sizes.tcl: specs/ota_$(VARIANT)_sizes.tcl
-	mkdir -p $(OTA)
-	cp $< $@
+$(LIMITS): specs/modulator.tcl specs/ota_c2p.tcl lib/sweda/budget.tcl
+	bin/sweda budget build/budget
 
-$(OTA)/$(CELL).spice: $(OTA)/sizes.tcl lib/sweda/netlist.tcl bin/sweda
-	bin/sweda netlist $(OTA)/sizes.tcl $(VARIANT) $@
+# Sizes, netlist and predictions from the spec dict
+$(SIZED) &: $(SPEC) $(LIMITS) $(TABLE_FILES) lib/sweda/sizer.tcl lib/sweda/netlist.tcl lib/sweda/tables.tcl
+	bin/sweda size -limits $(LIMITS) $(SPEC) $(OTA)
 
-netlist: $(OTA)/$(CELL).spice
+size: $(SIZED)
+
+netlist: $(SIZED)
 
 # Layout
 $(OTA)/$(CELL).gds: $(OTA)/sizes.tcl layout/ota.tcl lib/sweda/netlist.tcl
@@ -55,6 +59,10 @@ $(OTA)/$(CELL).gds: $(OTA)/sizes.tcl layout/ota.tcl lib/sweda/netlist.tcl
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
 
 layout: $(OTA)/$(CELL).gds
+
+# Predicted beside simulated, from the last sign-off run
+report: $(OTA)/predicted.csv
+	bin/sweda report $(VARIANT)
 
 # Committed hand-over views
 views: layout
@@ -78,7 +86,7 @@ misses:
 
 # Whole test: tables, unit tests, build, sign-off, open items
 test:
-	$(MAKE) tables charts budget
+	$(MAKE) tables charts budget size
 	tclsh tests/all.tcl
 	$(MAKE) netlist layout VARIANT=c2p
 	signoff run signoff/ota.toml -D variant=c2p -v; status=$$?; \

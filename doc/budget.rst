@@ -28,8 +28,10 @@ The command prints the budget and writes two files:
 ========================== ===================================================
 file                       holds
 ========================== ===================================================
-``ota_limits.tcl``         a spec-dict fragment: ``vref_v`` and every limit,
-                           with a header naming the command and its inputs
+``ota_limits.tcl``         a spec-dict fragment: ``vref_v``, the noise band
+                           (``band_hz``, and ``noise_low_hz``, the lower edge
+                           of the lowest noise bin) and every limit, with a
+                           header naming the command and its inputs
 ``budget.txt``             the printed budget
 ========================== ===================================================
 

@@ -134,7 +134,10 @@ sections Verification and Studies outside CI.
        seen.
      - The sign-off run with ``cascode_min_l``, with the predicted fault-case
        gain beside it.
-     - caught at 59.2 dB (ss_hot); no prediction yet
+     - Sized OTA: not caught. The extracted gain with 0.5 um cascodes is
+       60.96 dB at fs_hot, and the sizer's predicted fault-case gain
+       (``gain_short_db``) is 61.9 dB there. The fault stays on the pending
+       list. The first cut's hand sizes were caught at 59.2 dB (ss_hot).
    * - DR-7, cell names of the two variants
      - Both variants and the modulator used the cell name ``sweda_ota``. The
        extracted netlists and reports of one variant would overwrite the
@@ -161,9 +164,12 @@ sections Verification and Studies outside CI.
        corners and is written down with that measurement.
      - The ``predict`` bench at nine corners. The ``swap_ss_ff`` fault
        caught by the VGS prediction row.
-     - Tables built with VDS from 0.2 to 3.3 V. The ss to ff VGS shift of a
-       10/1 um nfet at 20 uA and 27 C is 74.1 mV (``doc/tables.md``). The
-       ``predict`` bench is not run yet.
+     - Tables built with VDS from 0.2 to 3.3 V. The ``predict`` bench on the
+       extracted sized OTA gives a worst VGS error of 68.1 mV (ss_hot, the
+       VCN diode, 1.39 um wide against the tables' 5 um finger) and 12 to
+       26 mV on the other nets, so the ``vgs_prediction`` bar is 75 mV.
+       ``swap_ss_ff`` is caught at 126.9 mV (ss_hot). The gm and UGF
+       errors stay under 2.9% and 5.8%.
    * - m-1, slew rate of the hand cut
      - The fold sinks carry less current than the tail, so the hand cut
        slews at about 19 to 21 V/us, short of the 30 V/us stretch row.

@@ -1154,7 +1154,7 @@ proc ::sweda::layout::labels {plan} {
 proc ::sweda::layout::main {} {
     # Settings from the environment
     set variant [expr {[info exists ::env(SWEDA_VARIANT)] ? $::env(SWEDA_VARIANT) : "c2p"}]
-    set sizes_path [expr {[info exists ::env(SWEDA_SIZES)] ? $::env(SWEDA_SIZES) : "specs/ota_${variant}_sizes.tcl"}]
+    set sizes_path [expr {[info exists ::env(SWEDA_SIZES)] ? $::env(SWEDA_SIZES) : "build/ota/$variant/sizes.tcl"}]
     set out [expr {[info exists ::env(SWEDA_OUT)] ? $::env(SWEDA_OUT) : "build/ota/$variant"}]
     set top sweda_ota_$variant
 

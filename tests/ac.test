@@ -7,14 +7,23 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests benchenv.tcl]
 source [file join $root lib sweda bench.tcl]
 
-set sizes_path [file join $root specs ota_c2p_sizes.tcl]
+set sizes_path [file join $root build ota c2p sizes.tcl]
+if {![file exists $sizes_path]} {
+    error "ac.test: no $sizes_path; make size writes it"
+}
 set sizes [source $sizes_path]
 set spec [source [file join $root specs ota_c2p.tcl]]
 
+# Instances of a group on each side
+proc Count {group} {
+    return [dict get $::sizes [regsub {_[12]$} $group {}] count]
+}
+
 # Operating point of the bench's open-loop deck, device by device
 proc OperatingPoint {folder cm} {
-    set devices {
-        pair_2 p 4 sink_1 n 6 sink_cmfb_1 n 3 ncasc_1 n 1 pcasc_1 p 1 psrc_1 p 5
+    set devices {}
+    foreach {group kind} {pair_2 p sink_1 n sink_cmfb_1 n ncasc_1 n pcasc_1 p psrc_1 p} {
+        lappend devices $group $kind [Count $group]
     }
     set lines {}
     set names {}
@@ -37,12 +46,13 @@ proc OperatingPoint {folder cm} {
 
 # Hand calculation of gain and UGF
 proc Hand {op rsc} {
-    set gm [expr {4 * [dict get $op pair_2_gm]}]
-    set fold [expr {6 * [dict get $op sink_1_gds] + 3 * [dict get $op sink_cmfb_1_gds] + 4 * [dict get $op pair_2_gds]}]
+    set gm [expr {[Count pair_2] * [dict get $op pair_2_gm]}]
+    set fold [expr {[Count sink_1] * [dict get $op sink_1_gds] + [Count sink_cmfb_1] * [dict get $op sink_cmfb_1_gds]
+        + [Count pair_2] * [dict get $op pair_2_gds]}]
     set r6 [expr {1.0 / [dict get $op ncasc_1_gds]}]
     set down [expr {$r6 + (1.0 + ([dict get $op ncasc_1_gm] + [dict get $op ncasc_1_gmbs]) * $r6) / $fold}]
     set r8 [expr {1.0 / [dict get $op pcasc_1_gds]}]
-    set source [expr {1.0 / (5 * [dict get $op psrc_1_gds])}]
+    set source [expr {1.0 / ([Count psrc_1] * [dict get $op psrc_1_gds])}]
     set up [expr {$r8 + $source * (1.0 + [dict get $op pcasc_1_gm] * $r8)}]
     set rout [expr {1.0 / (1.0 / $up + 1.0 / $down + 1.0 / $rsc)}]
 

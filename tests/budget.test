@@ -558,7 +558,7 @@ test write-limits {the fragment sources to a dict with VREF and every limit} -bo
     set fragment [source $path]
     list [string match "# header line\n*" [Read $path]] [lsort [dict keys $fragment]] \
         [Near [dict get $fragment gain_db_min] [Limit gain_db_min] 0.01]
-} -result {1 {gain_db_min noise_nv_max noise_v2_max ron_ohm_max slew_vus_min swing_vpp_min ugf_mhz_min vref_v white_nv_max} 1}
+} -result {1 {band_hz gain_db_min noise_low_hz noise_nv_max noise_v2_max ron_ohm_max slew_vus_min swing_vpp_min ugf_mhz_min vref_v white_nv_max} 1}
 
 # Command line
 

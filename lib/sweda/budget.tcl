@@ -598,6 +598,7 @@ proc ::sweda::budget::limits {spec ota {rows ""}} {
         formula_db [sqnr_formula 2 $osr 1] \
         sweep $rows \
         band_hz $edge_hz \
+        noise_low_hz [expr {1.5 * $fs / [dict get $spec record]}] \
         transfers $transfers \
         sndr_row_db [dict get $spec sndr_db] \
         vref_v $vref \
@@ -702,6 +703,8 @@ proc ::sweda::budget::write_limits {budget path header} {
     }
     lappend lines "dict create \\"
     lappend lines "    vref_v [format %.4g [dict get $budget figures vref_v]] \\"
+    lappend lines "    band_hz [format %.6g [dict get $budget figures band_hz]] \\"
+    lappend lines "    noise_low_hz [format %.6g [dict get $budget figures noise_low_hz]] \\"
     dict for {name limit} [dict get $budget limits] {
         lappend lines "    $name [format %.4g [lindex $limit 0]] \\"
     }

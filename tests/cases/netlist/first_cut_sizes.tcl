@@ -1,4 +1,4 @@
-# Hand sizes of the c2p OTA
+# Test input: the hand sizes of the OTA first cut, a fixed case for the netlist writer
 
 # w is the finger width in um, nf the fingers of one instance, count the
 # instances repeated on each side or branch

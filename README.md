@@ -1,10 +1,10 @@
 # SWEDA
 
-SWEDA sizes the loop OTA of a second-order switched-capacitor delta-sigma modulator on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) at 3.3 V. From a sizes dict it writes the ngspice netlist of a fully differential folded-cascode OTA with a switched-capacitor CMFB, draws the layout in Magic and hands the block to `signoff`, which runs DRC, LVS and extraction and holds the extracted block to the specification at every corner.
+SWEDA sizes the loop OTA of a second-order switched-capacitor delta-sigma modulator on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) at 3.3 V. From a spec dict it sizes the devices from the tables, writes the ngspice netlist of a fully differential folded-cascode OTA with a switched-capacitor CMFB, draws the layout in Magic and hands the block to `signoff`, which runs DRC, LVS and extraction and holds the extracted block to the specification at every corner.
 
-The OTA in this release is the c2p variant (2 pF per side), with hand sizes. They are in `specs/ota_c2p_sizes.tcl` and the hand calculation behind them is in `doc/hand_sizing.md`.
+The OTA in this release is the c2p variant (2 pF per side). Its spec dict is `specs/ota_c2p.tcl`, and `make size` turns it into `build/ota/c2p/sizes.tcl`, the netlist and `predicted.csv`, the figures the sizer predicts at each corner. `doc/sizer.md` is the sizer's user guide. The hand calculation of the first cut, which the sizer replaced, stays in `doc/hand_sizing.md` for comparison.
 
-The device tables give gm/ID data of both devices at the five process corners, swept by ngspice, for the sizer of a later release. `doc/tables.md` is their user guide.
+The device tables give gm/ID data of both devices at the five process corners, swept by ngspice, for the sizer. `doc/tables.md` is their user guide.
 
 The loop budget simulates the ideal second-order modulator and turns its specification into limits on the OTA (gain, UGF, slew rate, swing, switch on-resistance and noise), which it writes for the sizer. `doc/budget.rst` is its user guide.
 
@@ -30,7 +30,9 @@ The loop budget simulates the ideal second-order modulator and turns its specifi
     make          # netlist and layout of the c2p OTA under build/ota/c2p/
     make tables   # device tables under build/tables/
     make budget   # the loop budget, printed, and build/budget/ota_limits.tcl
-    make test     # tables, charts, budget, unit tests, netlist, layout, a whole signoff run, then the open items
+    make size     # sizes, netlist and predictions under build/ota/c2p/
+    make report   # build/ota/c2p/report.md, predicted beside simulated, after a sign-off run
+    make test     # tables, charts, budget, sizes, unit tests, layout, a whole signoff run, then the open items
 
 `make test` fails when `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
 
@@ -45,7 +47,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make doc-charts` | copies the charts to `doc/charts/`, where the user guide shows them |
 | `make slice` | writes the small tables in `tests/cases/tables/` that the unit tests read |
 | `make budget` | prints the loop budget and writes `build/budget/ota_limits.tcl` and `budget.txt` |
-| `make netlist` | copies the sizes to `build/ota/VARIANT/sizes.tcl` and writes `sweda_ota_VARIANT.spice` |
+| `make size` | runs the sizer on `specs/ota_VARIANT.tcl` and the budget's limits, and writes `sizes.tcl`, `sweda_ota_VARIANT.spice` and `predicted.csv` under `build/ota/VARIANT/` |
+| `make netlist` | the same as `make size` |
+| `make report` | writes `build/ota/VARIANT/report.md` from `predicted.csv` and the last `signoff run` |
 | `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF |
 | `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
@@ -62,12 +66,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `ac` | gain_db, ugf_mhz, pm_deg | open loop, CL per side from the spec dict, phase-2 switches closed, a continuous-time CMFB reaching the CMFB port through 1 MH for the DC point only, and a resistor 1/(fs Cs) from each output to VCM for the clocked switched capacitor |
 | `supply` | current_ua | clocked at 2.56 MHz, average over 32 cycles, IBIAS drawn from VDD |
 | `cmfb` | cm_error_mv, cm_settle_cycles | clocked, the settled output common mode against VCM, then a 100 mV step on VCM |
+| `predict` | gm_err_pct, ugf_err_pct, vgs_err_mv | the sizer's predictions at the corner against the extracted block: the transconductance into outputs held at VCM at 1 kHz, the open-loop UGF, and the gate voltages of the IBIAS, VBP, CMFB, VCN and VCP nets at the DC point, the ideal CMFB holding VCM |
 
 The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
 
 Every bench also reads the IBIAS voltage and fails when it lies under 0.7 V, because a DC point with a starved bias leaves the block dead and its figures would read as a low current or a quiet output.
 
-The project's own rows are `cm_error` (at most 30 mV) and `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench).
+The project's own rows are `cm_error` (at most 30 mV), `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench) and `vgs_prediction` (at most 75 mV). The VGS bar was set from the clean design's worst error at the nine corners, 68.1 mV at ss_hot on the VCN net (`signoff sim signoff/ota.toml predict` on the extracted block), with 10% over it.
 
 ## Layout
 
@@ -79,13 +84,15 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 
 | fault | planted change | must fail |
 |---|---|---|
-| cascode_min_l | every cascode length, the bias replicas too, at 0.5 um | spec:gain |
-| tail_half | two tail instances of four | spec:ugf |
+| cascode_min_l | every cascode length the sizer chose, the bias replicas too, at 0.5 um | spec:gain |
+| tail_half | half the tail instances the sizer chose | spec:ugf |
 | out_short_cascode | OUTP on the FOLDP track over the NMOS cascodes | lvs |
 | tail_via_removed | the via site where TAIL reaches the pair's common source | lvs |
 | spacing_cut | one gate bar of the VCN diode under metal 1 spacing | drc |
 | guard_ring_deleted | the pair's guard ring | the layout check (`make layout-check`, not built yet) |
-| swap_ss_ff | ss and ff table lookups swapped | spec:vgs_prediction (sizer not built yet) |
+| swap_ss_ff | ss and ff table lookups of the sizer swapped | spec:vgs_prediction |
+
+The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their build reruns the sizer. The sizer picks each worst corner over the process tables apart from the MIM corner, so the swapped lookups leave `sizes.tcl` as it was and move only the predictions.
 
 ## Run times
 
@@ -96,6 +103,7 @@ These times were taken once on an 8-core machine. Each bench time is one run at 
 | `make tables`, five corners | 12.3 s |
 | `make tables` under `taskset -c 0,1` | 34 s |
 | `make budget` | 7.6 s |
+| `make size` | 16 s |
 | `ac` bench | 23 s |
 | `supply` bench | 12 s |
 | `cmfb` bench | 26 s |
@@ -112,8 +120,8 @@ These times were taken once on an 8-core machine. Each bench time is one run at 
 | folder | holds |
 |---|---|
 | `bin/` | `sweda`, the command-line entry |
-| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, netlist writer, bench helpers |
-| `specs/` | spec dicts of the OTA and the modulator, and hand sizes |
+| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers |
+| `specs/` | spec dicts of the OTA and the modulator |
 | `layout/` | the Magic Tcl layout script |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |

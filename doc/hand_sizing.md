@@ -1,6 +1,6 @@
 # Hand sizing of the c2p OTA
 
-The c2p OTA is a fully differential folded cascode with a PMOS input pair, NMOS fold sinks and cascodes, PMOS cascodes and current sources, a wide-swing bias from the 10 uA IBIAS and a switched-capacitor CMFB. This page gives the hand calculation behind `specs/ota_c2p_sizes.tcl`. The sizer replaces these sizes in a later release, and you can compare its results with the figures here.
+The c2p OTA is a fully differential folded cascode with a PMOS input pair, NMOS fold sinks and cascodes, PMOS cascodes and current sources, a wide-swing bias from the 10 uA IBIAS and a switched-capacitor CMFB. This page gives the hand calculation behind the sizes of the first cut, which the sizer (`doc/sizer.md`) has replaced. The first cut's sizes are kept as a test case of the netlist writer in `tests/cases/netlist/first_cut_sizes.tcl`, and you can compare the sizer's results with the figures here.
 
 ## Currents
 
