@@ -40,7 +40,7 @@ namespace eval ::sweda::sizer {
     # the VGS shift of a 10/2 um nfet at 30 uA, tt 27 C, for VSB of 0 to
     # 1 V. The flicker constants are the gate-referred density at 1 Hz
     # times W L, from .noise of a 3/2 um nfet and a 4/2 um pfet at 5 uA,
-    # tt 27 C (tests/sizer_sim.test repeats both).
+    # tt 27 C, measured once; no test repeats them yet.
     variable design {
         pair_l 1.0
         pair_count 4
