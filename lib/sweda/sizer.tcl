@@ -305,7 +305,7 @@ proc ::sweda::sizer::Operate {sizes spec corner} {
     set vdd [dict get $spec vdd]
     set vcm [dict get $spec vcm]
     set vicm [dict get $spec vicm]
-    set ibias [dict get $spec ibias_ua]
+    set reference [dict get $spec ibias_ua]
     foreach group [dict keys $sizes] {
         if {[dict exists $sizes $group count]} {
             set width($group) [Total $sizes $group]
@@ -322,9 +322,8 @@ proc ::sweda::sizer::Operate {sizes spec corner} {
         dict with v {}
 
         # IBIAS diode and its cascode replica
-        set ibias [dict get $spec ibias_ua]
-        set ibias_v [Vgs nfet $corner $l(bias_n) $bn [expr {$ibias / $width(bias_n)}]]
-        set replica [expr {[Vgs nfet $corner $l(bias_ncr) [expr {max($ibias_v - $bn, 0.2)}] [expr {$ibias / $width(bias_ncr)}]] + [Body $bn]}]
+        set ibias_v [Vgs nfet $corner $l(bias_n) $bn [expr {$reference / $width(bias_n)}]]
+        set replica [expr {[Vgs nfet $corner $l(bias_ncr) [expr {max($ibias_v - $bn, 0.2)}] [expr {$reference / $width(bias_ncr)}]] + [Body $bn]}]
         set bn [expr {$vcn - $replica}]
 
         # NMOS mirrors into the VBP and VCP branches
@@ -368,9 +367,8 @@ proc ::sweda::sizer::Operate {sizes spec corner} {
         }
         set cmfb_width $width(sink_cmfb)
         set cmfb [Vgs nfet $corner $l(sink_cmfb) $fold [expr {$i_cmfb / $cmfb_width}]]
-        set ibias $ibias_v
 
-        set new [dict create ibias $ibias bn $bn vbp $vbp bp $bp vcn $vcn vcp $vcp fold $fold src $src tail $tail cmfb $cmfb]
+        set new [dict create ibias $ibias_v bn $bn vbp $vbp bp $bp vcn $vcn vcp $vcp fold $fold src $src tail $tail cmfb $cmfb]
         set moved 0.0
         set v {}
         dict for {node value} $new {
