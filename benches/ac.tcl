@@ -15,12 +15,12 @@ set inputs "Vinp inp 0 dc $vicm ac 0.5\nVinn inn 0 dc $vicm ac -0.5"
 # The run starts from the ideal CMFB's point and is released at 1 ns, so
 # only the drift to the clocked CMFB's own level has to settle.
 puts "ac: settling the clocked CMFB"
-set cycles 128
+set cycles 96
 set body [join [list [dut $variant] [sources $spec] [clocks $spec] $inputs \
     [ideal_cmfb [dict get $spec vcm] release]] \n]
 set stop [expr {$cycles * $period}]
 set control [join [list \
-    "tran 1n ${stop}n" \
+    [transient $stop] \
     "meas tran bias_v find v(ibias) at=${stop}n" \
     "let vocm = (v(outp) + v(outn)) / 2" \
     "wrdata cm.txt vocm"] \n]
@@ -40,6 +40,7 @@ set body [join [list [dut $variant] [sources $spec 1] [phases phi1] \
     "Vinp inp 0 dc $vicm\nVinn inn 0 dc $vicm" \
     [ideal_cmfb $vocm inductor]] \n]
 set control [join [list \
+    [precise] \
     "ac lin 1 $frequency $frequency" \
     "let c1 = -imag(i(vcm)) / (2 * pi * $frequency)" \
     "print c1" \
@@ -60,6 +61,7 @@ set body [join [list [dut $variant] [sources $spec] [phases phi2] $inputs \
     [ideal_cmfb $vocm inductor] \
     "Rscp outp vcm $resistance" "Rscn outn vcm $resistance"] \n]
 set control [join [list \
+    [precise] \
     "op" \
     "let bias_v = v(ibias)" \
     "print bias_v" \

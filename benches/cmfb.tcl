@@ -23,7 +23,7 @@ set body [join [list [dut $variant] \
     [clocks $spec] "Vinp inp 0 dc $vicm\nVinn inn 0 dc $vicm" \
     [ideal_cmfb $vcm release]] \n]
 set control [join [list \
-    "tran 1n [expr {$cycles * $period}]n" \
+    [transient [expr {$cycles * $period}]] \
     "meas tran bias_v find v(ibias) at=[expr {$cycles * $period}]n" \
     "let vocm = (v(outp) + v(outn)) / 2" \
     "wrdata cmstep.txt vocm"] \n]

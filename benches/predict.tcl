@@ -19,6 +19,7 @@ set body [join [list [dut $variant] [sources $spec] [phases phi2] \
     "Vinp inp 0 dc $vicm ac 0.5\nVinn inn 0 dc $vicm ac -0.5" \
     [ideal_cmfb $vcm inductor]] \n]
 set control [join [list \
+    [precise] \
     "op" \
     "let bias_v = v(ibias)" \
     "let vgs_ibias_v = v(ibias)" \
@@ -44,6 +45,7 @@ set body [join [list [dut $variant] [sources $spec] [phases phi2] \
     "Vcmfb cmfb 0 dc [dict get $open vgs_cmfb_v]" \
     "Voutp outp 0 dc $vcm" "Voutn outn 0 dc $vcm"] \n]
 set control [join [list \
+    [precise] \
     "op" \
     "let bias_v = v(ibias)" \
     "let held_ua = abs(i(voutp)) * 1e6" \

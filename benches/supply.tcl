@@ -14,13 +14,13 @@ set vicm [dict get $spec vicm]
 # The supply source also feeds IBIAS, so the reference current counts.
 # The clock sources are the modulator's and are not counted.
 puts "supply: clocked run"
-set cycles 64
+set cycles 48
 set first [expr {$cycles - 32}]
 set body [join [list [dut $variant] [sources $spec] [clocks $spec] \
     "Vinp inp 0 dc $vicm\nVinn inn 0 dc $vicm" \
     [ideal_cmfb [dict get $spec vcm] release]] \n]
 set control [join [list \
-    "tran 1n [expr {$cycles * $period}]n" \
+    [transient [expr {$cycles * $period}]] \
     "meas tran bias_v find v(ibias) at=[expr {$cycles * $period}]n" \
     "meas tran supply_a avg i(vdd) from=[expr {$first * $period}]n to=[expr {$cycles * $period}]n" \
     "let current_ua = -supply_a * 1e6" \

@@ -92,7 +92,7 @@ test ac-switched-resistance {switched load is 1/(fs C) of the drawn switched MIM
 #
 # Two copies of the block, one with +vid and one with -vid, run with the
 # CMFB clocked from the ideal CMFB's point. The differential outputs are
-# sampled at the end of each phase 1 once the switched-capacitor load has
+# sampled in the gap after each phase 1 once the switched-capacitor load has
 # taken over.
 proc ClockedGain {spec vid cycles} {
     set vicm [dict get $spec vicm]

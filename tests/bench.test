@@ -565,7 +565,7 @@ test supply-not-printed {a supply run that prints no bias level fails} -body {
 # Files of an ac run
 proc AcFiles {c1 c2 open} {
     return [dict create \
-        settle.wave [WaveText [Levels 1000 [lrepeat 128 1.52]]] \
+        settle.wave [WaveText [Levels 1000 [lrepeat 96 1.52]]] \
         settle.print "bias_v = 1.1\n" \
         load.print "c1 = $c1\nc2 = $c2\n" \
         open.print $open]
@@ -626,7 +626,7 @@ test ac-bias {an IBIAS level just under 0.7 V fails, just over passes} -body {
 
 test ac-moving {a clocked common mode still moving fails} -body {
     set files [AcFiles 1.02e-13 2.0e-15 $open]
-    dict set files settle.wave [WaveText [Levels 1000 [concat [lrepeat 112 1.52] [lrepeat 16 1.5206]]]]
+    dict set files settle.wave [WaveText [Levels 1000 [concat [lrepeat 80 1.52] [lrepeat 16 1.5206]]]]
     Stand ac $files
 } -returnCodes error -match glob -result {*has not settled*}
 
@@ -635,6 +635,181 @@ test ac-no-wave {no common-mode waveform fails} -body {
     dict unset files settle.wave
     Stand ac $files
 } -returnCodes error -match glob -result {*no data file*cm.txt*}
+
+# Files of a startup run: DC tail current, then each ramp's tail and level
+proc StartupFiles {dc fast slow} {
+    lassign $fast fast_tail fast_level
+    lassign $slow slow_tail slow_level
+    return [dict create \
+        dc.print "bias_v = 1.2\ntail_ua = $dc\n" \
+        fast.print "bias_v = 1.2\ntail_ua = $fast_tail\n" \
+        fast.wave [WaveText [Levels 1000 [lrepeat 65 $fast_level]]] \
+        slow.print "bias_v = 1.2\ntail_ua = $slow_tail\n" \
+        slow.wave [WaveText [Levels 1000 [lrepeat 164 $slow_level]]]]
+}
+
+# Netlist with two tail fingers, the second drawn source up
+set tail_netlist [Write [file join $stand tails.spice] [join {
+    ".subckt sweda_ota_stand VDD VSS TAIL VBP"
+    "X1 TAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4"
+    "X2 VDD VBP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4"
+    ".ends sweda_ota_stand"
+} \n]\n]
+
+# Run the startup bench on the two-finger netlist
+proc Startup {files} {
+    set netlist $::env(SIGNOFF_NETLIST)
+    set ::env(SIGNOFF_NETLIST) $::tail_netlist
+    set failed [catch {Stand startup $files} result]
+    set ::env(SIGNOFF_NETLIST) $netlist
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+test startup-figures {tail and common-mode errors against the DC point} -body {
+    set figures [Startup [StartupFiles 80.0 {80.8 1.52} {80.4 1.505}]]
+    lmap key {startup_bias_err_pct startup_cm_err_mv tail_dc_ua} {Round [dict get $figures $key]}
+} -result {1.000000 20.000000 80.000000}
+
+test startup-worst-bias {the larger tail error wins, in both orders and both signs} -body {
+    set picked {}
+    foreach {fast slow} {81.2 80.4 80.4 81.2 78.8 80.4 80.4 78.8} {
+        set figures [Startup [StartupFiles 80.0 [list $fast 1.5] [list $slow 1.5]]]
+        lappend picked [Round [dict get $figures startup_bias_err_pct]]
+    }
+    set picked
+} -result {1.500000 1.500000 1.500000 1.500000}
+
+test startup-worst-cm {the larger common-mode error wins, in both orders and both signs} -body {
+    set picked {}
+    foreach {fast slow} {1.525 1.51 1.51 1.525 1.475 1.51 1.51 1.475} {
+        set figures [Startup [StartupFiles 80.0 [list 80.0 $fast] [list 80.0 $slow]]]
+        lappend picked [Round [dict get $figures startup_cm_err_mv]]
+    }
+    set picked
+} -result {25.000000 25.000000 25.000000 25.000000}
+
+test startup-probes {every tail finger is probed, whichever way it is drawn} -body {
+    Startup [StartupFiles 80.0 {80.0 1.5} {80.0 1.5}]
+    set deck [Read [file join $stand run fast.sp]]
+    list [regexp {abs\(@m\.xdut\.x1\.\S+\[id\]\) \+ abs\(@m\.xdut\.x2\.\S+\[id\]\)} $deck] \
+        [regexp -line {^tran .* uic$} $deck] [regexp {\.nodeset} $deck]
+} -result {1 1 0}
+
+test startup-dead {a block that does not start reports its error instead of failing} -body {
+    set figures [Startup [StartupFiles 80.0 {0.0 0.0} {80.0 1.5}]]
+    lmap key {startup_bias_err_pct startup_cm_err_mv} {Round [dict get $figures $key]}
+} -result {100.000000 1500.000000}
+
+test startup-dc-starved {a starved DC point fails} -body {
+    set files [StartupFiles 80.0 {80.0 1.5} {80.0 1.5}]
+    dict set files dc.print "bias_v = 0.69\ntail_ua = 80.0\n"
+    Startup $files
+} -returnCodes error -match glob -result {*bias did not start*}
+
+test startup-not-printed {a ramp that prints no tail current fails} -body {
+    set files [StartupFiles 80.0 {80.0 1.5} {80.0 1.5}]
+    dict set files slow.print "bias_v = 1.2\n"
+    Startup $files
+} -returnCodes error -match glob -result {*printed no tail_ua*}
+
+test startup-moving {a common mode still moving at the end fails} -body {
+    set files [StartupFiles 80.0 {80.0 1.5} {80.0 1.5}]
+    dict set files slow.wave [WaveText [Levels 1000 [concat [lrepeat 148 1.5] [lrepeat 16 1.5006]]]]
+    Startup $files
+} -returnCodes error -match glob -result {*has not settled*}
+
+test startup-garbled-wave {a garbled waveform fails} -body {
+    set files [StartupFiles 80.0 {80.0 1.5} {80.0 1.5}]
+    dict set files fast.wave " 1.0e-9 level\n"
+    Startup $files
+} -returnCodes error -match glob -result {*garbled line*}
+
+test startup-no-tail {a netlist with no tail device fails} -body {
+    Stand startup [StartupFiles 80.0 {80.0 1.5} {80.0 1.5}]
+} -returnCodes error -match glob -result {*no subcircuit sweda_ota_stand*}
+
+puts "bench: devices"
+set folder [file join $scratch bench_devices]
+file delete -force $folder
+
+test devices-schematic {schematic instances with the gate and channel asked for} -body {
+    set path [Write [file join $folder schematic.spice] [join {
+        ".subckt cell VDD TAIL VBP SRCP"
+        "XM_tail_1_1 TAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1"
+        "XM_psrc_1_1 SRCP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1"
+        "XM_bias_1 TAIL VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1"
+        "XM_n_1 TAIL VBP VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1"
+        ".ends cell"
+    } \n]\n]
+    ::sweda::bench::devices $path cell pfet VBP {TAIL VDD}
+} -result {xm_tail_1_1}
+
+test devices-extracted {extracted pieces, continuation lines and either orientation} -body {
+    set path [Write [file join $folder extracted.spice] [join {
+        ".subckt other VDD tail vbp"
+        "X9 tail vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4"
+        ".ends"
+        ".subckt cell VDD tail vbp"
+        "X3 VDD__label8xt51 vbp__label5xt23 tail__label0xt41 VDD__label8xt50"
+        "+ sky130_fd_pr__pfet_g5v0d10v5 ad=1 pd=1 w=4 l=4"
+        "X4 tail__label0xt6 vbp__label5xt1 VDD__label8xt3 VDD__label8xt2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4"
+        "X5 tail tail tail tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4"
+        ".ends"
+    } \n]\n]
+    ::sweda::bench::devices $path cell pfet vbp {tail vdd}
+} -result {x3 x4}
+
+test devices-none {a cell with no such device fails naming the gate} -body {
+    ::sweda::bench::devices [file join $folder schematic.spice] cell pfet VCP {TAIL VDD}
+} -returnCodes error -match glob -result {*gate on VCP*}
+
+test devices-no-cell {a netlist without the cell fails naming it} -body {
+    ::sweda::bench::devices [file join $folder schematic.spice] sweda_ota_c2p pfet VBP {TAIL VDD}
+} -returnCodes error -match glob -result {*no subcircuit sweda_ota_c2p*}
+
+test devices-no-file {a missing netlist fails} -body {
+    ::sweda::bench::devices [file join $folder none.spice] cell pfet VBP {TAIL VDD}
+} -returnCodes error -match glob -result {*no netlist*}
+
+puts "bench: transient and supplied clocks"
+
+test transient-line {a 10 ns maximum step after the stop time} -body {
+    list [::sweda::bench::transient 25000] [::sweda::bench::transient 1000 uic]
+} -result {{tran 1n 25000n 0 10n} {tran 1n 1000n 0 10n uic}}
+
+test transient-bad-stop {a stop time of zero, below zero or a word fails} -body {
+    lmap stop {0 -1 long} {catch {::sweda::bench::transient $stop}}
+} -result {1 1 1}
+
+test supplied-clocks-timing {each phase keeps the timing of the fixed clock} -body {
+    set spec {fs_mhz 2.56}
+    set fixed [regexp -all -inline {pulse\(0 \{vdd\} ([^)]*)\)} [::sweda::bench::clocks $spec]]
+    set unit [regexp -all -inline {pulse\(0 1 ([^)]*)\)} [::sweda::bench::supplied_clocks $spec vdd]]
+    expr {[lindex $fixed 1] eq [lindex $unit 1] && [lindex $fixed 3] eq [lindex $unit 3] && [llength $unit] == 4}
+} -result 1
+
+test supplied-clocks-levels {phases and complements swing to the ramped supply (ngspice)} -body {
+    set folder [file join $scratch bench_clocks]
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [Write [file join $folder header.spice] "* clocks header\n"]
+    set ::env(SIGNOFF_NETLIST) [Write [file join $folder cells.spice] "* no cells\n"]
+    set body "Vsupply supply 0 pwl(0 0 1000n 2)\n[::sweda::bench::supplied_clocks {fs_mhz 2.56} supply]"
+    set control [join {
+        "tran 1n 1000n 0 20n"
+        "meas tran high find v(phi1) at=500n"
+        "meas tran low find v(phi1b) at=500n"
+        "meas tran off find v(phi1) at=700n"
+        "meas tran on find v(phi1b) at=700n"
+        "meas tran second find v(phi2) at=700n"
+    } \n]
+    set figures [::sweda::bench::run clocks [::sweda::bench::deck "supplied clocks" $body $control] {high low off on second}]
+    lmap key {high low off on second} {format %.3f [dict get $figures $key]}
+} -result {1.000 0.000 0.000 1.400 1.400}
 
 # Restore the environment
 foreach key $touched {

@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec dut sources period clocks phases ideal_cmfb deck run samples at phase_mean settled_cm biased figure
+    namespace export finite variant setting spec dut sources period clocks supplied_clocks phases ideal_cmfb transient precise deck run samples at phase_mean settled_cm biased figure devices
 }
 
 # Sign-off setting from the environment
@@ -69,18 +69,41 @@ proc ::sweda::bench::period {spec} {
     return [expr {1000.0 / [dict get $spec fs_mhz]}]
 }
 
-# Non-overlapping two-phase clock and complements
-proc ::sweda::bench::clocks {spec} {
+# Pulse timing of each phase of the non-overlapping two-phase clock
+proc ::sweda::bench::ClockTiming {spec} {
     set period [period $spec]
     set edge 1.0
     set gap 10.0
     set width [expr {$period / 2.0 - 2.0 * $gap - $edge}]
     set second [expr {$period / 2.0 + $gap}]
-    set lines {}
+    set timing {}
     foreach {name delay} [list phi1 $gap phi2 $second] {
-        set timing "${delay}n ${edge}n ${edge}n ${width}n ${period}n"
+        dict set timing $name "${delay}n ${edge}n ${edge}n ${width}n ${period}n"
+    }
+    return $timing
+}
+
+# Non-overlapping two-phase clock and complements
+proc ::sweda::bench::clocks {spec} {
+    set lines {}
+    dict for {name timing} [ClockTiming $spec] {
         lappend lines "V$name $name 0 pulse(0 {vdd} $timing)"
         lappend lines "V${name}b ${name}b 0 pulse({vdd} 0 $timing)"
+    }
+    return [join $lines \n]
+}
+
+# The same clock swinging from 0 to a supply node, for a ramped supply
+#
+# Each phase is the product of the supply and a unit pulse. B sources made
+# the output common mode jump by up to 0.1 V within a phase at 20 ns steps,
+# and ran fifty times slower, so the product is a two-input polynomial source.
+proc ::sweda::bench::supplied_clocks {spec supply} {
+    set lines {}
+    dict for {name timing} [ClockTiming $spec] {
+        lappend lines "Vunit_$name unit_$name 0 pulse(0 1 $timing)"
+        lappend lines "E$name $name 0 poly(2) $supply 0 unit_$name 0 0 0 0 0 1"
+        lappend lines "E${name}b ${name}b 0 poly(2) $supply 0 unit_$name 0 0 1 0 0 -1"
     }
     return [join $lines \n]
 }
@@ -123,11 +146,36 @@ proc ::sweda::bench::ideal_cmfb {target path} {
     return [join $lines \n]
 }
 
+# Transient line of a clocked run, stop time in ns
+#
+# The pulse corners set breakpoints, so the clock edges are resolved at any
+# maximum step. A 10 ns step takes under a third of the time points of a
+# 1 ns one. At 20 ns the trapezoidal rule rang by 0.3 mV on the settled
+# output common mode of the C-only extraction at sf and 0 C.
+proc ::sweda::bench::transient {stop {extra ""}} {
+    if {![finite $stop] || $stop <= 0} {
+        error "bench: transient stop time is not a positive number: '$stop'"
+    }
+    return [string trimright "tran 1n ${stop}n 0 10n $extra"]
+}
+
+# Control line ahead of an operating point and its small-signal runs
+#
+# At the default reltol of 1e-3 the operating point of the RC netlist
+# stopped 1.25 mV off on TAIL, which moved the UGF by 1.4% and the gain by
+# 0.1 dB. At 1e-4 it agrees with 1e-5. Transients keep the default, which
+# the tighter value made 60% slower for 0.2 mV on the settled common mode.
+proc ::sweda::bench::precise {} {
+    return "option reltol=1e-4"
+}
+
 # Deck text around a body and a control block
 proc ::sweda::bench::deck {title body control} {
     set header [file normalize [setting HEADER]]
     set netlist [file normalize [setting NETLIST]]
-    return "* $title\n.include $header\n.include $netlist\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
+
+    # KLU solves the RC netlist about three times faster than Sparse
+    return "* $title\n.include $header\n.include $netlist\n.options klu\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
 }
 
 # Lines of an ngspice log that void its run
@@ -230,7 +278,8 @@ proc ::sweda::bench::at {points time} {
     error "bench: time $time lies past the last sample"
 }
 
-# Mean of the samples at the end of each phase 1, over cycles first to last - 1
+# Mean over cycles first to last - 1, each sampled half a period in, in
+# the gap after phase 1 opens
 proc ::sweda::bench::phase_mean {points period_ns first last} {
     if {$last <= $first} {
         error "bench: empty cycle range $first to $last"
@@ -265,6 +314,60 @@ proc ::sweda::bench::biased {bench figures} {
     if {$level < 0.7} {
         error "$bench: the bias did not start, IBIAS sits at $level V"
     }
+}
+
+# Kit devices of a cell in a netlist with the gate on one net and the
+# channel between two others, as instance names for probes. Extracted net
+# pieces (tail__label0xt41) count as their net.
+proc ::sweda::bench::devices {path cell kind gate terminals} {
+    if {![file exists $path]} {
+        error "bench: no netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set model [dict get {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5} $kind]
+    set wanted [lsort [string tolower $terminals]]
+
+    # Join continuation lines
+    set text [regsub -all {\n\+} $text " "]
+    set inside 0
+    set seen 0
+    set found {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {
+            set inside 1
+            set seen 1
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] ne "x" || [llength $fields] < 6} {
+            continue
+        }
+        if {[lindex $fields 5] ne $model} {
+            continue
+        }
+        set nets {}
+        foreach pin [lrange $fields 1 4] {
+            lappend nets [string tolower [regsub {__.*$} $pin {}]]
+        }
+        lassign $nets drain device_gate source
+        if {$device_gate eq [string tolower $gate] && [lsort [list $drain $source]] eq $wanted} {
+            lappend found $first
+        }
+    }
+    if {!$seen} {
+        error "bench: no subcircuit $cell in $path"
+    }
+    if {![llength $found]} {
+        error "bench: no $kind in $cell with its gate on $gate between [join $terminals { and }]"
+    }
+    return $found
 }
 
 proc ::sweda::bench::figure {name value} {
