@@ -119,7 +119,8 @@ sections Verification and Studies outside CI.
        timed once at tt and its time is kept in the user guide.
      - ``make test`` under ``taskset -c 0,1`` ending within 60 minutes, with
        its time recorded.
-     - not run yet
+     - ``.ci/run`` on two cores took 36 min 57 s on main 6c662a3
+       (``doc/ci_two_cores.md``), before the loop bench and c5p exist
    * - DR-6, cascode length fault
      - With 0.5 um cascodes at the hand cut, gm/gds falls to 31 to 42 and the
        gain drops from 89 dB to 65 to 67 dB at tt, ss 70 C and ff 70 C. A
@@ -269,3 +270,82 @@ Each case is entered here once its shortest simulation has been run.
      - The ``cmfb`` bench at nine corners. The swing and loop benches are not
        built yet and carry the rule in their pending rows.
      - passed; extracted error 5.7 to 11.1 mV, settling 20 to 26 cycles
+
+Repairs of the first cut
+========================
+
+The first cut was signed off on a capacitance-only extraction, every bench
+started from a hint on the DC point, and three of its figures were held to
+nothing but themselves. Each row gives the case that showed the gap, the
+repair, and the run or test that covers it. Figures come from the
+``signoff run signoff/ota.toml`` on main 6c662a3 and from the tcltest
+files named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 28 18 6
+
+   * - Point
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - RC extraction
+     - The specification asks for RC extraction, but the cell set no
+       ``parasitics``, so the extracted netlist held 1596 fF of wiring and no
+       resistor. With ``parasitics = "rc"`` it holds 7,157 wiring resistors,
+       and the unchanged benches took 936 s (``ac``), 449 s (``supply``) and
+       1,189 s (``cmfb``) at tt, with other runs on the same machine, against
+       56 s, 28 s and 61 s on the C-only netlist, so the nine corners and the gain and tail faults could not
+       run within the CI budget.
+     - Serious
+     - ``parasitics = "rc"`` in ``signoff/ota.toml``, with every resistor
+       kept. The decks use the KLU solver, every clocked transient has a
+       10 ns maximum step, and two transients are shortened by cycles
+       (``ac`` 128 to 96, ``supply`` 64 to 48). Operating points and AC runs
+       use ``reltol=1e-4``, because at 1e-3 the RC operating point moved the
+       UGF at tt by 1.4%.
+     - The sign-off run at nine corners on the RC netlist; the bench times
+       in the README.
+     - passed; worst over nine corners on the RC netlist: gain 66.11 dB,
+       UGF 35.82 MHz, phase margin 81.45 deg, current 231.31 uA
+   * - Power-up
+     - Every bench gave ``.nodeset v(ibias)=1.0``, and nothing showed that
+       the block starts on its own. Without the hint, the Sparse solver
+       found a starved point at ss_cold on the C-only extraction (IBIAS at
+       0.1 mV, the CMFB port at -23.7 V) at the first point of a clocked
+       bench. With the ideal CMFB kept connected, a 10 us transient from it
+       stays starved. Released to the clocked CMFB, the block recovers to
+       IBIAS = 1.2464 V, so the point is a solution of the bench's unbounded
+       ideal CMFB, not of the block.
+     - Serious
+     - The ``startup`` bench ramps VDD and IBIAS from zero in 1 us and in
+       100 us, with the references and clocks taken from the ramped supply,
+       and runs 64 clock cycles after each ramp from every node at 0 V. Own
+       rows ``startup_bias`` (at most 2%) and ``startup_cm`` (at most
+       30 mV). The block starts at every corner, so the bias needs no
+       start-up circuit and the hint stays in the other benches.
+     - The ``startup`` bench at nine corners. ``tests/startup.test`` holds
+       its tail current within 0.5% of an ammeter in the tail at DC and
+       within 1% after the ramps, and its common mode within 2 mV of a
+       clocked run from the ideal CMFB's point. ``tests/bench.test`` holds
+       the worst pick in both orders and the failures on a starved DC
+       point, a missing figure and a moving level.
+     - passed; tail error 0.28% (ff_cold), common-mode error 14.88 mV
+       (fs_hot) on the RC netlist
+   * - Figures taken as printed
+     - signoff takes ``supply``, ``cmfb`` and ``ac`` figures as printed, and
+       only ``ac`` was compared with a hand calculation. A probe on the wrong
+       source or a swapped sign in the common-mode error would have passed.
+     - Minor
+     - Tcltest cases that run each bench at tt on the schematic against an
+       independent figure: the supply current against the sum of the
+       mirror-ratio branch currents within 10%, the settling against the
+       charge-sharing estimate Cs/(Cs + Csense) with the kit MIM values
+       within 30%, and the signed common-mode error against a charge
+       balance of a copy of the CMFB switches and switched capacitor within
+       30%, which a factor of 2 or a sign flip falls outside.
+     - ``tests/supply.test`` and ``tests/cmfb.test``.
+     - passed at tt: 229.4 against 220.0 uA, 20 against 20.1 cycles,
+       +22.39 against +24.75 mV

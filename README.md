@@ -67,12 +67,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `supply` | current_ua | clocked at 2.56 MHz, average over 32 cycles, IBIAS drawn from VDD |
 | `cmfb` | cm_error_mv, cm_settle_cycles | clocked, the settled output common mode against VCM, then a 100 mV step on VCM |
 | `predict` | gm_err_pct, ugf_err_pct, vgs_err_mv | the sizer's predictions at the corner against the extracted block: the transconductance into outputs held at VCM at 1 kHz, the open-loop UGF, and the gate voltages of the IBIAS, VBP, CMFB, VCN and VCP nets at the DC point, the ideal CMFB holding VCM |
+| `startup` | startup_bias_err_pct, startup_cm_err_mv | VDD and IBIAS ramped from zero in 1 us and in 100 us with the clocks running, each ramp followed by 64 clock cycles, every node starting at 0 V (`uic`, no hint); the tail current at the end against the DC point, and the clocked output common mode against VCM, the worse of the two ramps |
 
 The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
 
 Every bench also reads the IBIAS voltage and fails when it lies under 0.7 V, because a DC point with a starved bias leaves the block dead and its figures would read as a low current or a quiet output.
 
-The project's own rows are `cm_error` (at most 30 mV), `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench) and `vgs_prediction` (at most 75 mV). The VGS bar was set from the clean design's worst error at the nine corners, 68.1 mV at ss_hot on the VCN net (`signoff sim signoff/ota.toml predict` on the extracted block), with 10% over it.
+The benches other than `startup` give the DC point a hint, `.nodeset v(ibias)=1.0`. The hint is allowed because the `startup` bench shows that the block starts on its own at every corner. In the `startup` bench the references VCM and the input common mode are fixed fractions of the ramped VDD, and every clock phase swings from 0 to the ramped VDD, as on the chip, so that no pin is driven above the supply. The tail current is read from the tail devices, which the bench finds in the netlist by their gate (VBP) and channel (TAIL to VDD), because extraction renumbers them.
+
+Without the hint, ngspice's Sparse solver found a starved DC point at ss_cold on the C-only extraction (IBIAS at 0.1 mV), at the first point of a clocked bench, where both phases are open and the ideal CMFB is still connected. That point holds the CMFB port at -23.7 V, which only the bench's unbounded ideal CMFB can drive. With the ideal CMFB kept connected, a 10 us transient from that point stays starved. Released to the clocked CMFB, as every clocked bench does at 1 ns, the block recovers to IBIAS = 1.2464 V within 10 us. The starved point is therefore a second DC solution of the bench, not of the block.
+
+The cell is extracted with wire resistance (`parasitics = "rc"`), which gives about 7,100 wiring resistors. The decks therefore use the KLU solver (`.options klu`), which took a third of Sparse's time on the RC netlist. At the default `reltol` of 1e-3 the operating point of the RC netlist stopped 1.25 mV off on TAIL, with either solver, and the UGF at tt read 40.95 or 40.39 MHz depending on the path that Newton's method took. The operating points and AC runs therefore use `reltol=1e-4`, which agrees with 1e-5, and the transients keep 1e-3, which the tighter value made 60% slower for 0.2 mV on the settled common mode. The same change moved the schematic's UGF at tt from 42.48 to 41.94 MHz. Every clocked transient has a 10 ns maximum step, because the pulse corners set breakpoints at every clock edge. The `ac` bench settles its clocked common mode over 96 cycles (128 before), `supply` averages cycles 16 to 48 (32 to 64 before), and `cmfb` still steps VCM at cycle 96 of 160. With 64 cycles the `ac` bench stopped on a common mode still moving 0.6 mV at sf_cold under the `tail_half` fault, so it keeps 96.
+
+The project's own rows are `cm_error` (at most 30 mV), `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench), `startup_bias` (at most 2%), `startup_cm` (at most 30 mV) and `vgs_prediction` (at most 75 mV). The VGS bar was set from the clean design's worst error at the nine corners, 68.1 mV at ss_hot on the VCN net (`signoff sim signoff/ota.toml predict` on the C-only extraction), with 10% over it. On the RC extraction the same error is 72.0 mV (`signoff run signoff/ota.toml` on main 6c662a3).
 
 ## Layout
 
@@ -96,7 +103,7 @@ The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their bu
 
 ## Run times
 
-These times were taken once on an 8-core machine. Each bench time is one run at tt on the schematic. The table times are a benchmark, not a timed test. The first run of `make tables` took 19.6 s, and the one inside a clean-clone `.ci/run` 12.3 s.
+These times were taken once on an 8-core machine. The sign-off and CI times of main 6c662a3 were taken under `taskset` on cores 2 to 7 and on cores 0 and 1, with both runs going at once, and `doc/ci_two_cores.md` gives the two-core run stage by stage. The table times are a benchmark, not a timed test. The first run of `make tables` took 19.6 s, and the one inside a clean-clone `.ci/run` 12.3 s.
 
 | run | time |
 |---|---|
@@ -104,12 +111,21 @@ These times were taken once on an 8-core machine. Each bench time is one run at 
 | `make tables` under `taskset -c 0,1` | 34 s |
 | `make budget` | 7.6 s |
 | `make size` | 16 s |
-| `ac` bench | 23 s |
-| `supply` bench | 12 s |
-| `cmfb` bench | 26 s |
-| unit tests (`make unit`) | 2 min 9 s |
+| unit tests (`make unit`) | 3 min 32 s |
 | `make layout` | 2 s |
-| `.ci/run` from a clean clone | 12 min 31 s |
+| `signoff run signoff/ota.toml`, RC extraction, with faults, on six cores | 16 min 56 s |
+| `.ci/run` from a clean clone, on six cores | 20 min 52 s |
+| `.ci/run` from a clean clone under `taskset -c 0,1` | 36 min 57 s |
+
+Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The other columns are this release's benches.
+
+| bench | schematic | C only, first benches | RC, first benches | C only | RC |
+|---|---|---|---|---|---|
+| `ac` | 4.7 s | 56 s | 936 s | 12.2 s | 50 s |
+| `supply` | 2.1 s | 28 s | 449 s | 4.2 s | 18 s |
+| `cmfb` | 6.0 s | 61 s | 1,189 s | 13.4 s | 63 s |
+| `predict` | 0.9 s | 1.9 s | 6.7 s | 1.4 s | 5.3 s |
+| `startup` | 16.7 s | | | 40 s | 176 s |
 
 ## Open items
 

@@ -58,9 +58,9 @@ The CMFB switches are transmission gates. The NMOS is the 0.42/0.5 um minimum, b
 
 The output common mode settles within 1% of a VCM step in about 20 clock cycles.
 
-## Simulated figures
+## Simulated figures of the first cut
 
-The schematic figures come from `signoff sim signoff/ota.toml BENCH --schematic` and the extracted ones from `signoff run signoff/ota.toml`, both at all nine corners. Each entry is the worst corner.
+These figures belong to the first cut's hand sizes, not to the sizer's. The schematic figures come from `signoff sim signoff/ota.toml BENCH --schematic` and the extracted ones from `signoff run signoff/ota.toml` with a capacitance-only extraction, both at all nine corners. Each entry is the worst corner.
 
 | figure | schematic | extracted |
 |---|---|---|
@@ -72,3 +72,21 @@ The schematic figures come from `signoff sim signoff/ota.toml BENCH --schematic`
 | CMFB settling | 21 cycles (ff_hot) | 26 cycles (sf_hot) |
 
 The extracted common-mode error is smaller than the schematic's. A likely cause is the wiring on the CMFB node (about 80 fF), which shares the charge that the right-plate switches inject, but no separate run has isolated it.
+
+## Figures of the sized block, before and after RC extraction
+
+The block that `make size` writes from `specs/ota_c2p.tcl` was first signed off on a capacitance-only extraction and is now signed off with wire resistance (`parasitics = "rc"`, 7,157 wiring resistors). Each entry is the worst of the nine corners from `signoff run signoff/ota.toml`.
+
+| figure | extracted, C only, first benches | extracted, C only, lean benches | extracted, RC, lean benches |
+|---|---|---|---|
+| gain | 66.18 dB (ss_hot) | 66.18 dB (ss_hot) | 66.11 dB (ss_hot) |
+| UGF | 36.01 MHz (ss_hot) | 36.01 MHz (ss_hot) | 35.82 MHz (ss_hot) |
+| phase margin | 81.85 deg (ff_cold) | 81.85 deg (ff_cold) | 81.45 deg (ff_cold) |
+| supply current | 230.71 uA (fs_cold) | 230.71 uA (fs_cold) | 231.31 uA (fs_cold) |
+| settled output common mode error | 14.49 mV (fs_hot) | 14.79 mV (fs_hot) | 14.92 mV (fs_hot) |
+| CMFB settling | 21 cycles (ff_hot) | 21 cycles (ff_hot) | 21 cycles (ff_hot) |
+| start-up tail current error | | 0.28% (ff_cold) | 0.28% (ff_cold) |
+| start-up output common mode error | | 14.71 mV (fs_hot) | 14.88 mV (fs_hot) |
+
+The first column is the run on main fa6f573, with the benches as they were (1 ns steps, Sparse solver, 128, 64 and 160 cycles). The second is the same extraction with the benches of this release (KLU, 10 ns maximum step, 96, 48 and 160 cycles, and the `startup` bench), run with `signoff run signoff/ota.toml --only spec` on a copy without `parasitics = "rc"`. The third is `signoff run signoff/ota.toml` on main 6c662a3, the first commit with the lean benches and `parasitics = "rc"`. The lean benches move the common-mode error by 0.3 mV and leave the other figures unchanged. Wire resistance costs 0.07 dB of gain and 0.5% of UGF at ss_hot and 0.4 deg of phase margin at ff_cold, and adds 0.6 uA of supply current and 0.13 mV of common-mode error. The worst VGS prediction error grows from 68.1 to 72.0 mV (ss_hot, VCN net), under the 75 mV bar.
+
