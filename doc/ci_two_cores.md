@@ -2,7 +2,7 @@
 
 CI must end within 60 minutes on a machine with only two cores. You can check this with the whole CI script pinned to two cores of a larger machine:
 
-    git clone PROJECT /tmp/ci2 && cd /tmp/ci2
+    git clone PROJECT ci2 && cd ci2
     CI=true taskset -c 0,1 bash .ci/run
 
 The run on a clean clone of main 6c662a3 took 36 min 57 s (2,217 s) and ended green with `SIGNOFF OPEN`. A second clean clone ran `.ci/run` on cores 2 to 7 at the same time for the first 21 minutes. The first 45 s went to installing gnuplot-nox, which that machine lacked.
