@@ -13,7 +13,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout views signoff report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout views signoff mc report unit test pending misses clean
 
 all: netlist layout
 
@@ -71,6 +71,13 @@ views: layout
 # Sign-off of one variant
 signoff: netlist layout
 	signoff run signoff/ota.toml -D variant=$(VARIANT)
+
+# Offset over 200 mismatch samples at tt, extracted, more than CI's 40
+MC_SAMPLES ?= 200
+MC_OUT := build/signoff/ota-$(VARIANT).mc
+mc: netlist layout
+	signoff sim signoff/ota.toml offset -D variant=$(VARIANT) --samples $(MC_SAMPLES) --out $(MC_OUT)
+	bin/sweda mc $(MC_OUT)/spec/offset offset_mv
 
 # Unit tests
 unit:

@@ -178,7 +178,13 @@ sections Verification and Studies outside CI.
      - The spec dict gets a slew entry. A tail of about 80 uA and sinks of
        about 85 uA, about 210 uA in all, reach 33 V/us.
      - The ``slew`` bench against the 30 V/us stretch row.
-     - sized (80 uA tail, 90 uA sinks); bench not built
+     - Not met. The ``slew`` bench reads 24.84 V/us at ss_cold and 25.16
+       V/us at tt on the RC extraction. The sizer took the 80 uA tail from
+       30 V/us on the OTA's own 2.4 pF per output, but the first
+       integrator's stage adds Cf in series with Cin and the pair's gate,
+       which makes 3.0 pF. ``tests/slew.test`` holds the schematic's 26.73
+       V/us within 0.85 to 1.05 of the tail current over that load
+       (28.09 V/us).
    * - m-2, signal transfer function
      - A Boser-Wooley loop with two delaying integrators has an STF of z^-2,
        not the textbook z^-1 that the specification names.
@@ -254,9 +260,10 @@ Each case is entered here once its shortest simulation has been run.
        extracted gain down to 59.7 dB.
      - ``tests/ac.test`` (bench against the clocked transient within 1 dB,
        and against the hand calculation); the ``ac`` bench at nine corners.
-       The swing bench is not built yet and carries the rule in its pending
-       row.
-     - passed at tt; extracted gain 65.2 to 68.4 dB over nine corners
+       The ``swing`` bench loads each output with the same 1/(fs C).
+     - passed at tt; extracted gain 65.2 to 68.4 dB over nine corners.
+       Swing with the same load 3.169 to 3.751 Vpp over nine corners on the
+       RC extraction, worst at ss_hot
    * - 2, real CMFB level never held to a limit
      - The case holds. With the CMFB clocked, the output common mode settles
        18 to 21 mV above VCM over the nine corners. About 13 mV comes from the
@@ -267,8 +274,9 @@ Each case is entered here once its shortest simulation has been run.
        bench measures the settled level and the settling after a 100 mV VCM
        step, with the project's own rows ``cm_error`` (at most 30 mV) and
        ``cm_settle`` (at most 32 cycles).
-     - The ``cmfb`` bench at nine corners. The swing and loop benches are not
-       built yet and carry the rule in their pending rows.
+     - The ``cmfb`` bench at nine corners. The ``swing`` bench holds its
+       ideal CMFB to the clocked level of its corner, 1.659 to 1.665 V. The
+       loop bench is not built yet and carries the rule in its pending row.
      - passed; extracted error 5.7 to 11.1 mV, settling 20 to 26 cycles
 
 Repairs of the first cut

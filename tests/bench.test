@@ -784,6 +784,19 @@ test transient-bad-stop {a stop time of zero, below zero or a word fails} -body 
     lmap stop {0 -1 long} {catch {::sweda::bench::transient $stop}}
 } -result {1 1 1}
 
+test transient-step {the maximum step given lands after the stop time} -body {
+    list [::sweda::bench::transient 1000 "" 2] [::sweda::bench::transient 1000 uic 0.5]
+} -result {{tran 1n 1000n 0 2n} {tran 1n 1000n 0 0.5n uic}}
+
+test transient-bad-step {a maximum step of zero, below zero, a word or nothing fails, a tiny one passes} -body {
+    set outcomes {}
+    foreach step {0 -1 -1e-9 fine {} nan 1e-9} {
+        set failed [catch {::sweda::bench::transient 1000 "" $step} message]
+        lappend outcomes [expr {$failed && [string match "*maximum step*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {fails fails fails fails fails fails passes}
+
 test supplied-clocks-timing {each phase keeps the timing of the fixed clock} -body {
     set spec {fs_mhz 2.56}
     set fixed [regexp -all -inline {pulse\(0 \{vdd\} ([^)]*)\)} [::sweda::bench::clocks $spec]]
@@ -810,6 +823,329 @@ test supplied-clocks-levels {phases and complements swing to the ramped supply (
     set figures [::sweda::bench::run clocks [::sweda::bench::deck "supplied clocks" $body $control] {high low off on second}]
     lmap key {high low off on second} {format %.3f [dict get $figures $key]}
 } -result {1.000 0.000 0.000 1.400 1.400}
+
+puts "bench: swing_edge and swing_of"
+
+# Walk with the gain crossing 65 dB between 1.0 V and 1.2 V
+set walk {0.0 70.0 0.5 69.0 1.0 66.0 1.2 62.0 1.4 55.0}
+
+test swing-edge-interpolated {the edge is interpolated in dB between the points around the row} -body {
+    lmap value [::sweda::bench::swing_edge $walk 65] {Round $value}
+} -result {1.000000 1.200000 1.050000}
+
+test swing-edge-minus {a walk of negative Vd gives the same edge on |Vd|} -body {
+    set negative {}
+    foreach {vd gain} $walk {
+        lappend negative [expr {-$vd}] $gain
+    }
+    lmap value [::sweda::bench::swing_edge $negative 65] {Round $value}
+} -result {1.000000 1.200000 1.050000}
+
+test swing-edge-first-under {a gain just under the row at the first point gives edge 0} -body {
+    ::sweda::bench::swing_edge {0.1 64.999 0.2 64.0} 65
+} -result {0.0 0.1 0.0}
+
+test swing-edge-first-at {a gain at the row holds it, so the edge is past the first point} -body {
+    lmap value [::sweda::bench::swing_edge {0.1 65.0 0.2 64.0} 65] {Round $value}
+} -result {0.100000 0.200000 0.100000}
+
+test swing-edge-never-misses {a gain at or just over the row to the last point fails} -body {
+    ::sweda::bench::swing_edge {0.0 70.0 0.1 65.0 0.2 65.001} 65
+} -returnCodes error -match glob -result {*edge was not reached}
+
+test swing-edge-not-growing {amplitudes that repeat or shrink fail, of either sign} -body {
+    set accepted {}
+    foreach points {{0.1 70 0.1 60} {0.2 70 0.1 60} {-0.2 70 -0.1 60} {0.0 70 0.5 69 0.4 60}} {
+        if {![catch {::sweda::bench::swing_edge $points 65} message] || ![string match "*must grow*" $message]} {
+            lappend accepted $points
+        }
+    }
+    set accepted
+} -result {}
+
+test swing-edge-garbled {an empty or odd-length list, or a point that is not a number, fails} -body {
+    set accepted {}
+    foreach points {{} {0.1} {0.1 70 0.2} {0.1 70 0.2 high} {0.1 70 wide 60} {0.1 nan 0.2 60}} {
+        if {![catch {::sweda::bench::swing_edge $points 65} message] || ![string match bench:* $message]} {
+            lappend accepted $points
+        }
+    }
+    set accepted
+} -result {}
+
+test swing-edge-garbled-late {a point that is not a number past the edge fails} -body {
+    ::sweda::bench::swing_edge {0.1 70 0.5 60 wide high} 65
+} -returnCodes error -match glob -result {*not a number*}
+
+test swing-edge-garbled-row {a row that is not a number fails} -body {
+    set accepted {}
+    foreach row {high {}} {
+        if {![catch {::sweda::bench::swing_edge $walk $row} message]} {
+            lappend accepted "'$row' gave $message"
+        }
+    }
+    set accepted
+} -result {}
+
+test swing-of-smaller {the swing is twice the smaller edge, in both orders} -body {
+    lmap {plus minus} {1.70 1.76 1.76 1.70} {Round [::sweda::bench::swing_of $plus $minus]}
+} -result {3.400000 3.400000}
+
+test swing-of-zero {an edge of zero gives no swing} -body {
+    ::sweda::bench::swing_of 0.0 1.7
+} -result 0.0
+
+test swing-of-bad-edge {an edge just under zero, a word, nothing or nan fails, on either side} -body {
+    set accepted {}
+    foreach edge {-1e-9 wide {} nan} {
+        foreach pair [list [list $edge 1.7] [list 1.7 $edge]] {
+            if {![catch {::sweda::bench::swing_of {*}$pair}]} {
+                lappend accepted $pair
+            }
+        }
+    }
+    set accepted
+} -result {}
+
+puts "bench: slew_edge and slew_of"
+
+# Piecewise-linear edge, times in s
+#
+# The output holds at from, ramps to to over duration from begin, sampled
+# every 7 ns, and holds to the end.
+proc Edge {from to begin duration end} {
+    set points [list 0.0 $from $begin $from]
+    for {set k 1} {7e-9 * $k < $duration} {incr k} {
+        set t [expr {7e-9 * $k}]
+        lappend points [expr {$begin + $t}] [expr {$from + ($to - $from) * $t / $duration}]
+    }
+    lappend points [expr {$begin + $duration}] $to $end $to
+    return $points
+}
+
+# Step and relative error against a known slew
+proc SlewCheck {edge known} {
+    lassign $edge step slew
+    return [list [Round $step] [expr {abs($slew / $known - 1.0) < 1e-6}]]
+}
+
+# 2.2 V in 200 ns is 11 V/us
+test slew-edge-rising {a linear rising edge gives its slew} -body {
+    SlewCheck [::sweda::bench::slew_edge [Edge -1.1 1.1 1.05e-6 200e-9 4e-6] 1e-6 3e-6] 11.0
+} -result {2.200000 1}
+
+test slew-edge-falling {a linear falling edge gives its slew and a negative step} -body {
+    SlewCheck [::sweda::bench::slew_edge [Edge 1.1 -1.1 1.05e-6 200e-9 4e-6] 1e-6 3e-6] 11.0
+} -result {-2.200000 1}
+
+test slew-edge-glitch-before {a glitch through both levels before start is ignored} -body {
+    set points [concat {0.0 -1.1 0.2e-6 -1.1 0.3e-6 1.1 0.4e-6 -1.1} \
+        [lrange [Edge -1.1 1.1 1.05e-6 200e-9 4e-6] 2 end]]
+    SlewCheck [::sweda::bench::slew_edge $points 1e-6 3e-6] 11.0
+} -result {2.200000 1}
+
+test slew-edge-first-crossing {the first crossings after start are taken} -body {
+    set points [concat [lrange [Edge -1.1 1.1 1.05e-6 200e-9 2e-6] 0 end-2] \
+        {2.0e-6 1.1 2.1e-6 -1.1 2.2e-6 1.1 3e-6 1.1}]
+    SlewCheck [::sweda::bench::slew_edge $points 1e-6 3e-6] 11.0
+} -result {2.200000 1}
+
+test slew-edge-no-step {an output at the same level at start and stop fails} -body {
+    ::sweda::bench::slew_edge {0.0 0.5 1e-6 0.5 1.2e-6 1.5 1.4e-6 0.5 4e-6 0.5} 1e-6 3e-6
+} -returnCodes error -match glob -result {*no step*}
+
+test slew-edge-short-of-80 {an output whose samples in the window stop short of 80% fails} -body {
+    ::sweda::bench::slew_edge {0.0 0.0 1e-6 0.0 1.1e-6 0.5 3e-6 2.2} 1e-6 2e-6
+} -returnCodes error -match glob -result {*never crosses 80%*}
+
+test slew-edge-cut-off {an edge cut off by stop gives the step reached} -body {
+    lassign [::sweda::bench::slew_edge [Edge 0.0 2.2 1e-6 2e-6 4e-6] 1e-6 2e-6] step slew
+    list [Round $step] [Round $slew]
+} -result {1.100000 1.100000}
+
+test slew-edge-out-of-order {an 80% crossing ahead of the 20% crossing fails} -body {
+    ::sweda::bench::slew_edge {0.0 0.0 2e-6 2.0 3e-6 0.0 4e-6 2.0} 1e-6 4e-6
+} -returnCodes error -match glob -result {*80% crossing does not follow*}
+
+test slew-edge-garbled {no points, a window past the data or a garbled value fails} -body {
+    set accepted {}
+    foreach {points stop} [list {} 3e-6 [Edge -1.1 1.1 1.05e-6 200e-9 2e-6] 3e-6 \
+            {0.0 -1.1 1e-6 -1.1 2e-6 high 4e-6 1.1} 3e-6] {
+        if {![catch {::sweda::bench::slew_edge $points 1e-6 $stop} message]} {
+            lappend accepted "$stop gave $message"
+        }
+    }
+    set accepted
+} -result {}
+
+test slew-of-slower {the slower edge wins, in both orders} -body {
+    list [::sweda::bench::slew_of {2.2 10.0} {-2.2 12.0} 2.0] [::sweda::bench::slew_of {2.2 12.0} {-2.2 10.0} 2.0]
+} -result {10.0 10.0}
+
+test slew-of-sense {a rising edge that steps down or a falling one that steps up fails} -body {
+    set outcomes {}
+    foreach {rising falling} {{-2.2 10.0} {-2.2 12.0} {2.2 10.0} {2.2 12.0} {-2.2 10.0} {2.2 12.0}} {
+        set failed [catch {::sweda::bench::slew_of $rising $falling 2.0} message]
+        lappend outcomes [expr {$failed && [string match "*steps*by 2.0 V*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {fails fails fails}
+
+test slew-of-least {a step just under the least fails and just over passes, on each edge} -body {
+    set outcomes {}
+    foreach {rising falling} {1.999 -2.2 2.001 -2.2 2.2 -1.999 2.2 -2.001} {
+        set failed [catch {::sweda::bench::slew_of [list $rising 10.0] [list $falling 12.0] 2.0} message]
+        lappend outcomes [expr {$failed && [string match "*steps*by 2.0 V*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {fails passes fails passes}
+
+test slew-of-bad-slew {a slew of zero, below zero, a word, nothing or nan fails, on each edge} -body {
+    set accepted {}
+    foreach slew {0 -10.0 fast {} nan} {
+        foreach {rising falling} [list [list 2.2 $slew] {-2.2 12.0} {2.2 10.0} [list -2.2 $slew]] {
+            if {![catch {::sweda::bench::slew_of $rising $falling 2.0}]} {
+                lappend accepted "$rising / $falling"
+            }
+        }
+    }
+    set accepted
+} -result {}
+
+test slew-of-bad-step {a step that is a word or missing fails} -body {
+    set accepted {}
+    foreach {rising falling} {{up 10.0} {-2.2 12.0} {2.2 10.0} {{} 12.0} {10.0} {-2.2 12.0}} {
+        if {![catch {::sweda::bench::slew_of $rising $falling 2.0}]} {
+            lappend accepted "$rising / $falling"
+        }
+    }
+    set accepted
+} -result {}
+
+test slew-of-garbled-least {a least step that is not a number fails} -body {
+    set accepted {}
+    foreach least {big {}} {
+        if {![catch {::sweda::bench::slew_of {2.2 10.0} {-2.2 12.0} $least} message]} {
+            lappend accepted "'$least' gave $message"
+        }
+    }
+    set accepted
+} -result {}
+
+puts "bench: offset_of"
+
+test offset-sign {the offset is minus the input that nulls the output} -body {
+    list [Round [::sweda::bench::offset_of {vin_v 1e-3 vout_v 0.0} 50]] \
+        [Round [::sweda::bench::offset_of {vin_v -2.5e-3 vout_v 0.0} 50]]
+} -result {-1.000000 2.500000}
+
+test offset-output {an output just over 1 mV from zero fails and just under passes, of either sign} -body {
+    set outcomes {}
+    foreach vout {1.001e-3 -1.001e-3 0.999e-3 -0.999e-3} {
+        set failed [catch {::sweda::bench::offset_of [list vin_v 1e-3 vout_v $vout] 50} message]
+        lappend outcomes [expr {$failed && [string match "*servo left the output*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {fails fails passes passes}
+
+test offset-bound {an offset at the bound fails and just under passes, of either sign} -body {
+    set outcomes {}
+    foreach vin {-0.05 0.05 -0.049999 0.049999} {
+        set failed [catch {::sweda::bench::offset_of [list vin_v $vin vout_v 0.0] 50} message]
+        lappend outcomes [expr {$failed && [string match "*reaches the bound*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {fails fails passes passes}
+
+test offset-missing-keys {a point missing either key fails naming it} -body {
+    set accepted {}
+    foreach key {vin_v vout_v} {
+        set point [dict remove {vin_v 1e-3 vout_v 0.0} $key]
+        if {![catch {::sweda::bench::offset_of $point 50} message] || ![string match "*no number $key" $message]} {
+            lappend accepted $key
+        }
+    }
+    set accepted
+} -result {}
+
+test offset-garbled-keys {a key that is a word, nothing or nan fails naming it} -body {
+    set accepted {}
+    foreach key {vin_v vout_v} {
+        foreach value {small {} nan} {
+            set point [dict replace {vin_v 1e-3 vout_v 0.0} $key $value]
+            if {![catch {::sweda::bench::offset_of $point 50} message] || ![string match "*no number $key" $message]} {
+                lappend accepted "$key '$value'"
+            }
+        }
+    }
+    set accepted
+} -result {}
+
+test offset-garbled-bound {a bound that is not a number fails} -body {
+    set accepted {}
+    foreach bound {fifty {}} {
+        if {![catch {::sweda::bench::offset_of {vin_v 1e-3 vout_v 0.0} $bound} message]} {
+            lappend accepted "'$bound' gave $message"
+        }
+    }
+    set accepted
+} -result {}
+
+puts "bench: servo"
+
+test servo-lines {the servo drives the inputs from a linear E source on outn and outp} -body {
+    split [::sweda::bench::servo 1.2 1000] \n
+} -result {{Vicm icm 0 dc 1.2} {Eservo vid 0 outn outp 1000} {Einp inp icm vid 0 0.5} {Einn inn icm vid 0 -0.5}}
+
+test servo-bad-gain {a gain of zero, below zero, a word, nothing or nan fails, a tiny one passes} -body {
+    set outcomes {}
+    foreach gain {0 -1000 -1e-9 high {} nan 1e-9} {
+        set failed [catch {::sweda::bench::servo 1.2 $gain} message]
+        lappend outcomes [expr {$failed && [string match "bench: servo gain*" $message] ? "fails" : "passes"}]
+    }
+    set outcomes
+} -result {fails fails fails fails fails fails passes}
+
+test servo-bad-vicm {an input common mode that is a word or nothing fails} -body {
+    lmap vicm {mid {}} {catch {::sweda::bench::servo $vicm 1000}}
+} -result {1 1}
+
+# The stage has a differential gain of 2000 and a planted input offset in
+# Voff. A linear DC point is the same with the feedback sign reversed,
+# except that the output then sits at minus offset / gain, so the output
+# is checked with its sign.
+test servo-nulls {the servo nulls the output of a stage and VID is minus its offset (ngspice)} -body {
+    set folder [file join $scratch bench_servo]
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [Write [file join $folder header.spice] "* servo header\n"]
+    set ::env(SIGNOFF_NETLIST) [Write [file join $folder cells.spice] "* no cells\n"]
+    set body [join [list [::sweda::bench::servo 1.2 1000] \
+        "Vcm cm 0 dc 1.5" \
+        "Voff inpo inp dc 2.3m" \
+        "Gp 0 outp inpo inn 1m" "Gn outn 0 inpo inn 1m" \
+        "Rp outp cm 1meg" "Rn outn cm 1meg"] \n]
+    set control [join {
+        "op"
+        "let vin_a = v(inp) - v(inn)"
+        "let vout_a = v(outp) - v(outn)"
+        "print vin_a vout_a"
+        "alter voff dc = -1.7m"
+        "op"
+        "let vin_b = v(inp) - v(inn)"
+        "let vout_b = v(outp) - v(outn)"
+        "print vin_b vout_b"
+    } \n]
+    set figures [::sweda::bench::run servo [::sweda::bench::deck "servo" $body $control] {vin_a vout_a vin_b vout_b}]
+    set results {}
+    foreach run {a b} {
+        set point [dict create vin_v [dict get $figures vin_$run] vout_v [dict get $figures vout_$run]]
+        lappend results [format %.4f [::sweda::bench::offset_of $point 50]] \
+            [format %.2f [expr {[dict get $point vout_v] * 1e6}]]
+    }
+    set results
+} -result {2.3000 2.30 -1.7000 -1.70}
 
 # Restore the environment
 foreach key $touched {

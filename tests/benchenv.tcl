@@ -3,7 +3,9 @@
 set ::bench_root [file dirname [file dirname [file normalize [info script]]]]
 
 # Run folder with a typical-corner header, the kit's ngspice mode and a netlist
-proc bench_env {name sizes_path {corner tt} {temp 27}} {
+#
+# A seed turns the kit's mismatch on for one sample at that seed.
+proc bench_env {name sizes_path {corner tt} {temp 27} {seed ""}} {
     set root $::bench_root
     set folder [file join $root build tests $name]
     file delete -force $folder
@@ -12,9 +14,13 @@ proc bench_env {name sizes_path {corner tt} {temp 27}} {
     # Header as sign-off writes it
     set header [file join $folder header.spice]
     set channel [open $header w]
-    puts $channel "* $corner"
-    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner"
-    puts $channel ".option seed=1"
+    if {$seed eq ""} {
+        puts $channel "* $corner"
+        puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+        puts $channel ".option seed=1"
+    } else {
+        puts -nonewline $channel [MismatchHeader $corner $seed]
+    }
     puts $channel ".temp $temp"
     puts $channel ".param vdd=3.3"
     close $channel
@@ -37,7 +43,43 @@ proc bench_env {name sizes_path {corner tt} {temp 27}} {
     set ::env(SIGNOFF_VDD) 3.3
     set ::env(SIGNOFF_CORNER) $corner
     set ::env(SPICE_USERINIT_DIR) $init
+    if {$seed eq ""} {
+        unset -nocomplain ::env(SIGNOFF_SEED)
+    } else {
+        set ::env(SIGNOFF_SEED) $seed
+    }
     return $folder
+}
+
+# Mismatch lines of a sign-off sample header
+#
+# Sign-off names the continuous model files one by one, with MC_MM_SWITCH
+# at 1, and only its tt form is copied here.
+proc MismatchHeader {corner seed} {
+    if {$corner ne "tt"} {
+        error "bench_env: mismatch samples are set up at tt only, not $corner"
+    }
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "bench_env: seed is not a positive integer: '$seed'"
+    }
+    set kit $::env(PDK_ROOT)/sky130A/libs.tech/combined
+    set text "* tt sample $seed\n"
+    foreach {name value} {MC_MM_SWITCH 1 MC_PR_SWITCH 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1} {
+        append text ".param $name=$value\n"
+    }
+    foreach file {
+        continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
+        continuous/parameters_cap_nom.spice continuous/models_global.spice
+        continuous/models_fet.spice continuous/models_bjt.spice
+        continuous/models_diodes.spice continuous/models_resistors.spice
+        continuous/models_capacitors.spice corners/tt.spice
+        corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice
+        rescap/res_typical__cap_typical__lin.spice
+    } {
+        append text ".include $kit/$file\n"
+    }
+    append text ".option seed=$seed\n"
+    return $text
 }
 
 # Figures printed by a bench command

@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec dut sources period clocks supplied_clocks phases ideal_cmfb transient precise deck run samples at phase_mean settled_cm biased figure devices
+    namespace export finite variant setting spec dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm biased figure devices clocked_cm switched_load swing_edge swing_of slew_edge slew_of
 }
 
 # Sign-off setting from the environment
@@ -146,17 +146,66 @@ proc ::sweda::bench::ideal_cmfb {target path} {
     return [join $lines \n]
 }
 
-# Transient line of a clocked run, stop time in ns
+# Inputs driven by a servo that nulls the differential output
+#
+# A linear controlled source sets the input difference VID to minus the
+# gain times the output difference, so at the DC point the output sits
+# within offset / gain of zero and VID is minus the input offset.
+proc ::sweda::bench::servo {vicm gain} {
+    foreach {name value} [list vicm $vicm gain $gain] {
+        if {![finite $value]} {
+            error "bench: servo $name is not a number: '$value'"
+        }
+    }
+    if {$gain <= 0} {
+        error "bench: servo gain must be positive, not $gain"
+    }
+    set lines {}
+    lappend lines "Vicm icm 0 dc $vicm"
+    lappend lines "Eservo vid 0 outn outp $gain"
+    lappend lines "Einp inp icm vid 0 0.5"
+    lappend lines "Einn inn icm vid 0 -0.5"
+    return [join $lines \n]
+}
+
+# Input-referred offset in mV from a servoed DC point
+#
+# The input that nulls the output is minus the offset. The output must sit
+# within 1 mV of zero, or the servo did not hold it, and the offset within
+# the bound given, or the DC point is not the block's.
+proc ::sweda::bench::offset_of {point bound_mv} {
+    if {![finite $bound_mv] || $bound_mv <= 0} {
+        error "bench: the offset bound is not a positive number: '$bound_mv'"
+    }
+    foreach key {vin_v vout_v} {
+        if {![dict exists $point $key] || ![finite [dict get $point $key]]} {
+            error "bench: the servoed point has no number $key"
+        }
+    }
+    set vout [dict get $point vout_v]
+    if {abs($vout) > 1e-3} {
+        error "bench: the servo left the output at [format %.4g [expr {$vout * 1e3}]] mV, not at zero"
+    }
+    set offset [expr {-[dict get $point vin_v] * 1e3}]
+    if {abs($offset) >= $bound_mv} {
+        error "bench: the offset [format %.4g $offset] mV reaches the bound of $bound_mv mV"
+    }
+    return $offset
+}
+
+# Transient line of a clocked run, stop time and maximum step in ns
 #
 # The pulse corners set breakpoints, so the clock edges are resolved at any
 # maximum step. A 10 ns step takes under a third of the time points of a
 # 1 ns one. At 20 ns the trapezoidal rule rang by 0.3 mV on the settled
 # output common mode of the C-only extraction at sf and 0 C.
-proc ::sweda::bench::transient {stop {extra ""}} {
-    if {![finite $stop] || $stop <= 0} {
-        error "bench: transient stop time is not a positive number: '$stop'"
+proc ::sweda::bench::transient {stop {extra ""} {step 10}} {
+    foreach {name value} [list "stop time" $stop "maximum step" $step] {
+        if {![finite $value] || $value <= 0} {
+            error "bench: transient $name is not a positive number: '$value'"
+        }
     }
-    return [string trimright "tran 1n ${stop}n 0 10n $extra"]
+    return [string trimright "tran 1n ${stop}n 0 ${step}n $extra"]
 }
 
 # Control line ahead of an operating point and its small-signal runs
@@ -200,17 +249,24 @@ proc ::sweda::bench::run {name text expected} {
     puts -nonewline $channel $text
     close $channel
 
+    # Notes go to stderr unbuffered and cut into printed lines when both
+    # streams share a file, so each has its own and figures come from stdout
+    set notes [file join $folder $name.err]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $path >& $log} message]
+    set failed [catch {exec ngspice -b $path > $log 2> $notes} message]
     cd $here
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output {}
+    foreach file [list $log $notes] {
+        set channel [open $file r]
+        lappend output [read $channel]
+        close $channel
+    }
+    lassign $output output stderr
     if {$failed} {
         error "bench: ngspice failed on $name: [string range $message 0 400]"
     }
-    set errors [errors $output]
+    set errors [errors "$output\n$stderr"]
     if {[llength $errors]} {
         error "bench: $name: [lindex $errors 0]"
     }
@@ -368,6 +424,168 @@ proc ::sweda::bench::devices {path cell kind gate terminals} {
         error "bench: no $kind in $cell with its gate on $gate between [join $terminals { and }]"
     }
     return $found
+}
+
+# Settled output common mode with the CMFB clocked
+#
+# The run starts from the ideal CMFB's point and is released at 1 ns, so
+# only the drift to the clocked CMFB's own level has to settle.
+proc ::sweda::bench::clocked_cm {bench variant spec cycles} {
+    set period [period $spec]
+    set vicm [dict get $spec vicm]
+    set body [join [list [dut $variant] [sources $spec] [clocks $spec] \
+        "Vinp inp 0 dc $vicm\nVinn inn 0 dc $vicm" \
+        [ideal_cmfb [dict get $spec vcm] release]] \n]
+    set stop [expr {$cycles * $period}]
+    set control [join [list \
+        [transient $stop] \
+        "meas tran bias_v find v(ibias) at=${stop}n" \
+        "let vocm = (v(outp) + v(outn)) / 2" \
+        "wrdata cm.txt vocm"] \n]
+    biased $bench [run settle [deck "$bench: clocked common mode" $body $control] {bias_v}]
+    return [settled_cm [samples [file join [setting DIR] cm.txt]] $period $cycles]
+}
+
+# Switched-capacitor load on each output, as {capacitance resistance}
+#
+# In phase 1 the VCM source charges the left plates of both switched
+# capacitors. Their capacitance, less what VCM sees in phase 2, is the
+# charge moved to an output each cycle, which loads it with 1/(fs C).
+proc ::sweda::bench::switched_load {bench variant spec vocm} {
+    set frequency 1e6
+    set vdd [setting VDD]
+    set vicm [dict get $spec vicm]
+    set body [join [list [dut $variant] [sources $spec 1] [phases phi1] \
+        "Vinp inp 0 dc $vicm\nVinn inn 0 dc $vicm" \
+        [ideal_cmfb $vocm inductor]] \n]
+    set control [join [list \
+        [precise] \
+        "ac lin 1 $frequency $frequency" \
+        "let c1 = -imag(i(vcm)) / (2 * pi * $frequency)" \
+        "print c1" \
+        "alter vphi1 dc = 0" "alter vphi1b dc = $vdd" "alter vphi2 dc = $vdd" "alter vphi2b dc = 0" \
+        "ac lin 1 $frequency $frequency" \
+        "let c2 = -imag(i(vcm)) / (2 * pi * $frequency)" \
+        "print c2"] \n]
+    set load [run load [deck "$bench: switched-capacitor load" $body $control] {c1 c2}]
+    set switched [expr {([dict get $load c1] - [dict get $load c2]) / 2.0}]
+    if {$switched <= 0} {
+        error "$bench: no switched capacitance found ([dict get $load c1] F in phase 1, [dict get $load c2] F in phase 2)"
+    }
+    return [list $switched [expr {1.0 / ([dict get $spec fs_mhz] * 1e6 * $switched)}]]
+}
+
+# Swing edge of one polarity from {vd gain_db ...} walked out from zero
+#
+# Returns {pass fail edge}: the last amplitude whose gain holds the row,
+# the first that misses it, and the amplitude where the gain in dB crosses
+# the row between them. A gain that misses at the first point gives an
+# edge of zero; one that never misses is an error, as the walk stopped
+# short of the edge.
+proc ::sweda::bench::swing_edge {points row} {
+    if {![finite $row]} {
+        error "bench: swing row is not a number: '$row'"
+    }
+    if {![llength $points] || [llength $points] % 2} {
+        error "bench: swing points must be amplitude and gain pairs"
+    }
+    foreach {vd gain} $points {
+        if {![finite $vd] || ![finite $gain]} {
+            error "bench: swing point is not a number: '$vd' '$gain'"
+        }
+    }
+    set previous {}
+    foreach {vd gain} $points {
+        set vd [expr {abs($vd)}]
+        if {$previous ne {} && $vd <= [lindex $previous 0]} {
+            error "bench: swing amplitudes must grow away from zero"
+        }
+        if {$gain < $row} {
+            if {$previous eq {}} {
+                return [list 0.0 $vd 0.0]
+            }
+            lassign $previous v0 g0
+            set edge [expr {$v0 + ($vd - $v0) * ($g0 - $row) / ($g0 - $gain)}]
+            return [list $v0 $vd $edge]
+        }
+        set previous [list $vd $gain]
+    }
+    error "bench: the gain holds $row dB to the last amplitude, [lindex $previous 0] V, so the edge was not reached"
+}
+
+# Swing in Vpp: twice the smaller edge of the two polarities
+proc ::sweda::bench::swing_of {plus minus} {
+    foreach value [list $plus $minus] {
+        if {![finite $value] || $value < 0} {
+            error "bench: swing edge is not a non-negative number: '$value'"
+        }
+    }
+    return [expr {2.0 * min($plus, $minus)}]
+}
+
+# Slew rate of one edge in V/us, 20% to 80% of the step
+#
+# Points are {time value ...} in s. The step runs from the value at start
+# to the value at stop; the crossings of 20% and 80% are the first after
+# start, interpolated. Returns {step slew}, the step signed.
+proc ::sweda::bench::slew_edge {points start stop} {
+    set low [at $points $start]
+    set high [at $points $stop]
+    set step [expr {$high - $low}]
+    if {$step == 0} {
+        error "bench: no step between [format %.4g $start] s and [format %.4g $stop] s"
+    }
+    set crossings {}
+    foreach fraction {0.2 0.8} {
+        set level [expr {$low + $fraction * $step}]
+        set previous {}
+        set found {}
+        foreach {t v} $points {
+            if {$t < $start} {
+                continue
+            }
+            if {$t > $stop} {
+                break
+            }
+            if {$previous ne {}} {
+                lassign $previous t0 v0
+                if {($v0 - $level) * ($v - $level) <= 0 && $v != $v0} {
+                    set found [expr {$t0 + ($t - $t0) * ($level - $v0) / ($v - $v0)}]
+                    break
+                }
+            }
+            set previous [list $t $v]
+        }
+        if {$found eq {}} {
+            error "bench: the output never crosses [expr {int($fraction * 100)}]% of its step"
+        }
+        lappend crossings $found
+    }
+    lassign $crossings t20 t80
+    if {$t80 <= $t20} {
+        error "bench: the 80% crossing does not follow the 20% crossing"
+    }
+    return [list $step [expr {0.6 * abs($step) / ($t80 - $t20) * 1e-6}]]
+}
+
+# Slew rate in V/us, the slower of a rising and a falling edge
+#
+# Each edge is {step slew}; the rising edge must step up and the falling
+# one down, by at least the least step in V.
+proc ::sweda::bench::slew_of {rising falling least} {
+    if {![finite $least] || $least <= 0} {
+        error "bench: the least step is not a positive number: '$least'"
+    }
+    foreach {name edge sense} [list rising $rising 1 falling $falling -1] {
+        lassign $edge step slew
+        if {![finite $step] || ![finite $slew] || $slew <= 0} {
+            error "bench: the $name edge is not a step and a positive slew: '$edge'"
+        }
+        if {$sense * $step < $least} {
+            error "bench: the $name edge steps [format %.3f $step] V, not [expr {$sense > 0 ? {up} : {down}}] by $least V or more"
+        }
+    }
+    return [expr {min([lindex $rising 1], [lindex $falling 1])}]
 }
 
 proc ::sweda::bench::figure {name value} {

@@ -32,6 +32,7 @@ The loop budget simulates the ideal second-order modulator and turns its specifi
     make budget   # the loop budget, printed, and build/budget/ota_limits.tcl
     make size     # sizes, netlist and predictions under build/ota/c2p/
     make report   # build/ota/c2p/report.md, predicted beside simulated, after a sign-off run
+    make mc       # the offset bench over 200 mismatch samples at tt, with mean, sigma and worst sample
     make test     # tables, charts, budget, sizes, unit tests, layout, a whole signoff run, then the open items
 
 `make test` fails when `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
@@ -53,6 +54,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF |
 | `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
+| `make mc` | `signoff sim signoff/ota.toml offset --samples 200` on the extracted block at tt, into `build/signoff/ota-VARIANT.mc/`, then `bin/sweda mc`, which prints the mean, the sigma (n - 1) and the sample farthest from zero; `MC_SAMPLES=N` changes the count |
 | `make unit` | the tcltest files under `tests/` |
 
 `VARIANT` defaults to `c2p`.
@@ -67,9 +69,18 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `supply` | current_ua | clocked at 2.56 MHz, average over 32 cycles, IBIAS drawn from VDD |
 | `cmfb` | cm_error_mv, cm_settle_cycles | clocked, the settled output common mode against VCM, then a 100 mV step on VCM |
 | `predict` | gm_err_pct, ugf_err_pct, vgs_err_mv | the sizer's predictions at the corner against the extracted block: the transconductance into outputs held at VCM at 1 kHz, the open-loop UGF, and the gate voltages of the IBIAS, VBP, CMFB, VCN and VCP nets at the DC point, the ideal CMFB holding VCM |
+| `swing` | swing_vpp | open loop with the `ac` bench's load and clocked common mode; twice the largest differential output Vd at which the incremental gain is still 60 dB or more, the worse of +Vd and -Vd |
+| `slew` | slew_vus | the first integrator's stage: 1 pF from each input plate to a summing node, 2 pF from each output back to the opposite summing node, CL per side, the CMFB clocked; the input plates step by 4.4 V differential, 1 ns after phase 2 closes, so the output steps from -1.1 V to +1.1 V and back; the differential output's 20% to 80% rate, the slower of the rising and the falling edge |
+| `offset` | offset_mv | one mismatch sample: the DC point with a controlled source that sets the input difference to -1000 times the output difference, so the input that nulls the output is minus the offset; the ideal CMFB holds VCM |
 | `startup` | startup_bias_err_pct, startup_cm_err_mv | VDD and IBIAS ramped from zero in 1 us and in 100 us with the clocks running, each ramp followed by 64 clock cycles, every node starting at 0 V (`uic`, no hint); the tail current at the end against the DC point, and the clocked output common mode against VCM, the worse of the two ramps |
 
 The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
+
+The `swing` bench sets Vd through the input difference VID, which it steps on the two input sources with the block in open loop. At each VID one AC run at 10 Hz, under the dominant pole, gives the incremental gain around the DC point, and the same run gives that point's Vd and IBIAS: a probe source multiplies each by a source that is 0 V at DC and 1 V in AC, so its AC value is the DC value. The first walk steps VID by 0.25 mV from -2 mV to +2 mV, which moves Vd by about 0.6 V a step near the centre at tt. Walking out from zero on each polarity, the bench takes the last point that holds 60 dB and the first that misses it. It then cuts that bracket of VID in twelve and walks again, until the bracket spans at most 25 mV of Vd, so the swing is known within 0.05 Vpp. One cut was enough at every corner of `signoff sim signoff/ota.toml swing` on the RC extraction, where the last bracket spans 20.2 to 21.6 mV of Vd. The edge is the amplitude where the gain in dB, interpolated between the bracket's two points, crosses 60 dB. An edge that is never reached within the first walk fails the bench.
+
+The `slew` bench holds the summing nodes at the input common mode through ideal switches until 1 ns, with the ideal CMFB, and the clocked CMFB takes over from there. The steps come at cycles 6 and 8, after a first step from zero to -1.1 V at cycle 4. Each edge is measured between its step and the end of that phase 2 (172 ns later), and a step of less than 2 V fails the bench. The input plates are driven by plain sources, because a behavioural source behind the 1 pF input capacitor stalled the RC netlist at its first time step.
+
+Every ngspice run of a bench writes its standard output to `NAME.out` and its standard error to `NAME.err` in the run folder. The figures are read from the standard output only. When both streams shared one file, a note on standard error about gmin stepping cut into a printed line at four corners of the `swing` bench, and the figure on it was lost.
 
 Every bench also reads the IBIAS voltage and fails when it lies under 0.7 V, because a DC point with a starved bias leaves the block dead and its figures would read as a low current or a quiet output.
 
@@ -126,6 +137,11 @@ Each bench time below is one run at tt, on one core, with other runs on the othe
 | `cmfb` | 6.0 s | 61 s | 1,189 s | 13.4 s | 63 s |
 | `predict` | 0.9 s | 1.9 s | 6.7 s | 1.4 s | 5.3 s |
 | `startup` | 16.7 s | | | 40 s | 176 s |
+| `swing` | 5.0 s | | | | 76 s |
+| `slew` | 1.2 s | | | | 8.8 s |
+| `offset`, one sample | 0.4 s | | | | 2.5 s |
+
+The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 89 s on eight cores for 200 samples.
 
 ## Open items
 
@@ -136,10 +152,10 @@ Each bench time below is one run at tt, on one core, with other runs on the othe
 | folder | holds |
 |---|---|
 | `bin/` | `sweda`, the command-line entry |
-| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers |
+| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, mismatch statistics |
 | `specs/` | spec dicts of the OTA and the modulator |
 | `layout/` | the Magic Tcl layout script |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | device tables, loop budget, hand sizing, design review table |
+| `doc/` | device tables, loop budget, hand sizing, design review table, the `make mc` record, the two-core CI study |
 | `tests/` | tcltest files, `check/` (the numpy checker), `cases/` (the table slice, budget cases and test bugs), `misses` |
