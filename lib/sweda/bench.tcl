@@ -130,6 +130,11 @@ proc ::sweda::bench::phases {closed} {
 proc ::sweda::bench::ideal_cmfb {target path} {
     set lines {}
     lappend lines "Ecmfb cmfb_ideal 0 vol={v(ibias) + 100 * ((v(outp) + v(outn)) / 2 - $target)}"
+
+    # Without a hint on the outputs, every DC method of ngspice failed on
+    # the RC netlist at fs and 0 C for one target, and passed for a target
+    # 0.1 uV away.
+    lappend lines ".nodeset v(outp)=$target v(outn)=$target"
     switch -- $path {
         inductor {
             lappend lines "Lcmfb cmfb_ideal cmfb 1e6"
