@@ -89,14 +89,51 @@ proc InputAt {map amplitude} {
 
 # Coarse walk in 0.25 mV of input, then finer inside each bracket
 #
-# A bracket is cut in twelve until it spans at most 25 mV of Vd, so the
-# swing is known within 0.05 Vpp; three cuts at most.
-set vids {}
-for {set k -8} {$k <= 8} {incr k} {
-    lappend vids [expr {$k * 0.25e-3}]
+# The walk reaches 1.25 mV each way, past the edge at every corner (near
+# 1 mV), and is extended by 1.25 mV a polarity until it misses 60 dB,
+# three times at most. DC points far past the edge, with the outputs near
+# the rails, failed to converge at fs_hot and ff_hot. A bracket is then
+# cut in twelve until it spans at most 25 mV of Vd, so the swing is known
+# within 0.05 Vpp; three cuts at most.
+proc Walk {first last} {
+    set vids {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend vids [expr {$k * 0.25e-3}]
+    }
+    return $vids
 }
+
 puts "swing: coarse walk"
-set triples [Measure coarse $vids]
+set triples [Measure coarse [Walk -5 5]]
+set reach {plus 5 minus 5}
+foreach extension {1 2 3 4} {
+    set short {}
+    foreach {sense name} {1 plus -1 minus} {
+        lassign [Polarity $triples $sense] points
+        if {[catch {swing_edge $points $row} message]} {
+            if {![string match "*edge was not reached*" $message]} {
+                error $message
+            }
+            lappend short $sense $name
+        }
+    }
+    if {![llength $short]} {
+        break
+    }
+    if {$extension == 4} {
+        error "swing: the gain still holds $row dB at the end of the walk, [join [dict values $short] { and }]"
+    }
+    set vids {}
+    foreach {sense name} $short {
+        set from [expr {[dict get $reach $name] + 1}]
+        dict set reach $name [expr {$from + 4}]
+        foreach vid [Walk $from [expr {$from + 4}]] {
+            lappend vids [expr {$sense * $vid}]
+        }
+    }
+    puts "swing: walk extended to [dict get $reach plus] and [dict get $reach minus] steps"
+    lappend triples {*}[Measure extend$extension $vids]
+}
 set edges {}
 set brackets {}
 foreach {sense name} {1 plus -1 minus} {

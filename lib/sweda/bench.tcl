@@ -130,11 +130,6 @@ proc ::sweda::bench::phases {closed} {
 proc ::sweda::bench::ideal_cmfb {target path} {
     set lines {}
     lappend lines "Ecmfb cmfb_ideal 0 vol={v(ibias) + 100 * ((v(outp) + v(outn)) / 2 - $target)}"
-
-    # Without a hint on the outputs, every DC method of ngspice failed on
-    # the RC netlist at fs and 0 C for one target, and passed for a target
-    # 0.1 uV away.
-    lappend lines ".nodeset v(outp)=$target v(outn)=$target"
     switch -- $path {
         inductor {
             lappend lines "Lcmfb cmfb_ideal cmfb 1e6"
@@ -228,8 +223,12 @@ proc ::sweda::bench::deck {title body control} {
     set header [file normalize [setting HEADER]]
     set netlist [file normalize [setting NETLIST]]
 
-    # KLU solves the RC netlist about three times faster than Sparse
-    return "* $title\n.include $header\n.include $netlist\n.options klu\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
+    # KLU solves the RC netlist about three times faster than Sparse. The
+    # RC netlist holds nodes that only capacitors reach, and 1 TOhm from
+    # every node to ground keeps its matrix regular: without it, Newton,
+    # gmin and source stepping all failed on DC points at fs_cold and
+    # fs_hot, and the transient start found another point.
+    return "* $title\n.include $header\n.include $netlist\n.options klu rshunt=1e12\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
 }
 
 # Lines of an ngspice log that void its run

@@ -84,7 +84,9 @@ Every ngspice run of a bench writes its standard output to `NAME.out` and its st
 
 Every bench also reads the IBIAS voltage and fails when it lies under 0.7 V, because a DC point with a starved bias leaves the block dead and its figures would read as a low current or a quiet output.
 
-The benches other than `startup` give the DC point a hint, `.nodeset v(ibias)=1.0`. The hint is allowed because the `startup` bench shows that the block starts on its own at every corner. In the `startup` bench the references VCM and the input common mode are fixed fractions of the ramped VDD, and every clock phase swings from 0 to the ramped VDD, as on the chip, so that no pin is driven above the supply. The tail current is read from the tail devices, which the bench finds in the netlist by their gate (VBP) and channel (TAIL to VDD), because extraction renumbers them.
+The benches other than `startup` give the DC point a hint, `.nodeset v(ibias)=1.0`. The hint is allowed because the `startup` bench shows that the block starts on its own at every corner. Every deck also sets `rshunt=1e12`, a 1 TOhm resistor from each node to ground, because the RC netlist holds nodes that only capacitors reach. In a clean-clone CI run of main f0a23f9, with an extraction whose wiring pieces were named and ordered differently from the run before, the switched-capacitor load deck of `ac` and `swing` at fs_cold found no DC point: Newton's method, gmin stepping, source stepping and the transient start each failed. A hint that started both outputs at the common-mode target mended fs_cold, but at fs_hot it sent the same deck to the transient start, which found a second point and moved the phase-2 capacitance by 0.4%, so the hint was not kept. With `rshunt`, both decks converge at once, with no hint on the outputs, and the fs_hot deck gives the capacitance of the point that Newton's method finds there without the hint. The resistors draw at most 3.3 pA from each node.
+
+In the `startup` bench the references VCM and the input common mode are fixed fractions of the ramped VDD, and every clock phase swings from 0 to the ramped VDD, as on the chip, so that no pin is driven above the supply. The tail current is read from the tail devices, which the bench finds in the netlist by their gate (VBP) and channel (TAIL to VDD), because extraction renumbers them.
 
 Without the hint, ngspice's Sparse solver found a starved DC point at ss_cold on the C-only extraction (IBIAS at 0.1 mV), at the first point of a clocked bench, where both phases are open and the ideal CMFB is still connected. That point holds the CMFB port at -23.7 V, which only the bench's unbounded ideal CMFB can drive. With the ideal CMFB kept connected, a 10 us transient from that point stays starved. Released to the clocked CMFB, as every clocked bench does at 1 ns, the block recovers to IBIAS = 1.2464 V within 10 us. The starved point is therefore a second DC solution of the bench, not of the block.
 
