@@ -9,7 +9,9 @@ test that covers it lands in the repository. Figures in the status column
 come from the ``signoff run signoff/ota.toml`` of the OTA first cut, except
 the DR-8 shift, which comes from a lookup in the tables that ``make tables``
 builds, and the DR-1, DR-3 and m-2 figures, which ``make budget`` and
-``tests/budget_sim.test`` print.
+``tests/budget_sim.test`` print. The swing, slew and clocked-level figures
+of m-1 and of the second review's cases come from the ``signoff run`` of a
+clean-clone ``.ci/run`` of main 09d7956, on the RC extraction.
 
 The review names a covering test for each serious finding only. For the minor
 findings, the test or run given here is taken from the SWEDA architecture,
@@ -178,8 +180,8 @@ sections Verification and Studies outside CI.
      - The spec dict gets a slew entry. A tail of about 80 uA and sinks of
        about 85 uA, about 210 uA in all, reach 33 V/us.
      - The ``slew`` bench against the 30 V/us stretch row.
-     - Not met. The ``slew`` bench reads 24.84 V/us at ss_cold and 25.16
-       V/us at tt on the RC extraction. The sizer took the 80 uA tail from
+     - Not met. The ``slew`` bench reads 24.84 V/us at ss_hot and ss_cold
+       and 25.16 V/us at tt on the RC extraction. The sizer took the 80 uA tail from
        30 V/us on the OTA's own 2.4 pF per output, but the first
        integrator's stage adds Cf in series with Cin and the pair's gate,
        which makes 3.0 pF. ``tests/slew.test`` holds the schematic's 26.73

@@ -76,7 +76,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 
 The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
 
-The `swing` bench sets Vd through the input difference VID, which it steps on the two input sources with the block in open loop. At each VID one AC run at 10 Hz, under the dominant pole, gives the incremental gain around the DC point, and the same run gives that point's Vd and IBIAS: a probe source multiplies each by a source that is 0 V at DC and 1 V in AC, so its AC value is the DC value. The first walk steps VID by 0.25 mV from -2 mV to +2 mV, which moves Vd by about 0.6 V a step near the centre at tt. Walking out from zero on each polarity, the bench takes the last point that holds 60 dB and the first that misses it. It then cuts that bracket of VID in twelve and walks again, until the bracket spans at most 25 mV of Vd, so the swing is known within 0.05 Vpp. One cut was enough at every corner of `signoff sim signoff/ota.toml swing` on the RC extraction, where the last bracket spans 20.2 to 21.6 mV of Vd. The edge is the amplitude where the gain in dB, interpolated between the bracket's two points, crosses 60 dB. An edge that is never reached within the first walk fails the bench.
+The `swing` bench sets Vd through the input difference VID, which it steps on the two input sources with the block in open loop. At each VID one AC run at 10 Hz, under the dominant pole, gives the incremental gain around the DC point, and the same run gives that point's Vd and IBIAS: a probe source multiplies each by a source that is 0 V at DC and 1 V in AC, so its AC value is the DC value. The first walk steps VID by 0.25 mV from -1.25 mV to +1.25 mV, which moves Vd by about 0.6 V a step near the centre at tt; the gain misses 60 dB near 1 mV at every corner. A polarity whose walk has not yet missed 60 dB is extended by five more steps, three times at most. The walk stays short because DC points far past the edge, with the outputs near the rails, failed to converge at fs_hot and ff_hot when it reached 2 mV. Walking out from zero on each polarity, the bench takes the last point that holds 60 dB and the first that misses it. It then cuts that bracket of VID in twelve and walks again, until the bracket spans at most 25 mV of Vd, so the swing is known within 0.05 Vpp. One cut was enough at every corner of `signoff sim signoff/ota.toml swing` on the RC extraction, where the last bracket spans 20.2 to 21.6 mV of Vd. The edge is the amplitude where the gain in dB, interpolated between the bracket's two points, crosses 60 dB. An edge that is not reached after three extensions fails the bench.
 
 The `slew` bench holds the summing nodes at the input common mode through ideal switches until 1 ns, with the ideal CMFB, and the clocked CMFB takes over from there. The steps come at cycles 6 and 8, after a first step from zero to -1.1 V at cycle 4. Each edge is measured between its step and the end of that phase 2 (172 ns later), and a step of less than 2 V fails the bench. The input plates are driven by plain sources, because a behavioural source behind the 1 pF input capacitor stalled the RC netlist at its first time step.
 
@@ -116,7 +116,7 @@ The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their bu
 
 ## Run times
 
-These times were taken once on an 8-core machine. The sign-off and CI times of main 6c662a3 were taken under `taskset` on cores 2 to 7 and on cores 0 and 1, with both runs going at once, and `doc/ci_two_cores.md` gives the two-core run stage by stage. The table times are a benchmark, not a timed test. The first run of `make tables` took 19.6 s, and the one inside a clean-clone `.ci/run` 12.3 s.
+These times were taken once on an 8-core machine. The sign-off and CI times of main 09d7956 were taken under `taskset` on cores 2 to 7 and on cores 0 and 1, with both runs going at once, and `doc/ci_two_cores.md` gives the two-core run stage by stage. The table times are a benchmark, not a timed test. The first run of `make tables` took 19.6 s, and the one inside a clean-clone `.ci/run` 12.3 s.
 
 | run | time |
 |---|---|
@@ -124,10 +124,10 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `make tables` under `taskset -c 0,1` | 34 s |
 | `make budget` | 7.6 s |
 | `make size` | 16 s |
-| unit tests (`make unit`) | 3 min 32 s |
+| unit tests (`make unit`), 977 cases | 4 min 0 s |
 | `make layout` | 2 s |
-| `signoff run signoff/ota.toml`, RC extraction, with faults, on six cores | 16 min 56 s |
-| `.ci/run` from a clean clone, on six cores | 20 min 52 s |
+| `signoff run signoff/ota.toml`, RC extraction, with faults, on six cores | 1,089 s by the checks' own times (spec rows 627 s, faults 438 s) |
+| `.ci/run` from a clean clone, on six cores | 23 min 0 s |
 | `.ci/run` from a clean clone under `taskset -c 0,1` | 36 min 57 s |
 
 Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The other columns are this release's benches.
@@ -143,7 +143,7 @@ Each bench time below is one run at tt, on one core, with other runs on the othe
 | `slew` | 1.2 s | | | | 8.8 s |
 | `offset`, one sample | 0.4 s | | | | 2.5 s |
 
-The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 89 s on eight cores for 200 samples.
+The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples.
 
 ## Open items
 

@@ -17,7 +17,7 @@ The bench finds the DC point with a controlled source that sets the input differ
 
 ## Recorded run
 
-`make mc` on main 1145bb3, on eight cores, in 64 s:
+`make mc` on main 09d7956, on six cores while a two-core CI run used the other two, in 109 s:
 
 | figure | value |
 |---|---|
@@ -26,7 +26,7 @@ The bench finds the DC point with a controlled source that sets the input differ
 | sigma | 1.710 mV |
 | worst sample | 4.721 mV (sample 48) |
 
-The sigma is 0.29 mV inside the 2 mV stretch row. With 200 samples the sigma is known to about 5% (one standard error), so 1.71 mV agrees with the 40-sample figure of the sign-off run.
+The sigma is 0.29 mV inside the 2 mV stretch row. With 200 samples the sigma is known to about 5% (one standard error). The 40 samples of the sign-off run in a clean-clone `.ci/run` of main 09d7956 give 1.713 mV, with a mean of 0.237 mV and a worst sample of 4.179 mV.
 
 ## Check against a Pelgrom estimate
 
