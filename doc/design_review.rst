@@ -121,8 +121,9 @@ sections Verification and Studies outside CI.
        timed once at tt and its time is kept in the user guide.
      - ``make test`` under ``taskset -c 0,1`` ending within 60 minutes, with
        its time recorded.
-     - ``.ci/run`` on two cores took 36 min 57 s on main 6c662a3
-       (``doc/ci_two_cores.md``), before the loop bench and c5p exist
+     - ``.ci/run`` on two cores took 43 min 31 s on main 09d7956, with
+       the swing, slew and offset benches (``doc/ci_two_cores.md``),
+       before the loop bench and c5p exist
    * - DR-6, cascode length fault
      - With 0.5 um cascodes at the hand cut, gm/gds falls to 31 to 42 and the
        gain drops from 89 dB to 65 to 67 dB at tt, ss 70 C and ff 70 C. A

@@ -128,7 +128,7 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `make layout` | 2 s |
 | `signoff run signoff/ota.toml`, RC extraction, with faults, on six cores | 1,089 s by the checks' own times (spec rows 627 s, faults 438 s) |
 | `.ci/run` from a clean clone, on six cores | 23 min 0 s |
-| `.ci/run` from a clean clone under `taskset -c 0,1` | 36 min 57 s |
+| `.ci/run` from a clean clone under `taskset -c 0,1` | 43 min 31 s |
 
 Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The other columns are this release's benches.
 
