@@ -13,7 +13,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout views signoff mc report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff mc report unit test pending misses clean
 
 all: netlist layout
 
@@ -60,6 +60,10 @@ $(OTA)/$(CELL).gds: $(OTA)/sizes.tcl layout/ota.tcl lib/sweda/netlist.tcl
 
 layout: $(OTA)/$(CELL).gds
 
+# Own layout check: guard ring, common centroid, end dummies
+layout-check: $(OTA)/$(CELL).gds
+	klayout -b -r layout/check.drc -rd gds=$(OTA)/$(CELL).gds
+
 # Predicted beside simulated, from the last sign-off run
 report: $(OTA)/predicted.csv
 	bin/sweda report $(VARIANT)
@@ -94,8 +98,9 @@ misses:
 # Whole test: tables, unit tests, build, sign-off, open items
 test:
 	$(MAKE) tables charts budget size
-	tclsh tests/all.tcl
 	$(MAKE) netlist layout VARIANT=c2p
+	tclsh tests/all.tcl
+	$(MAKE) layout-check VARIANT=c2p
 	signoff run signoff/ota.toml -D variant=c2p -v; status=$$?; \
 		$(MAKE) --no-print-directory pending misses; exit $$status
 

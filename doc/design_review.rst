@@ -224,7 +224,11 @@ sections Verification and Studies outside CI.
        language.
      - The layout check, with the ``guard_ring_deleted`` fault that it must
        catch.
-     - not run yet
+     - Covered: ``layout/check.drc`` is written in KLayout's DRC language
+       and runs as ``make layout-check``. On the built c2p layout both rings
+       are closed, the centroids are 0.0000 um apart, and seven rows have
+       their end dummies. ``guard_ring_deleted`` fails it with ``n-tap ring
+       missing``. The planted layouts are in ``tests/layout_check.test``.
    * - m-6, tail headroom and switch resistance
      - No case failed. At ss 0 C with the input common mode at 1.2 V, the
        thick-oxide tail keeps 0.72 V of headroom, and a 4/8 um transmission

@@ -33,7 +33,7 @@ The loop budget simulates the ideal second-order modulator and turns its specifi
     make size     # sizes, netlist and predictions under build/ota/c2p/
     make report   # build/ota/c2p/report.md, predicted beside simulated, after a sign-off run
     make mc       # the offset bench over 200 mismatch samples at tt, with mean, sigma and worst sample
-    make test     # tables, charts, budget, sizes, unit tests, layout, a whole signoff run, then the open items
+    make test     # tables, charts, budget, sizes, layout, unit tests, the layout check, a whole signoff run, then the open items
 
 `make test` fails when `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
 
@@ -52,6 +52,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make netlist` | the same as `make size` |
 | `make report` | writes `build/ota/VARIANT/report.md` from `predicted.csv` and the last `signoff run` |
 | `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF |
+| `make layout-check` | runs the project's own layout check, `layout/check.drc`, on that GDS: guard rings, common centroid, end dummies |
 | `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
 | `make mc` | `signoff sim signoff/ota.toml offset --samples 200` on the extracted block at tt, into `build/signoff/ota-VARIANT.mc/`, then `bin/sweda mc`, which prints the mean, the sigma (n - 1) and the sample farthest from zero; `MC_SAMPLES=N` changes the count |
@@ -98,6 +99,39 @@ The project's own rows are `cm_error` (at most 30 mV), `cm_settle` (at most 32 c
 
 `layout/ota.tcl` draws the block with the kit's Magic device generators from the same sizes and topology as the netlist. The block has three rows. The NMOS cascodes and the interdigitated fold sinks face up from the bottom. The middle row holds the PMOS cascodes in their own wells, the CMFB cluster, and the common-centroid input pair in its own n-well with an n-tap guard ring on TAIL inside a p-tap ring. The PMOS sources, the tail and the PMOS bias face down from the top. The CMFB cluster keeps the switched-capacitor plates inside itself, because every femtofarad on a left plate is switched onto an output each cycle. Metal 1 and metal 3 run horizontally, metal 2 and metal 4 vertically, and every port is labelled on metal 3 in the top cell.
 
+## Layout check
+
+`make layout-check` runs the project's own layout check, `layout/check.drc`, on the built GDS of the variant. The check is written in KLayout's DRC language, and you can run it on any GDS:
+
+    klayout -b -r layout/check.drc -rd gds=build/ota/c2p/sweda_ota_c2p.gds
+
+It extracts the transistors finger by finger, each with its W, L, gate centre and nets, which the port labels name. Then it prints one line for each property, with the figure it measured:
+
+- `guard ring`: checks the n-tap ring around the input pair and the p-tap ring around the pair's well. For each ring it says whether the ring is closed and whether its hole holds what it guards: every gate in the pair's well for the n-tap ring, the whole well for the p-tap ring. For an open ring it gives the gap, the least growth of the ring that closes it. The ring's li or metal 1 must close as well.
+- `centroid`: gives the area-weighted centre of the INP gates and of the INN gates, and how far apart they are in x and in y. Each distance must be at most 0.1 um.
+- `pair rows`: gives the first and last gate of each row of the pair.
+- `dummies`: covers every row of each matched group: the pair, the sinks (the fold and CMFB sinks share one row), the NMOS cascodes, the PMOS cascodes, the PMOS sources and the tail. A group's members are found by their channel nets. The fingers next to a row's outermost members must be dummies, with gate, source and drain on one net and the members' W and L. No tap may lie between a dummy and its member, so both stand in the same ring. The line gives the number of members in each row and names any end that fails.
+
+The last line is `layout-check: PASS` or `layout-check: FAIL (...)`, and a failure exits with status 1. The check also fails on:
+- a missing or unreadable GDS, or an empty cell;
+- a missing layer (diff, tap, nwell, poly, licon, li, nsdm or psdm), or no labels;
+- a group with no device;
+- a PMOS in the pair's well that is neither an input nor a dummy, which no row can take.
+
+`-rd groups="pair"` limits the rows it checks. The planted layouts of its tests hold only a pair.
+
+On the built c2p layout both rings are closed and hold the pair, the INP and INN centroids coincide (0.0000 um apart in x and in y), and seven rows are checked. The check itself takes 0.3 s, and `make layout-check` takes 2.4 s with KLayout's start.
+
+The tests in `tests/layout_check.test` draw small pair layouts with the Magic scripts in `tests/cases/layout_check/`, one script per case, and run the check on each:
+- a clean pair, which passes;
+- a ring cut by a 0.01 um gap;
+- an INP centroid 0.105 um off in x, and one 0.102 um off in y;
+- a row without its right dummy;
+- a device in the well that no row can take;
+- a layout without tap;
+- an empty cell.
+Each of these must fail. One further case, 0.095 um off in x, must pass. The tests also hold the built OTA's centroids to a hand calculation from the placement in `layout/ota.tcl`: each pair row is a dummy, four devices and a dummy, all of one shape, so both inputs centre on slot 2.5 of the row, midway between the rows.
+
 ## Faults
 
 Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project before it rebuilds what the patch touches. A fault that is not caught stays in `signoff/pending` with what was seen.
@@ -109,7 +143,7 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | out_short_cascode | OUTP on the FOLDP track over the NMOS cascodes | lvs |
 | tail_via_removed | the via site where TAIL reaches the pair's common source | lvs |
 | spacing_cut | one gate bar of the VCN diode under metal 1 spacing | drc |
-| guard_ring_deleted | the pair's guard ring | the layout check (`make layout-check`, not built yet) |
+| guard_ring_deleted | the pair's guard ring | the layout check: `make layout-check` prints `n-tap ring missing` and `FAIL (guard ring)` |
 | swap_ss_ff | ss and ff table lookups of the sizer swapped | spec:vgs_prediction |
 
 The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their build reruns the sizer. The sizer picks each worst corner over the process tables apart from the MIM corner, so the swapped lookups leave `sizes.tcl` as it was and move only the predictions.
@@ -156,8 +190,8 @@ The `swing`, `slew` and `offset` benches were timed on the RC extraction only; t
 | `bin/` | `sweda`, the command-line entry |
 | `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, mismatch statistics |
 | `specs/` | spec dicts of the OTA and the modulator |
-| `layout/` | the Magic Tcl layout script |
+| `layout/` | the Magic Tcl layout script and the layout check in KLayout's DRC language |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | device tables, loop budget, hand sizing, design review table, the `make mc` record, the two-core CI study |
-| `tests/` | tcltest files, `check/` (the numpy checker), `cases/` (the table slice, budget cases and test bugs), `misses` |
+| `tests/` | tcltest files, `check/` (the numpy checker), `cases/` (the table slice, budget cases, test bugs and the Magic scripts of the planted pair layouts), `misses` |
