@@ -95,7 +95,7 @@ misses:
 	@echo "== tests/misses"
 	@cat tests/misses
 
-# Whole test: tables, unit tests, build, sign-off, open items
+# Whole test: tables, build, unit tests, layout check, sign-off, open items
 test:
 	$(MAKE) tables charts budget size
 	$(MAKE) netlist layout VARIANT=c2p
