@@ -13,7 +13,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff mc report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff mc loop-repeat loop-plot loop-check report unit test pending misses clean
 
 all: netlist layout
 
@@ -83,6 +83,29 @@ mc: netlist layout
 	signoff sim signoff/ota.toml offset -D variant=$(VARIANT) --samples $(MC_SAMPLES) --out $(MC_OUT)
 	bin/sweda mc $(MC_OUT)/spec/offset offset_mv
 
+# Two more runs of the loop bench at tt beside the last sign-off run's, which
+# must agree within 1 dB in sndr_db and 0.1% in noise_v2
+REPEAT := build/signoff/loop-repeat
+loop-repeat: netlist layout
+	rm -rf $(REPEAT)-2 $(REPEAT)-3
+	signoff sim signoff/ota.toml loop -D variant=$(VARIANT) --corner tt --out $(REPEAT)-2 > $(REPEAT)-2.log 2>&1 & first=$$!; \
+	signoff sim signoff/ota.toml loop -D variant=$(VARIANT) --corner tt --out $(REPEAT)-3 > $(REPEAT)-3.log 2>&1 & second=$$!; \
+	wait $$first; one=$$?; wait $$second; two=$$?; \
+	if [ $$one -ne 0 ] || [ $$two -ne 0 ]; then cat $(REPEAT)-2.log $(REPEAT)-3.log; exit 1; fi
+	bin/sweda repeat build/signoff/ota-$(VARIANT)/spec/loop/tt/command.log \
+		$(REPEAT)-2/spec/loop/tt/command.log $(REPEAT)-3/spec/loop/tt/command.log
+
+# Spectrum of the loop's peak run at tt, from the last sign-off run
+loop-plot:
+	bin/sweda spectrum build/signoff/ota-$(VARIANT)/spec/loop/tt/loop_record.txt doc/loop_spectrum.png
+
+# Numpy check of the loop's and the idle bench's records from the last sign-off run
+LOOP_RUNS := build/signoff/ota-$(VARIANT)/spec
+loop-check:
+	$${PYTHON_EXE:-python3} tests/check/loop.py $(LOOP_RUNS)/loop/tt/loop_record.txt --model
+	for run in $(LOOP_RUNS)/loop/*/loop_record.txt $(LOOP_RUNS)/idle/*/idle_record.txt; do \
+		echo "loop-check: $$run"; $${PYTHON_EXE:-python3} tests/check/loop.py $$run || exit 1; done
+
 # Unit tests
 unit:
 	tclsh tests/all.tcl
@@ -95,13 +118,15 @@ misses:
 	@echo "== tests/misses"
 	@cat tests/misses
 
-# Whole test: tables, build, unit tests, layout check, sign-off, open items
+# Whole test: tables, build, unit tests, layout check, sign-off, the loop's
+# numpy check and repeat runs, open items
 test:
 	$(MAKE) tables charts budget size
 	$(MAKE) netlist layout VARIANT=c2p
 	tclsh tests/all.tcl
 	$(MAKE) layout-check VARIANT=c2p
 	signoff run signoff/ota.toml -D variant=c2p -v; status=$$?; \
+		if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory loop-check loop-repeat VARIANT=c2p || status=$$?; fi; \
 		$(MAKE) --no-print-directory pending misses; exit $$status
 
 clean:

@@ -3,6 +3,13 @@
 # The loop is Boser-Wooley, 1-bit, two delaying integrators with gains 1/2
 # and 1/2, fully differential, full scale plus or minus VREF. VREF is not
 # set here, so the budget derives it from the OTA swing; give vref_v to fix it.
+#
+# C1 is drawn as one kit MIM capacitor of c1_w_um by c1_l_um, 1.00 pF at
+# tt (2.0 fF/um2 and 0.16 fF/um of edge from the kit's model), and C2 as
+# two of the same, so the ratio holds whatever the cap corner. The switch
+# is a transmission gate of one nfet and one pfet of the thick-oxide kind;
+# the loop bench takes its on-resistance for the kT/C run, and the
+# modulator cells size it against ron_ohm_max.
 dict create \
     fs_hz 2.56e6 \
     band_hz 10e3 \
@@ -28,4 +35,10 @@ dict create \
     startup 1024 \
     tone_bin 5 \
     plateau_db 1.0 \
-    amplitudes_dbfs {-12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2}
+    amplitudes_dbfs {-12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2} \
+    c1_w_um 22.2 \
+    c1_l_um 22.2 \
+    c2_units 2 \
+    switch_wn_um 6 \
+    switch_wp_um 12 \
+    switch_l_um 0.5

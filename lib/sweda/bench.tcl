@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm biased figure devices clocked_cm switched_load swing_edge swing_of slew_edge slew_of
+    namespace export finite variant setting spec dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm biased figure devices clocked_cm switched_load swing_walk swing_edge swing_of slew_stage slew_edge slew_of
 }
 
 # Sign-off setting from the environment
@@ -49,7 +49,16 @@ proc ::sweda::bench::dut {variant} {
 }
 
 # Supply, bias, references and loads
-proc ::sweda::bench::sources {spec {vcm_ac 0}} {
+#
+# The load on each output is the spec's CL unless given in pF; 0 leaves
+# the outputs to what the bench hangs on them.
+proc ::sweda::bench::sources {spec {vcm_ac 0} {load_pf ""}} {
+    if {$load_pf eq ""} {
+        set load_pf [dict get $spec cl_pf]
+    }
+    if {![finite $load_pf] || $load_pf < 0} {
+        error "bench: the load '$load_pf' pF is not a number at or above 0"
+    }
     set lines {}
     lappend lines "Vdd vdd 0 {vdd}"
     lappend lines "Ib vdd ibias [dict get $spec ibias_ua]u"
@@ -59,8 +68,10 @@ proc ::sweda::bench::sources {spec {vcm_ac 0}} {
     # point is given a hint near the IBIAS diode's voltage.
     lappend lines ".nodeset v(ibias)=1.0"
     lappend lines "Vcm vcm 0 dc [dict get $spec vcm] ac $vcm_ac"
-    lappend lines "Cloadp outp 0 [dict get $spec cl_pf]p"
-    lappend lines "Cloadn outn 0 [dict get $spec cl_pf]p"
+    if {$load_pf > 0} {
+        lappend lines "Cloadp outp 0 [format %.6g $load_pf]p"
+        lappend lines "Cloadn outn 0 [format %.6g $load_pf]p"
+    }
     return [join $lines \n]
 }
 
@@ -108,8 +119,11 @@ proc ::sweda::bench::supplied_clocks {spec supply} {
     return [join $lines \n]
 }
 
-# Static phases: the named phase closed, the other open
+# Static phases: the named phase closed, the other open; none opens both
 proc ::sweda::bench::phases {closed} {
+    if {$closed ni {phi1 phi2 none}} {
+        error "bench: no phase '$closed' (phi1, phi2 or none)"
+    }
     set lines {}
     foreach phase {phi1 phi2} {
         if {$phase eq $closed} {
@@ -517,6 +531,167 @@ proc ::sweda::bench::swing_edge {points row} {
     error "bench: the gain holds $row dB to the last amplitude, [lindex $previous 0] V, so the edge was not reached"
 }
 
+# Differential output and incremental gain at each input difference
+#
+# Each input difference VID is set on the two input sources, and one AC
+# run at 10 Hz, under the dominant pole, gives the gain around the DC
+# point, with the ideal CMFB holding the common mode at the clocked level.
+# The DC point's Vd and IBIAS come out of the same run: a probe source
+# multiplies each by the DC-free source Vunit (AC 1), so its AC value is
+# the DC value of the other factor. Returns {vid vd gain ...}.
+proc ::sweda::bench::SwingPoints {bench name variant spec vocm resistance vids} {
+    set vicm [dict get $spec vicm]
+    set body [join [list [dut $variant] [sources $spec] [phases phi2] \
+        "Vinp inp 0 dc $vicm ac 0.5\nVinn inn 0 dc $vicm ac -0.5" \
+        [ideal_cmfb $vocm inductor] \
+        "Rscp outp vcm $resistance" "Rscn outn vcm $resistance" \
+        "Vunit unit 0 dc 0 ac 1" \
+        "Bvd probe_vd 0 v={(v(outp) - v(outn)) * v(unit)}" \
+        "Bbias probe_bias 0 v={v(ibias) * v(unit)}"] \n]
+    set control [list [precise]]
+    set expected {}
+    set index 0
+    foreach vid $vids {
+        lappend control \
+            "alter vinp dc = [expr {$vicm + $vid / 2.0}]" \
+            "alter vinn dc = [expr {$vicm - $vid / 2.0}]" \
+            "ac lin 1 10 10" \
+            "let gain_$index = db(v(outp) - v(outn))" \
+            "let vd_$index = real(v(probe_vd))" \
+            "let bias_$index = real(v(probe_bias))" \
+            "print gain_$index vd_$index bias_$index"
+        lappend expected vd_$index bias_$index gain_$index
+        incr index
+    }
+    set figures [run $name [deck "$bench: gain against output" $body [join $control \n]] $expected]
+    set triples {}
+    set index 0
+    foreach vid $vids {
+        biased $bench [dict create bias_v [dict get $figures bias_$index]]
+        lappend triples $vid [dict get $figures vd_$index] [dict get $figures gain_$index]
+        incr index
+    }
+    return $triples
+}
+
+# Points of one polarity, {vd gain ...} from zero outward, and {vid vd ...}
+proc ::sweda::bench::SwingPolarity {triples sense} {
+    set chosen {}
+    foreach {vid vd gain} $triples {
+        if {$sense * $vd >= 0} {
+            lappend chosen [list $vid $vd $gain]
+        }
+    }
+    set chosen [lsort -real -index 1 [expr {$sense > 0 ? "-increasing" : "-decreasing"}] $chosen]
+    set points {}
+    set map {}
+    foreach item $chosen {
+        lassign $item vid vd gain
+        lappend points $vd $gain
+        lappend map $vid $vd
+    }
+    return [list $points $map]
+}
+
+# Input difference of the point whose |Vd| is the amplitude given
+proc ::sweda::bench::SwingInput {map amplitude} {
+    foreach {vid vd} $map {
+        if {abs($vd) == $amplitude} {
+            return $vid
+        }
+    }
+    error "bench: no swing point at [format %.4f $amplitude] V"
+}
+
+# Input differences of the walk's steps first to last, 0.25 mV each
+proc ::sweda::bench::SwingSteps {first last} {
+    set vids {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend vids [expr {$k * 0.25e-3}]
+    }
+    return $vids
+}
+
+# Swing edges {plus minus} in V of Vd, where the gain crosses the row
+#
+# A coarse walk in 0.25 mV of input reaches 1.25 mV each way, past the
+# edge at every corner (near 1 mV), and is extended by 1.25 mV a polarity
+# until it misses the row, three times at most. DC points far past the
+# edge, with the outputs near the rails, failed to converge at fs_hot and
+# ff_hot. A bracket is then cut in twelve until it spans at most the
+# resolution in V of Vd; three cuts at most.
+proc ::sweda::bench::swing_walk {bench variant spec vocm resistance row resolution} {
+    puts "$bench: coarse walk of the swing"
+    set triples [SwingPoints $bench coarse $variant $spec $vocm $resistance [SwingSteps -5 5]]
+    set reach {plus 5 minus 5}
+    foreach extension {1 2 3 4} {
+        set short {}
+        foreach {sense name} {1 plus -1 minus} {
+            lassign [SwingPolarity $triples $sense] points
+            if {[catch {swing_edge $points $row} message]} {
+                if {![string match "*edge was not reached*" $message]} {
+                    error $message
+                }
+                lappend short $sense $name
+            }
+        }
+        if {![llength $short]} {
+            break
+        }
+        if {$extension == 4} {
+            error "$bench: the gain still holds $row dB at the end of the walk, [join [dict values $short] { and }]"
+        }
+        set vids {}
+        foreach {sense name} $short {
+            set from [expr {[dict get $reach $name] + 1}]
+            dict set reach $name [expr {$from + 4}]
+            foreach vid [SwingSteps $from [expr {$from + 4}]] {
+                lappend vids [expr {$sense * $vid}]
+            }
+        }
+        puts "$bench: walk extended to [dict get $reach plus] and [dict get $reach minus] steps"
+        lappend triples {*}[SwingPoints $bench extend$extension $variant $spec $vocm $resistance $vids]
+    }
+    set edges {}
+    set brackets {}
+    foreach {sense name} {1 plus -1 minus} {
+        dict set brackets $name [SwingPolarity $triples $sense]
+    }
+    foreach cut {1 2 3 4} {
+        set finer {}
+        foreach {sense name} {1 plus -1 minus} {
+            lassign [dict get $brackets $name] points map
+            lassign [swing_edge $points $row] pass fail edge
+            if {$edge == 0 || abs($fail - $pass) <= $resolution} {
+                dict set edges $name [expr {abs($edge)}]
+                continue
+            }
+            if {$cut == 4} {
+                error "$bench: the $name edge is still bracketed by [format %.3f $pass] and [format %.3f $fail] V after three cuts"
+            }
+            set low [SwingInput $map $pass]
+            set high [SwingInput $map $fail]
+            dict set finer $name [list $low $high]
+        }
+        if {![dict size $finer]} {
+            break
+        }
+        set vids {}
+        dict for {name span} $finer {
+            lassign $span low high
+            for {set k 0} {$k <= 12} {incr k} {
+                lappend vids [expr {$low + ($high - $low) * $k / 12.0}]
+            }
+        }
+        puts "$bench: cut $cut of [join [dict keys $finer] { and }]"
+        set triples [SwingPoints $bench cut$cut $variant $spec $vocm $resistance $vids]
+        dict for {name span} $finer {
+            dict set brackets $name [SwingPolarity $triples [expr {$name eq "plus" ? 1 : -1}]]
+        }
+    }
+    return [list [dict get $edges plus] [dict get $edges minus]]
+}
+
 # Swing in Vpp: twice the smaller edge of the two polarities
 proc ::sweda::bench::swing_of {plus minus} {
     foreach value [list $plus $minus] {
@@ -525,6 +700,71 @@ proc ::sweda::bench::swing_of {plus minus} {
         }
     }
     return [expr {2.0 * min($plus, $minus)}]
+}
+
+# Slew of a capacitive-feedback stage, as {rising falling} edges
+#
+# Cin takes the input step to each summing node and Cf feeds each output
+# back to the opposite one, so the differential gain is Cin/Cf. The left
+# plates step by the drive in V differential, so that the output steps by
+# drive Cin/Cf from minus half of that to plus half and back, each output
+# staying a quarter of it from the common mode. Each step comes 1 ns after
+# phase 2 closes, and each edge is read over the rest of that phase. The
+# summing nodes are held at the input common mode until 1 ns, with the
+# ideal CMFB; then the clocked CMFB holds the output common mode. Plain
+# sources drive the plates: a behavioural source behind Cin stalled the RC
+# netlist at its first time step. Each output carries load_pf besides.
+proc ::sweda::bench::slew_stage {bench variant spec cin_pf cf_pf drive load_pf} {
+    foreach {name value} [list Cin $cin_pf Cf $cf_pf drive $drive] {
+        if {![finite $value] || $value <= 0} {
+            error "bench: the stage's $name '$value' is not a positive number"
+        }
+    }
+    set period [period $spec]
+    set vicm [dict get $spec vicm]
+    set vcm [dict get $spec vcm]
+
+    # Step times, each 1 ns after phase 2 closes, and the end of that phase
+    lassign [string map {n {}} [dict get [ClockTiming $spec] phi2]] delay edge - width
+    set closed {}
+    foreach cycle {4 6 8} {
+        lappend closed [expr {$cycle * $period + $delay + 2 * $edge}]
+    }
+    lassign $closed preset rise fall
+    set stop [expr {10 * $period}]
+    set window [expr {$width - 2 * $edge}]
+
+    # Plates at VCM +- s/2, s to -drive/2 at the preset, +drive/2 at the
+    # rising step and -drive/2 at the falling step, each in 1 ns
+    set plates {}
+    foreach {node sense} {leftp 1 leftn -1} {
+        set points [list 0 0 $preset 0 [expr {$preset + 1}] [expr {-$drive / 2.0}] \
+            $rise [expr {-$drive / 2.0}] [expr {$rise + 1}] [expr {$drive / 2.0}] \
+            $fall [expr {$drive / 2.0}] [expr {$fall + 1}] [expr {-$drive / 2.0}]]
+        set pwl {}
+        foreach {t level} $points {
+            lappend pwl ${t}n [expr {$vcm + $sense * $level / 2.0}]
+        }
+        lappend plates "V$node $node 0 pwl([join $pwl { }])"
+    }
+    set body [join [list [dut $variant] [sources $spec 0 $load_pf] [clocks $spec] \
+        "Vicm icm 0 dc $vicm" {*}$plates \
+        "Cinp leftp inp ${cin_pf}p" "Cinn leftn inn ${cin_pf}p" \
+        "Cfp outn inp ${cf_pf}p" "Cfn outp inn ${cf_pf}p" \
+        "Vreset reset 0 pwl(0 1 1n 1 2n 0)" \
+        "Sresetp inp icm reset 0 reset_switch" "Sresetn inn icm reset 0 reset_switch" \
+        ".model reset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)" \
+        [ideal_cmfb $vcm release]] \n]
+    set control [join [list \
+        [transient $stop "" 2] \
+        "meas tran bias_v find v(ibias) at=${stop}n" \
+        "let vd = v(outp) - v(outn)" \
+        "wrdata vd.txt vd"] \n]
+    biased $bench [run stage [deck "$bench: capacitive-feedback stage" $body $control] {bias_v}]
+    set points [samples [file join [setting DIR] vd.txt]]
+    return [list \
+        [slew_edge $points [expr {$rise * 1e-9}] [expr {($rise + $window) * 1e-9}]] \
+        [slew_edge $points [expr {$fall * 1e-9}] [expr {($fall + $window) * 1e-9}]]]
 }
 
 # Slew rate of one edge in V/us, 20% to 80% of the step

@@ -1,0 +1,742 @@
+# Behavioural loop of the second-order modulator
+
+package require math::fourier
+
+namespace eval ::sweda::loop {
+    namespace export ktc_hand ktc_ratio ktc_check leak fold noise_v2 white_floor band_power residual \
+        flicker_amplitude coarse_levels fine_levels peak peak_level tone figures deck bitstreams \
+        analyse write_record read_record plot printed repeat_check
+
+    variable boltzmann 1.380649e-23
+    variable pi [expr {acos(-1.0)}]
+
+    # Largest share by which the kT/C figure may leave 4kT/C1
+    variable ktc_band 0.10
+
+    # Coarse amplitudes in dBFS, and the fine step around the best of them
+    variable coarse {-10 -7 -4}
+    variable fine_step 1.5
+
+    # Keys of the measured figures that the loop reads
+    variable keys {
+        fs_hz vref_v p1 g1 p2 g2 settle_s tau1_s tau2_s slew1_vps slew2_vps kick clip_v
+        white_rms_v flicker_amp_v dither_rms_v
+    }
+}
+
+# Hand value of the sampled kT/C noise: 4kT/C1, differential, both phases
+proc ::sweda::loop::ktc_hand {c1_f temp_c} {
+    variable boltzmann
+    Positive C1 $c1_f
+    if {![Finite $temp_c] || $temp_c < -273.15} {
+        error "loop: temperature '$temp_c' C is not a number above absolute zero"
+    }
+    return [expr {4.0 * $boltzmann * ($temp_c + 273.15) / $c1_f}]
+}
+
+# Measured kT/C noise over the hand value
+proc ::sweda::loop::ktc_ratio {measured_v2 c1_f temp_c} {
+    if {![Finite $measured_v2] || $measured_v2 <= 0} {
+        error "loop: the kT/C noise '$measured_v2' V2 is not a positive number"
+    }
+    return [expr {$measured_v2 / [ktc_hand $c1_f $temp_c]}]
+}
+
+# The ratio must lie within 10% of one
+proc ::sweda::loop::ktc_check {ratio} {
+    variable ktc_band
+    if {![Finite $ratio]} {
+        error "loop: the kT/C ratio '$ratio' is not a number"
+    }
+    if {abs($ratio - 1.0) > $ktc_band} {
+        error "loop: the kT/C noise is [format %.3f $ratio] of 4kT/C1, outside 1 +- $ktc_band"
+    }
+    return $ratio
+}
+
+# Leaky integrator from the OTA's DC gain: u' = p u + g (v - y VREF)
+#
+# Charge on the summing node is kept from the end of phase 1 to the end
+# of phase 2, with the node at -u/A: K = C2 (1 + 1/A) + Cp/A before the
+# transfer, K + C1/A after it; p = K / (K + C1/A), g = C1 / (K + C1/A).
+proc ::sweda::loop::leak {gain c1 c2 cp} {
+    Positive "DC gain" $gain
+    Positive C1 $c1
+    Positive C2 $c2
+    if {![Finite $cp] || $cp < 0} {
+        error "loop: Cp '$cp' is not a number at or above 0"
+    }
+    set before [expr {$c2 * (1.0 + 1.0 / $gain) + $cp / $gain}]
+    set after [expr {$before + $c1 / $gain}]
+    return [list [expr {$before / $after}] [expr {$c1 / $after}]]
+}
+
+# Fold of the OTA's white noise into the band, as the budget folds it:
+# (pi/2) f_c ((C1 + Cp)/C1)^2 / (fs/2), f_c the loop's crossover in phase 2
+proc ::sweda::loop::fold {crossover_hz c1 cp fs_hz} {
+    variable pi
+    Positive crossover $crossover_hz
+    Positive C1 $c1
+    Positive fs $fs_hz
+    return [expr {$pi / 2.0 * $crossover_hz * pow(($c1 + $cp) / $c1, 2) / ($fs_hz / 2.0)}]
+}
+
+# In-band circuit noise at the input, V2: kT/C of both phases over the
+# OSR, the OTA's white floor folded, and its flicker excess in band
+proc ::sweda::loop::noise_v2 {ktc_v2 osr white_v2hz fold band_hz flicker_v2} {
+    Positive "kT/C noise" $ktc_v2
+    Positive OSR $osr
+    Positive "white floor" $white_v2hz
+    Positive fold $fold
+    Positive band $band_hz
+    if {![Finite $flicker_v2] || $flicker_v2 < 0} {
+        error "loop: the flicker noise '$flicker_v2' V2 is not a number at or above 0"
+    }
+    set ktc [expr {$ktc_v2 / $osr}]
+    set white [expr {$white_v2hz * $fold * $band_hz}]
+    return [dict create ktc_v2 $ktc white_v2 $white flicker_v2 $flicker_v2 \
+        total_v2 [expr {$ktc + $white + $flicker_v2}]]
+}
+
+# White floor of an input-referred spectrum {f density ...} in V/rtHz:
+# the least density from low to high, returned as V2/Hz
+proc ::sweda::loop::white_floor {spectrum low high} {
+    if {![llength $spectrum] || [llength $spectrum] % 2} {
+        error "loop: the noise spectrum must be frequency and density pairs"
+    }
+    set least {}
+    foreach {f density} $spectrum {
+        if {![Finite $f] || ![Finite $density] || $density <= 0} {
+            error "loop: garbled noise point '$f' '$density'"
+        }
+        if {$f < $low || $f > $high} {
+            continue
+        }
+        if {$least eq {} || $density < $least} {
+            set least $density
+        }
+    }
+    if {$least eq {}} {
+        error "loop: no noise point between [format %g $low] and [format %g $high] Hz"
+    }
+    return [expr {$least * $least}]
+}
+
+# Power in V2 of a spectrum {f density ...} in V/rtHz from low to high,
+# each segment taken as a power law between its points
+proc ::sweda::loop::band_power {spectrum low high} {
+    if {![llength $spectrum] || [llength $spectrum] % 2} {
+        error "loop: the noise spectrum must be frequency and density pairs"
+    }
+    Positive low $low
+    if {![Finite $high] || $high <= $low} {
+        error "loop: the band edge '$high' is not above '$low'"
+    }
+    set points {}
+    foreach {f density} $spectrum {
+        if {![Finite $f] || ![Finite $density] || $f <= 0 || $density <= 0} {
+            error "loop: garbled noise point '$f' '$density'"
+        }
+        if {[llength $points] && $f <= [lindex $points end-1]} {
+            error "loop: noise frequencies must rise, '$f' does not"
+        }
+        lappend points $f [expr {$density * $density}]
+    }
+    if {[lindex $points 0] > $low || [lindex $points end-1] < $high} {
+        error "loop: the noise spectrum from [lindex $points 0] to [lindex $points end-1] Hz does not cover $low to $high Hz"
+    }
+    set total 0.0
+    foreach {f1 s1} [lrange $points 0 end-2] {f2 s2} [lrange $points 2 end] {
+        if {$f2 eq {} || $f2 <= $low || $f1 >= $high} {
+            continue
+        }
+        set k [expr {log($s2 / $s1) / log($f2 / $f1)}]
+        set a [expr {max($f1, $low)}]
+        set b [expr {min($f2, $high)}]
+        set at [expr {$s1 / pow($f1, $k)}]
+        if {abs($k + 1.0) < 1e-9} {
+            set total [expr {$total + $at * log($b / $a)}]
+        } else {
+            set total [expr {$total + $at * (pow($b, $k + 1.0) - pow($a, $k + 1.0)) / ($k + 1.0)}]
+        }
+    }
+    return $total
+}
+
+# Amplitude of ngspice's 1/f transient noise for an in-band power
+#
+# trnoise(0 NT 1 NAMP) sampled every NT has the one-sided density
+# NAMP^2/(pi f), checked at 1.25 to 640 kHz over 30 records of 4096; its
+# power from low to band is NAMP^2 ln(band/low) / pi.
+proc ::sweda::loop::flicker_amplitude {flicker_v2 low band} {
+    variable pi
+    Positive low $low
+    if {!($band > $low)} {
+        error "loop: the band edge '$band' is not above '$low'"
+    }
+    if {![Finite $flicker_v2] || $flicker_v2 < 0} {
+        error "loop: the flicker noise '$flicker_v2' V2 is not a number at or above 0"
+    }
+    return [expr {sqrt($pi * $flicker_v2 / log($band / $low))}]
+}
+
+# Coarse amplitudes of the sweep
+proc ::sweda::loop::coarse_levels {} {
+    variable coarse
+    return $coarse
+}
+
+# Fine amplitudes around the best coarse row, below 0 dBFS
+proc ::sweda::loop::fine_levels {rows} {
+    variable fine_step
+    set best [dict get [peak $rows] dbfs]
+    set levels {}
+    foreach level [list [expr {$best - $fine_step}] [expr {$best + $fine_step}]] {
+        if {$level < 0} {
+            lappend levels $level
+        }
+    }
+    return $levels
+}
+
+# Row of the highest SNDR; the lower amplitude wins a tie
+proc ::sweda::loop::peak {rows} {
+    if {![llength $rows]} {
+        error "loop: no amplitudes to pick a peak from"
+    }
+    set best {}
+    foreach row $rows {
+        foreach key {dbfs sndr_db} {
+            if {![dict exists $row $key] || ![Finite [dict get $row $key]]} {
+                error "loop: an amplitude row has no number $key"
+            }
+        }
+        if {$best eq {}} {
+            set best $row
+            continue
+        }
+        set better [expr {[dict get $row sndr_db] > [dict get $best sndr_db]}]
+        set tie [expr {[dict get $row sndr_db] == [dict get $best sndr_db]}]
+        if {$better || ($tie && [dict get $row dbfs] < [dict get $best dbfs])} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# Sweep level to run again: the level nearest the vertex of a least
+# squares parabola through the rows' SNDR against dBFS, or the peak row
+# when the rows are fewer than three, the parabola opens upward or its
+# vertex lies outside the levels. Each row's eight records read within
+# about 0.7 dB, and a level near overload can read high on eight records
+# and lose 2 dB on 32, so the fit weighs every level. The lower level wins
+# a tie of distances.
+proc ::sweda::loop::peak_level {rows} {
+    set best [peak $rows]
+    if {[llength $rows] < 3} {
+        return [dict get $best dbfs]
+    }
+    set n 0
+    foreach name {x x2 x3 x4 y xy x2y} {
+        set $name 0.0
+    }
+    foreach row $rows {
+        set a [expr {double([dict get $row dbfs])}]
+        set b [dict get $row sndr_db]
+        incr n
+        set x [expr {$x + $a}]
+        set x2 [expr {$x2 + $a * $a}]
+        set x3 [expr {$x3 + $a * $a * $a}]
+        set x4 [expr {$x4 + $a * $a * $a * $a}]
+        set y [expr {$y + $b}]
+        set xy [expr {$xy + $a * $b}]
+        set x2y [expr {$x2y + $a * $a * $b}]
+    }
+    # Normal equations for c0 + c1 a + c2 a^2, by Cramer's rule
+    set m [list [list $n $x $x2] [list $x $x2 $x3] [list $x2 $x3 $x4]]
+    set det [Determinant $m]
+    if {abs($det) < 1e-12} {
+        return [dict get $best dbfs]
+    }
+    set c1 [expr {[Determinant [list [list $n $y $x2] [list $x $xy $x3] [list $x2 $x2y $x4]]] / $det}]
+    set c2 [expr {[Determinant [list [list $n $x $y] [list $x $x2 $xy] [list $x2 $x3 $x2y]]] / $det}]
+    set levels [lsort -real [lmap row $rows {dict get $row dbfs}]]
+    if {!($c2 < 0)} {
+        return [dict get $best dbfs]
+    }
+    set vertex [expr {-$c1 / (2.0 * $c2)}]
+    if {$vertex < [lindex $levels 0] || $vertex > [lindex $levels end]} {
+        return [dict get $best dbfs]
+    }
+    set nearest {}
+    foreach level $levels {
+        if {$nearest eq {} || abs($level - $vertex) < abs($nearest - $vertex)} {
+            set nearest $level
+        }
+    }
+    return $nearest
+}
+
+proc ::sweda::loop::Determinant {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+# Largest in-band tone of a power spectrum against full scale
+#
+# Bins 2 to the band edge are searched, as the SNDR counts them; a full
+# scale sine on a bin of a periodic Hann record of N points has a peak bin
+# power of (N/4)^2. Returns {bin dbfs}; the lower bin wins a tie.
+proc ::sweda::loop::tone {power record band_bin} {
+    if {$band_bin < 2 || $band_bin >= [llength $power]} {
+        error "loop: band bin $band_bin does not fit a spectrum of [llength $power] bins"
+    }
+    set best {}
+    for {set k 2} {$k <= $band_bin} {incr k} {
+        set value [lindex $power $k]
+        if {![Finite $value] || $value < 0} {
+            error "loop: power bin $k is not a number at or above 0: '$value'"
+        }
+        if {$best eq {} || $value > [lindex $best 1]} {
+            set best [list $k $value]
+        }
+    }
+    lassign $best bin value
+    if {$value <= 0} {
+        error "loop: no power in band"
+    }
+    return [list $bin [expr {10.0 * log10($value / pow($record / 4.0, 2))}]]
+}
+
+# Figures of the loop, checked: every key a finite number, rates positive
+proc ::sweda::loop::figures {values} {
+    variable keys
+    if {[catch {dict size $values}]} {
+        error "loop: the loop figures are not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $values $key] || ![Finite [dict get $values $key]]} {
+            error "loop: the loop figures have no number $key"
+        }
+    }
+    foreach key {fs_hz vref_v p1 g1 p2 g2 settle_s tau1_s tau2_s slew1_vps slew2_vps clip_v} {
+        Positive $key [dict get $values $key]
+    }
+    foreach key {kick white_rms_v flicker_amp_v dither_rms_v} {
+        if {[dict get $values $key] < 0} {
+            error "loop: $key '[dict get $values $key]' is below 0"
+        }
+    }
+    return $values
+}
+
+# ngspice deck of the sampled-data loop
+#
+# Every state is a register: a capacitor of 1 aF that a B source charges
+# through 1 S toward its next value while its phase window is open and
+# leaves alone otherwise. Backward Euler (gear, order 1) takes it there in
+# one step within 1e-11; the trapezoidal rule would ring. The windows are
+# functions of time, not nodes, so that Newton meets each step exactly in
+# its first iteration. Phase 1 is the time point at nT, within 0.02T of
+# which the white noise source's breakpoint puts the only one:
+# the comparator decides on u2, the input and noise are sampled, and the
+# second integrator samples u1 against the kick of its sampling capacitor,
+# which left the previous reference. Phase 2 is any time point from
+# (n + 1/4)T to (n + 3/4)T, and the 0.45T maximum step puts one there: each
+# integrator moves toward p u + g (v - y VREF), slews and settles for the
+# phase's time, and clips at the swing. A counter register checks that
+# every cycle had both phases.
+#
+# loops: {name dbfs dc ...}, the tone amplitude in dBFS and a DC input as
+# a fraction of VREF; the tone sits on tone_bin of a record.
+proc ::sweda::loop::deck {title values loops count startup record tone_bin seed} {
+    variable pi
+    set v [figures $values]
+    set period [expr {1.0 / [dict get $v fs_hz]}]
+    if {![llength $loops] || [llength $loops] % 3} {
+        error "loop: loops must be name, dBFS and DC triples"
+    }
+    foreach {name value} [list count $count startup $startup record $record "tone bin" $tone_bin seed $seed] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "loop: $name '$value' is not a whole number"
+        }
+    }
+    if {$count <= $startup} {
+        error "loop: $count cycles do not pass the $startup of start-up"
+    }
+    set vref [dict get $v vref_v]
+    set lines [list "* $title"]
+    lappend lines [format ".param T=%.12g vref=%.12g clip=%.12g g=1 creg=1e-18" \
+        $period $vref [dict get $v clip_v]]
+    lappend lines [format ".param p1=%.12g g1=%.12g p2=%.12g g2=%.12g kick=%.12g" \
+        [dict get $v p1] [dict get $v g1] [dict get $v p2] [dict get $v g2] [dict get $v kick]]
+    lappend lines ".func window1() {cos(2 * pi * time / T) > cos(2 * pi * 0.02) ? 1 : 0}"
+    lappend lines ".func window2() {cos(2 * pi * time / T) < 0 ? 1 : 0}"
+    lappend lines ".func limit(u) {max(-clip, min(clip, u))}"
+
+    # Residual of a step of size a after slewing and settling for the
+    # phase's time, in each phase; where it stays under 1e-12 V for the
+    # largest step the clip allows, the deck leaves it out
+    set t [dict get $v settle_s]
+    set clip [dict get $v clip_v]
+    set largest [dict create 1 [expr {[dict get $v kick] * ($clip + $vref)}] 2 [expr {2.0 * $clip + 2.0 * $vref}]]
+    set settled {}
+    foreach phase {1 2} {
+        set sr [dict get $v slew${phase}_vps]
+        set tau [dict get $v tau${phase}_s]
+        set linear [expr {$sr * $tau}]
+        if {[residual [dict get $largest $phase] $sr $tau $t] < 1e-12} {
+            dict set settled $phase 1
+            continue
+        }
+        dict set settled $phase 0
+        lappend lines [format ".func late$phase\(a) {a <= %.12g ? a * %.12g : (a - %.12g >= %.12g ? a - %.12g : %.12g * exp((a - %.12g) / %.12g))}" \
+            $linear [expr {exp(-$t / $tau)}] $linear [expr {$sr * $t}] [expr {$sr * $t}] \
+            [expr {$linear * exp(-$t / $tau)}] $linear $linear]
+    }
+
+    # Noise at the input (white and 1/f) and dither at the comparator
+    lappend lines [format "Vwhite white 0 dc 0 trnoise(%.6g %.12g 0 0)" [dict get $v white_rms_v] $period]
+    if {[dict get $v flicker_amp_v] > 0} {
+        lappend lines [format "Vflicker flicker 0 dc 0 trnoise(0 %.12g 1 %.6g)" $period [dict get $v flicker_amp_v]]
+    } else {
+        lappend lines "Vflicker flicker 0 dc 0"
+    }
+    if {[dict get $v dither_rms_v] > 0} {
+        lappend lines [format "Vdither dither 0 dc 0 trnoise(%.6g %.12g 0 0)" [dict get $v dither_rms_v] $period]
+    } else {
+        lappend lines "Vdither dither 0 dc 0"
+    }
+    lappend lines "Rwhite white 0 1" "Rflicker flicker 0 1" "Rdither dither 0 1"
+    lappend lines {*}[Register ns 1 "v(white) + v(flicker)"]
+    lappend lines {*}[Register cycles 1 "v(counted) + 1"]
+    lappend lines {*}[Register counted 2 "v(cycles)"]
+
+    set omega [expr {2.0 * $pi * $tone_bin / $record}]
+    set names {}
+    foreach {name dbfs dc} $loops {
+        if {![regexp {^[a-z][a-z0-9]*$} $name] || $name in $names} {
+            error "loop: loop name '$name' is not a fresh lower-case word"
+        }
+        if {![Finite $dbfs] || ![Finite $dc]} {
+            error "loop: loop $name has an amplitude or DC input that is not a number"
+        }
+        lappend names $name
+        set amplitude [expr {$dbfs <= -300 ? 0.0 : pow(10.0, $dbfs / 20.0) * $vref}]
+        set x [format "%.12g + %.12g * sin(%.15g * (floor(time / T + 0.5) - %d))" \
+            [expr {$dc * $vref}] $amplitude $omega $startup]
+
+        # Phase 1
+        lappend lines {*}[Register h1_$name 1 "v(u1_$name)"]
+        lappend lines {*}[Register h2_$name 1 "v(u2_$name)"]
+        lappend lines {*}[Register y_$name 1 "v(u2_$name) + v(dither) >= 0 ? 1 : -1"]
+        lappend lines {*}[Register xs_$name 1 "$x + v(white) + v(flicker)"]
+        if {[dict get $settled 1]} {
+            lappend lines {*}[Register s_$name 1 "v(u1_$name)"]
+        } else {
+            lappend lines "Bk_$name k_$name 0 v={-kick * (v(u1_$name) - vref * v(yp_$name))}"
+            lappend lines {*}[Register s_$name 1 "v(u1_$name) + sgn(v(k_$name)) * late1(abs(v(k_$name)))"]
+        }
+
+        # Phase 2
+        foreach {i input} [list 1 xs_$name 2 s_$name] {
+            set target "p$i * v(h${i}_$name) + g$i * (v($input) - vref * v(y_$name))"
+            if {[dict get $settled 2]} {
+                lappend lines {*}[Register u${i}_$name 2 "limit($target)"]
+                continue
+            }
+            lappend lines "Bd${i}_$name d${i}_$name 0 v={(p$i - 1) * v(h${i}_$name) + g$i * (v($input) - vref * v(y_$name))}"
+            lappend lines {*}[Register u${i}_$name 2 "limit(v(h${i}_$name) + v(d${i}_$name) - sgn(v(d${i}_$name)) * late2(abs(v(d${i}_$name))))"]
+        }
+        lappend lines {*}[Register yp_$name 2 "v(y_$name)"]
+    }
+
+    # linearize reads each register at nT, where phase 1 has just set it;
+    # a grid point a hair before the breakpoint reads it within 1e-9
+    set stop [expr {$count * $period}]
+    set columns {}
+    foreach name $names {
+        lappend columns v(y_$name)
+    }
+    lappend lines ".options method=gear maxord=1 trtol=1e9 seed=$seed"
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines [format "tran %.12g %.12g 0 %.12g uic" $period $stop [expr {0.45 * $period}]]
+    lappend lines "let cycles_run = v(cycles)\[length(v(cycles)) - 1\]"
+    lappend lines "print cycles_run"
+    lappend lines "linearize v(ns) [join $columns { }]"
+    lappend lines "set wr_singlescale"
+    lappend lines "option numdgt=10"
+    lappend lines "wrdata loop.txt v(ns) [join $columns { }]"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# Residual in V of a step a after slewing at sr (V/s) and settling with
+# tau (s) for a time t: linear from the start when a <= sr tau, else
+# slewing first, for (a - sr tau)/sr, and linear for the rest
+proc ::sweda::loop::residual {a sr tau t} {
+    foreach {name value} [list step $a "slew rate" $sr "time constant" $tau time $t] {
+        if {![Finite $value] || $value < 0 || ($name ne "step" && $value == 0)} {
+            error "loop: $name '$value' is not a positive number"
+        }
+    }
+    set linear [expr {$sr * $tau}]
+    if {$a <= $linear} {
+        return [expr {$a * exp(-$t / $tau)}]
+    }
+    set slewing [expr {($a - $linear) / $sr}]
+    if {$slewing >= $t} {
+        return [expr {$a - $sr * $t}]
+    }
+    return [expr {$linear * exp(-($t - $slewing) / $tau)}]
+}
+
+# Register lines: its next value while phase 1 or 2 is open
+proc ::sweda::loop::Register {node phase value} {
+    return [list "B$node 0 $node i={g * window$phase\() * (($value) - v($node))}" "C$node $node 0 {creg}"]
+}
+
+# Columns of the loop's data file: {noise {...} name {...} ...}, one value
+# per cycle from cycle 0, the bits as +1 and -1. The file holds the run
+# put on a uniform grid of one cycle; a point that ngspice placed a hair
+# off the grid reads a bit within 1e-3 of +-1.
+proc ::sweda::loop::bitstreams {path names count} {
+    if {![file exists $path]} {
+        error "loop: no loop data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set width [expr {2 + [llength $names]}]
+    set columns [dict create noise {}]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set rows 0
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "loop: garbled line in $path: $line"
+        }
+        foreach field $fields {
+            if {![Finite $field]} {
+                error "loop: garbled line in $path: $line"
+            }
+        }
+        dict lappend columns noise [lindex $fields 1]
+        set index 2
+        foreach name $names {
+            set value [lindex $fields $index]
+            if {abs(abs($value) - 1.0) > 1e-3} {
+                error "loop: bit '$value' of $name in $path is not +1 or -1"
+            }
+            dict lappend columns $name [expr {$value > 0 ? 1 : -1}]
+            incr index
+        }
+        incr rows
+    }
+    if {$rows < $count} {
+        error "loop: $path holds $rows cycles, not $count"
+    }
+    dict for {name values} $columns {
+        dict set columns $name [lrange $values 0 [expr {$count - 1}]]
+    }
+    return $columns
+}
+
+# SNDR and largest tone of the counted records of one bitstream
+proc ::sweda::loop::analyse {bits startup record records tone_bin band_bin} {
+    set counted [lrange $bits $startup [expr {$startup + $record * $records - 1}]]
+    if {[llength $counted] != $record * $records} {
+        error "loop: [llength $counted] counted bits, not $records records of $record"
+    }
+    set power [::sweda::budget::spectrum $counted $record]
+    return [dict create \
+        sndr_db [::sweda::budget::sqnr $power $tone_bin $band_bin] \
+        tone [tone $power $record $band_bin] \
+        power [lrange $power 0 $band_bin]]
+}
+
+# Run record for the numpy check: key and values per line, bits last
+proc ::sweda::loop::write_record {path header fields} {
+    set lines {}
+    foreach line $header {
+        lappend lines "# $line"
+    }
+    dict for {key value} $fields {
+        if {![regexp {^[a-z][a-z0-9_]*$} $key]} {
+            error "loop: record key '$key' is not a lower-case word"
+        }
+        lappend lines "$key [join $value { }]"
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Fields of a run record: {key values ...}, every value a number
+proc ::sweda::loop::read_record {path} {
+    if {![file exists $path]} {
+        error "loop: no run record $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set fields {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        if {[dict exists $fields $key]} {
+            error "loop: key $key given twice in $path"
+        }
+        set values [lrange $words 1 end]
+        if {![llength $values]} {
+            error "loop: key $key has no value in $path"
+        }
+        foreach value $values {
+            if {![Finite $value]} {
+                error "loop: garbled value of $key in $path: $value"
+            }
+        }
+        dict set fields $key $values
+    }
+    foreach key {record records startup band_bin bits} {
+        if {![dict exists $fields $key]} {
+            error "loop: $path has no $key"
+        }
+    }
+    return $fields
+}
+
+# Spectrum of a run record in dBFS per bin, drawn by gnuplot into a PNG;
+# a full-scale sine on a bin reads 0 dBFS
+proc ::sweda::loop::plot {path png title} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "loop: gnuplot is not on PATH"
+    }
+    set fields [read_record $path]
+    foreach key {record records startup band_bin} {
+        set $key [dict get $fields $key]
+    }
+    set bits [dict get $fields bits]
+    set counted [lrange $bits $startup [expr {$startup + $records * $record - 1}]]
+    if {[llength $counted] != $records * $record} {
+        error "loop: $path holds [llength $counted] counted bits, not $records records of $record"
+    }
+    set power [::sweda::budget::spectrum $counted $record]
+    set full [expr {pow($record / 4.0, 2)}]
+    set fs [dict get $fields fs_hz]
+    set lines {}
+    for {set k 1} {$k < [llength $power]} {incr k} {
+        lappend lines [format "%.6g %.4f" [expr {$k * $fs / $record}] \
+            [expr {10.0 * log10(max([lindex $power $k], 1e-30) / $full)}]]
+    }
+    set png [file normalize $png]
+    file mkdir [file dirname $png]
+    set data [file rootname $png].dat
+    set channel [open $data w]
+    puts $channel [join $lines \n]
+    close $channel
+    set edge [expr {($band_bin + 0.5) * $fs / $record}]
+    set script [list \
+        "set terminal pngcairo size 720,400 font 'sans,10' noenhanced" \
+        "set output '$png'" \
+        "set title '$title'" \
+        "set logscale x" \
+        "set grid" \
+        "set xlabel 'frequency (Hz)'" \
+        "set ylabel 'power per bin (dBFS)'" \
+        "set yrange \[-160:0\]" \
+        "set xrange \[[expr {$fs / $record}]:[expr {$fs / 2.0}]\]" \
+        "set key bottom right" \
+        "set arrow from $edge, graph 0 to $edge, graph 1 nohead dashtype 2" \
+        "plot '$data' using 1:2 with lines linewidth 1 title 'averaged over $records records of $record, periodic Hann'"]
+    set gp [file rootname $png].gp
+    set channel [open $gp w]
+    puts $channel [join $script \n]
+    close $channel
+    if {[catch {exec gnuplot $gp 2>@1} message]} {
+        error "loop: gnuplot failed on $gp: $message"
+    }
+    file delete $data $gp
+    if {![file exists $png] || [file size $png] == 0} {
+        error "loop: gnuplot wrote no $png"
+    }
+    return $png
+}
+
+# Figures printed as "name = value" in a bench's log
+proc ::sweda::loop::printed {path} {
+    if {![file exists $path]} {
+        error "loop: no bench log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
+            if {![Finite $value]} {
+                error "loop: garbled figure in $path: $line"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Repeat runs of the loop bench: the spread of sndr_db and noise_v2,
+# held to 1 dB and 0.1%
+proc ::sweda::loop::repeat_check {runs} {
+    if {[llength $runs] < 3} {
+        error "loop: [llength $runs] runs to compare, not three or more"
+    }
+    foreach key {sndr_db noise_v2} {
+        set values {}
+        foreach run $runs {
+            if {![dict exists $run $key] || ![Finite [dict get $run $key]]} {
+                error "loop: a run has no number $key"
+            }
+            lappend values [dict get $run $key]
+        }
+        set sorted [lsort -real $values]
+        dict set spread $key [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+        dict set least $key [lindex $sorted 0]
+    }
+    set sndr [dict get $spread sndr_db]
+    if {![dict get $least noise_v2] > 0} {
+        error "loop: noise_v2 is not above 0"
+    }
+    set noise [expr {[dict get $spread noise_v2] / [dict get $least noise_v2]}]
+    if {$sndr > 1.0} {
+        error "loop: sndr_db spreads [format %.3f $sndr] dB over [llength $runs] runs, more than 1 dB"
+    }
+    if {$noise > 1e-3} {
+        error "loop: noise_v2 spreads [format %.4f [expr {$noise * 100}]]% over [llength $runs] runs, more than 0.1%"
+    }
+    return [list $sndr $noise]
+}
+
+proc ::sweda::loop::Finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {$value == $value && abs($value) != Inf}]
+}
+
+proc ::sweda::loop::Positive {what value} {
+    if {![Finite $value] || $value <= 0} {
+        error "loop: $what '$value' is not a number above 0"
+    }
+}
+
+package provide sweda::loop 0.1
