@@ -44,11 +44,11 @@ proc Levels {name levels records} {
     return $rows
 }
 
-# Coarse-to-fine sweep of five amplitudes, eight records each, then the
-# peak level again over 32 records, since trnoise does not repeat
+# Coarse-to-fine sweep up to the plateau edge, eight records a level,
+# then the peak level again over 32 records, since trnoise does not repeat
 set coarse [Levels coarse [::sweda::loop::coarse_levels] 8]
 set fine [Levels fine [::sweda::loop::fine_levels $coarse] 8]
-set level [::sweda::loop::peak_level [concat $coarse $fine]]
+set level [dict get [::sweda::loop::peak [concat $coarse $fine]] dbfs]
 set final [lindex [Levels final [list $level] 32] 0]
 
 # Record for the numpy check, in the run folder

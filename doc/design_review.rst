@@ -11,7 +11,10 @@ the DR-8 shift, which comes from a lookup in the tables that ``make tables``
 builds, and the DR-1, DR-3 and m-2 figures, which ``make budget`` and
 ``tests/budget_sim.test`` print. The swing, slew and clocked-level figures
 of m-1 and of the second review's cases come from the ``signoff run`` of a
-clean-clone ``.ci/run`` of main 09d7956, on the RC extraction.
+clean-clone ``.ci/run`` of main 09d7956, on the RC extraction. The loop
+figures of DR-1, DR-3, DR-4, DR-9 and DR-11 come from the ``signoff run``,
+``make loop-check`` and ``make loop-repeat`` of a clean-clone ``.ci/run``
+of main 585ca56 on six cores, on the RC extraction.
 
 The review names a covering test for each serious finding only. For the minor
 findings, the test or run given here is taken from the SWEDA architecture,
@@ -44,10 +47,13 @@ sections Verification and Studies outside CI.
      - A tcltest on a 1 kOhm and 1 pF network (64.3 uV), with a doubled
        capacitor case that must fail. The ``loop`` bench printing its kT/C
        ratio at all nine corners.
-     - Tcltest in place: ``ktc-noise`` in ``tests/budget_sim.test`` reads
-       64.35 uV from ngspice against the budget's 64.4 uV, and the 2 pF case
-       fails. The budget counts 4kT/C1 over both phases on the low-corner
-       C1. The ``loop`` bench is not built yet.
+     - Covered: ``ktc-noise`` in ``tests/budget_sim.test`` and
+       ``ktc-network`` in ``tests/loop.test`` read 64.4 uV from ngspice, and
+       the 2 pF cases fail. The ``loop`` bench replaces each closed
+       transmission gate with its on-resistance from an operating point
+       (512 to 1,206 Ohm over the corners) and reads a kT/C ratio of 0.9994
+       at all nine corners, with C1 from the kit at 0.882, 0.999 and
+       1.123 pF.
    * - DR-2, exact count in the density row
      - The row passes only at 352 ones of 512, and the count is
        352 + 256 delta - delta_u1. In a numpy model of the loop, a gain of
@@ -86,11 +92,14 @@ sections Verification and Studies outside CI.
        reach by analysis.
      - The budget's simulated SQNR within 1 dB of the numpy loop. The
        ``loop`` bench printing its noise shares and its SNDR at ss_hot.
-     - Budget covered: ``make budget`` prints the formula (100.2 dB) beside
-       the simulated loop (83.5 dB at -7 dBFS, 81.6 dB with the noise
-       budget spent), and the numpy checker matches it at every amplitude
-       (``checker-peak`` in ``tests/budget.test``). The ``loop`` bench is
-       not built yet.
+     - Covered: ``make budget`` prints the formula (100.2 dB) beside the
+       simulated loop (83.5 dB at -7 dBFS, 81.6 dB with the noise budget
+       spent), and the numpy checker matches it at every amplitude
+       (``checker-peak`` in ``tests/budget.test``). The ``loop`` bench
+       prints its noise shares and SNDR at every corner: 81.62 dB at
+       ss_hot, with 1.317e-10 V2 of kT/C, 0.944e-10 V2 of folded white
+       and 0.187e-10 V2 of flicker noise; the worst corner is ff_hot at
+       81.17 dB. The stretch row stays out of reach.
    * - DR-4, SNDR from a single record
      - A 4096-point record has 16 bins in the 10 kHz band. Over 200 start
        offsets the ideal loop at -6 dBFS reads 83.9 +- 2.6 dB, and the peak
@@ -107,7 +116,13 @@ sections Verification and Studies outside CI.
      - Ten repeated tt runs of ``loop`` agreeing within 0.5 dB. The numpy
        checker matching the Tcl spectrum within 0.5 dB and rejecting a
        symmetric window.
-     - not run yet
+     - Partly covered: every record is read to within 0.001 dB by
+       ``tests/check/loop.py``, which rejects the symmetric window
+       (``check-symmetric`` in ``tests/loop.test``), and the ideal loop in
+       the bench's deck reads 83.47 dB at -7 dBFS. The repeat runs miss:
+       one level scatters by 0.41 dB (sigma) over 32 records, so ten runs
+       cannot agree within 0.5 dB, and three runs at tt spread 1.31 dB
+       (see DR-9).
    * - DR-5, CI time on two cores
      - A model load takes 3.2 s and a transient behavioural loop of 4608
        cycles takes 19 s. With nine corners, two variants and nine amplitude
@@ -174,6 +189,53 @@ sections Verification and Studies outside CI.
        26 mV on the other nets, so the ``vgs_prediction`` bar is 75 mV.
        ``swap_ss_ff`` is caught at 126.9 mV (ss_hot). The gm and UGF
        errors stay under 2.9% and 5.8%.
+   * - DR-9, trnoise does not repeat
+     - One deck run twice with the same seed gives the same trrandom value
+       but different trnoise values, so the eight-record SNDR at -6 dBFS
+       reads 82.3 dB with a sigma of 0.70 dB. With about 2 dB over the row
+       at nine corners, a row once met could fail CI on an unchanged
+       commit.
+     - Serious
+     - trnoise stays, as the specification names it. The level that the
+       five-level sweep picks is run again over 32 records, and that figure
+       is ``sndr_db``, printed with its record count.
+     - The loop bench run three times at tt on one commit, agreeing within
+       1 dB.
+     - Missed, listed in ``tests/misses``: three runs at tt read 83.09,
+       81.78 and 82.11 dB (1.31 dB). The numpy model gives a sigma of
+       0.41 dB for 32 records at tt, so three runs exceed 1 dB about one
+       time in five. ``noise_v2`` repeats within 0.004%. The row's worst
+       corner read 81.17 dB, 2.8 sigma over the row.
+   * - DR-10, exact density count
+     - In the ideal loop the second integrator sits on the threshold at 16
+       of 512 decisions, so input errors of a few microvolts per volt move
+       the count to 351 or 353.
+     - Serious
+     - The row is measured as locked, the bench prints the count, the first
+       integrator's state and the implied input error, and numpy must agree
+       on that error within the tolerance of the extracted figures.
+     - The density bench and its numpy model.
+     - not run yet
+   * - DR-11, SNDR cannot judge the gain and tail trade
+     - A 9% rise of the OTA noise moves the expected SNDR by 0.13 dB, while
+       the SNDR of one run moves by more than that from seed to seed.
+     - Serious
+     - Two sizings are compared on ``noise_v2``, which comes from ``.noise``
+       runs only, and on the margins that the plan gives.
+     - A repeat run of the unchanged design giving the same ``noise_v2``
+       within 0.1%, and the gm/ID 12 attempt raising it by the predicted
+       amount.
+     - Repeat covered: three runs at tt read 2.39678e-10, 2.39669e-10 and
+       2.39669e-10 V2. The attempts are not run yet.
+   * - DR-12, CMFB load left out of the gain bench
+     - With the phase-2 switches held closed, an AC deck sees the switched
+       capacitance but not its resistance, so a 64.3 dB reading falls to
+       about 61 dB in operation.
+     - Serious
+     - The ``ac`` bench adds 1/(fs Cs) from each output to VCM, and the
+       sizer counts the same load.
+     - The ``ac`` bench against a clocked transient at tt.
+     - Covered, see case 1 of the second review below
    * - m-1, slew rate of the hand cut
      - The fold sinks carry less current than the tail, so the hand cut
        slews at about 19 to 21 V/us, short of the 30 V/us stretch row.
@@ -282,8 +344,9 @@ Each case is entered here once its shortest simulation has been run.
        step, with the project's own rows ``cm_error`` (at most 30 mV) and
        ``cm_settle`` (at most 32 cycles).
      - The ``cmfb`` bench at nine corners. The ``swing`` bench holds its
-       ideal CMFB to the clocked level of its corner, 1.659 to 1.665 V. The
-       loop bench is not built yet and carries the rule in its pending row.
+       ideal CMFB to the clocked level of its corner, 1.659 to 1.665 V, and
+       the ``loop`` bench takes its clipping level from the same walk at
+       the same level.
      - passed; extracted error 5.7 to 11.1 mV, settling 20 to 26 cycles
 
 Repairs of the first cut

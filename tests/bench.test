@@ -1156,4 +1156,8 @@ foreach key $touched {
     }
 }
 
+test swing-walk-pieces {a swing bracket cut in fewer than two pieces fails before any run} -body {
+    list [catch {::sweda::bench::swing_walk t c2p {} 1.65 1e6 60 0.05 1} message] $message
+} -result {1 {bench: a swing bracket must be cut in 2 or more pieces, not '1'}}
+
 cleanupTests

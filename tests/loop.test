@@ -260,48 +260,19 @@ test peak-garbled {no rows, or a row without an SNDR, fail} -body {
     list [catch {::sweda::loop::peak {}}] [catch {::sweda::loop::peak {{dbfs -7}}}]
 } -result {1 1}
 
-set sweep {{dbfs -10 sndr_db 79.46} {dbfs -7 sndr_db 82.47} {dbfs -4 sndr_db 82.85} {dbfs -5.5 sndr_db 82.00} {dbfs -2.5 sndr_db 78.54}}
-
-test peak-level-fit {the level nearest the parabola's vertex is run again, not the highest row, in both orders} -body {
-    list [::sweda::loop::peak_level $sweep] [::sweda::loop::peak_level [lreverse $sweep]]
-} -result {-7 -7}
-
-test peak-level-hand {SNDR = 80 - (dBFS + 6)^2 / 4 on four levels has its vertex at -6} -body {
-    set rows {}
-    foreach level {-10 -7 -4 -2.5} {
-        lappend rows [dict create dbfs $level sndr_db [expr {80 - pow($level + 6, 2) / 4}]]
-    }
-    list [::sweda::loop::peak_level $rows] [::sweda::loop::peak_level [lreverse $rows]]
-} -result {-7 -7}
-
-test peak-level-tie {a vertex midway between two levels takes the lower one} -body {
-    set rows {}
-    foreach level {-10 -7 -4 -1} {
-        lappend rows [dict create dbfs $level sndr_db [expr {80 - pow($level + 5.5, 2)}]]
-    }
-    ::sweda::loop::peak_level $rows
-} -result -7
-
-test peak-level-open {a parabola that opens upward, or two rows, fall back to the highest row} -body {
-    set upward {{dbfs -10 sndr_db 82} {dbfs -7 sndr_db 79} {dbfs -4 sndr_db 81}}
-    list [::sweda::loop::peak_level $upward] [::sweda::loop::peak_level {{dbfs -7 sndr_db 80} {dbfs -4 sndr_db 81}}]
-} -result {-10 -4}
-
-test peak-level-outside {a vertex past the last level falls back to the highest row} -body {
-    set rising {}
-    foreach level {-10 -7 -4} {
-        lappend rising [dict create dbfs $level sndr_db [expr {80 - pow($level - 2, 2) / 10}]]
-    }
-    ::sweda::loop::peak_level $rising
-} -result -4
-
 test fine-levels {the fine levels lie 1.5 dB each side of the best coarse one} -body {
-    ::sweda::loop::fine_levels {{dbfs -10 sndr_db 79} {dbfs -7 sndr_db 82} {dbfs -4 sndr_db 81}}
-} -result {-8.5 -5.5}
+    ::sweda::loop::fine_levels {{dbfs -11 sndr_db 79} {dbfs -8 sndr_db 82} {dbfs -5 sndr_db 81}}
+} -result {-9.5 -6.5}
 
-test fine-levels-top {no fine level at or over full scale} -body {
-    ::sweda::loop::fine_levels {{dbfs -10 sndr_db 79} {dbfs -1 sndr_db 82}}
-} -result {-2.5}
+test fine-levels-edge {at the plateau edge both fine levels lie under it} -body {
+    ::sweda::loop::fine_levels {{dbfs -11 sndr_db 79} {dbfs -8 sndr_db 81} {dbfs -5 sndr_db 82}}
+} -result {-6.5 -5.75}
+
+test plateau-edge {the sweep stops at the budget's plateau edge} -body {
+    set rows [::sweda::budget::sweep $modulator]
+    list [::sweda::loop::plateau_edge] [dict get [::sweda::budget::plateau $rows [dict get $modulator plateau_db]] dbfs] \
+        [lindex [lsort -real [::sweda::loop::coarse_levels]] end]
+} -result {-5 -5 -5}
 
 proc Power {values} {
     # bins 0 and 1, then the band from bin 2

@@ -618,9 +618,12 @@ proc ::sweda::bench::SwingSteps {first last} {
 # edge at every corner (near 1 mV), and is extended by 1.25 mV a polarity
 # until it misses the row, three times at most. DC points far past the
 # edge, with the outputs near the rails, failed to converge at fs_hot and
-# ff_hot. A bracket is then cut in twelve until it spans at most the
-# resolution in V of Vd; three cuts at most.
-proc ::sweda::bench::swing_walk {bench variant spec vocm resistance row resolution} {
+# ff_hot. A bracket is then cut in pieces (twelve unless given) until it
+# spans at most the resolution in V of Vd; three cuts at most.
+proc ::sweda::bench::swing_walk {bench variant spec vocm resistance row resolution {pieces 12}} {
+    if {![string is integer -strict $pieces] || $pieces < 2} {
+        error "bench: a swing bracket must be cut in 2 or more pieces, not '$pieces'"
+    }
     puts "$bench: coarse walk of the swing"
     set triples [SwingPoints $bench coarse $variant $spec $vocm $resistance [SwingSteps -5 5]]
     set reach {plus 5 minus 5}
@@ -679,8 +682,8 @@ proc ::sweda::bench::swing_walk {bench variant spec vocm resistance row resoluti
         set vids {}
         dict for {name span} $finer {
             lassign $span low high
-            for {set k 0} {$k <= 12} {incr k} {
-                lappend vids [expr {$low + ($high - $low) * $k / 12.0}]
+            for {set k 0} {$k <= $pieces} {incr k} {
+                lappend vids [expr {$low + ($high - $low) * $k / double($pieces)}]
             }
         }
         puts "$bench: cut $cut of [join [dict keys $finer] { and }]"
@@ -714,7 +717,8 @@ proc ::sweda::bench::swing_of {plus minus} {
 # ideal CMFB; then the clocked CMFB holds the output common mode. Plain
 # sources drive the plates: a behavioural source behind Cin stalled the RC
 # netlist at its first time step. Each output carries load_pf besides.
-proc ::sweda::bench::slew_stage {bench variant spec cin_pf cf_pf drive load_pf} {
+# The maximum step is 2 ns unless given.
+proc ::sweda::bench::slew_stage {bench variant spec cin_pf cf_pf drive load_pf {step 2}} {
     foreach {name value} [list Cin $cin_pf Cf $cf_pf drive $drive] {
         if {![finite $value] || $value <= 0} {
             error "bench: the stage's $name '$value' is not a positive number"
@@ -756,7 +760,7 @@ proc ::sweda::bench::slew_stage {bench variant spec cin_pf cf_pf drive load_pf} 
         ".model reset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)" \
         [ideal_cmfb $vcm release]] \n]
     set control [join [list \
-        [transient $stop "" 2] \
+        [transient $stop "" $step] \
         "meas tran bias_v find v(ibias) at=${stop}n" \
         "let vd = v(outp) - v(outn)" \
         "wrdata vd.txt vd"] \n]

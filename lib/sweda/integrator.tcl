@@ -258,15 +258,18 @@ proc ::sweda::integrator::measure {bench variant} {
     lassign [dict get $phases 1] - crossover1 pm1
 
     # Slew in the first integrator's stage, phase 2, rising and falling;
-    # phase 1 scaled by the loads with the budget's OTA output capacitance
+    # phase 1 scaled by the loads with the budget's OTA output capacitance.
+    # A 5 ns step puts four points in each edge's 20% to 80% at 65 V/us,
+    # enough for a figure that only has to show the loop settles.
     puts "$bench: slew of the integrator stage"
-    lassign [slew_stage $bench $variant $spec [expr {$c1 * 1e12}] [expr {$c2 * 1e12}] 4.4 0] rising falling
+    lassign [slew_stage $bench $variant $spec [expr {$c1 * 1e12}] [expr {$c2 * 1e12}] 4.4 0 5] rising falling
     set slew2 [expr {[slew_of $rising $falling 2.0] * 1e6}]
     set slew1 [expr {$slew2 * ([dict get $network load2] + $cout) / ([dict get $network load1] + $cout)}]
 
-    # Clipping at the swing, measured as the swing bench measures it
+    # Clipping at the swing, walked as the swing bench walks it, within
+    # 50 mV of Vd, so the clip level is known within 25 mV
     puts "$bench: swing at the clocked common mode"
-    lassign [swing_walk $bench $variant $spec $vocm $resistance [dict get $spec gain_db] 0.025] plus minus
+    lassign [swing_walk $bench $variant $spec $vocm $resistance [dict get $spec gain_db] 0.05 6] plus minus
     set swing [swing_of $plus $minus]
 
     # OTA noise

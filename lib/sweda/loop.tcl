@@ -4,7 +4,7 @@ package require math::fourier
 
 namespace eval ::sweda::loop {
     namespace export ktc_hand ktc_ratio ktc_check leak fold noise_v2 white_floor band_power residual \
-        flicker_amplitude coarse_levels fine_levels peak peak_level tone figures deck bitstreams \
+        flicker_amplitude coarse_levels fine_levels plateau_edge peak tone figures deck bitstreams \
         analyse write_record read_record plot printed repeat_check
 
     variable boltzmann 1.380649e-23
@@ -13,9 +13,12 @@ namespace eval ::sweda::loop {
     # Largest share by which the kT/C figure may leave 4kT/C1
     variable ktc_band 0.10
 
-    # Coarse amplitudes in dBFS, and the fine step around the best of them
-    variable coarse {-10 -7 -4}
+    # Coarse amplitudes in dBFS, the fine step around the best of them, and
+    # the highest level swept: the ideal loop's plateau edge, where the
+    # budget sets VREF and the OTA's swing (make budget prints -5 dBFS)
+    variable coarse {-11 -8 -5}
     variable fine_step 1.5
+    variable edge -5
 
     # Keys of the measured figures that the loop reads
     variable keys {
@@ -186,17 +189,26 @@ proc ::sweda::loop::coarse_levels {} {
     return $coarse
 }
 
-# Fine amplitudes around the best coarse row, below 0 dBFS
+# Two fine amplitudes around the best coarse row, 1.5 dB each side of it,
+# or 1.5 and 0.75 dB under it where the upper one would pass the edge
+#
+# Past the edge the loop nears overload: in the first runs, -4 dBFS read
+# up to 83.1 dB on eight records and 80.4 dB on 32, so a level there would
+# be picked by chance and then read low.
 proc ::sweda::loop::fine_levels {rows} {
     variable fine_step
+    variable edge
     set best [dict get [peak $rows] dbfs]
-    set levels {}
-    foreach level [list [expr {$best - $fine_step}] [expr {$best + $fine_step}]] {
-        if {$level < 0} {
-            lappend levels $level
-        }
+    if {$best + $fine_step > $edge} {
+        return [list [expr {$best - $fine_step}] [expr {$best - $fine_step / 2.0}]]
     }
-    return $levels
+    return [list [expr {$best - $fine_step}] [expr {$best + $fine_step}]]
+}
+
+# Highest level of the sweep, dBFS
+proc ::sweda::loop::plateau_edge {} {
+    variable edge
+    return $edge
 }
 
 # Row of the highest SNDR; the lower amplitude wins a tie
@@ -222,67 +234,6 @@ proc ::sweda::loop::peak {rows} {
         }
     }
     return $best
-}
-
-# Sweep level to run again: the level nearest the vertex of a least
-# squares parabola through the rows' SNDR against dBFS, or the peak row
-# when the rows are fewer than three, the parabola opens upward or its
-# vertex lies outside the levels. Each row's eight records read within
-# about 0.7 dB, and a level near overload can read high on eight records
-# and lose 2 dB on 32, so the fit weighs every level. The lower level wins
-# a tie of distances.
-proc ::sweda::loop::peak_level {rows} {
-    set best [peak $rows]
-    if {[llength $rows] < 3} {
-        return [dict get $best dbfs]
-    }
-    set n 0
-    foreach name {x x2 x3 x4 y xy x2y} {
-        set $name 0.0
-    }
-    foreach row $rows {
-        set a [expr {double([dict get $row dbfs])}]
-        set b [dict get $row sndr_db]
-        incr n
-        set x [expr {$x + $a}]
-        set x2 [expr {$x2 + $a * $a}]
-        set x3 [expr {$x3 + $a * $a * $a}]
-        set x4 [expr {$x4 + $a * $a * $a * $a}]
-        set y [expr {$y + $b}]
-        set xy [expr {$xy + $a * $b}]
-        set x2y [expr {$x2y + $a * $a * $b}]
-    }
-    # Normal equations for c0 + c1 a + c2 a^2, by Cramer's rule
-    set m [list [list $n $x $x2] [list $x $x2 $x3] [list $x2 $x3 $x4]]
-    set det [Determinant $m]
-    if {abs($det) < 1e-12} {
-        return [dict get $best dbfs]
-    }
-    set c1 [expr {[Determinant [list [list $n $y $x2] [list $x $xy $x3] [list $x2 $x2y $x4]]] / $det}]
-    set c2 [expr {[Determinant [list [list $n $x $y] [list $x $x2 $xy] [list $x2 $x3 $x2y]]] / $det}]
-    set levels [lsort -real [lmap row $rows {dict get $row dbfs}]]
-    if {!($c2 < 0)} {
-        return [dict get $best dbfs]
-    }
-    set vertex [expr {-$c1 / (2.0 * $c2)}]
-    if {$vertex < [lindex $levels 0] || $vertex > [lindex $levels end]} {
-        return [dict get $best dbfs]
-    }
-    set nearest {}
-    foreach level $levels {
-        if {$nearest eq {} || abs($level - $vertex) < abs($nearest - $vertex)} {
-            set nearest $level
-        }
-    }
-    return $nearest
-}
-
-proc ::sweda::loop::Determinant {m} {
-    lassign $m r0 r1 r2
-    lassign $r0 a b c
-    lassign $r1 d e f
-    lassign $r2 g h i
-    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
 
 # Largest in-band tone of a power spectrum against full scale

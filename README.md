@@ -8,6 +8,8 @@ The device tables give gm/ID data of both devices at the five process corners, s
 
 The loop budget simulates the ideal second-order modulator and turns its specification into limits on the OTA (gain, UGF, slew rate, swing, switch on-resistance and noise), which it writes for the sizer. `doc/budget.rst` is its user guide.
 
+The behavioural loop measures the extracted OTA in each integrator phase at every corner, sizes its noise sources from `.noise` runs, and runs the modulator in ngspice for the SNDR row and the idle tones. `doc/loop.md` is its user guide.
+
 ## Tools you need
 
 | tool | use |
@@ -18,7 +20,7 @@ The loop budget simulates the ideal second-order modulator and turns its specifi
 | Python 3 with numpy | the independent checker in `tests/check/`, and nothing else |
 | patch | applies the deliberate test bugs of the unit tests to copies |
 | ngspice 45 | every simulation |
-| gnuplot | the charts of the device tables |
+| gnuplot | the charts of the device tables and the loop's spectrum |
 | Magic 8.3 | the layout script |
 | netgen, KLayout | called by `signoff` |
 | the sky130A PDK under `$PDK_ROOT` | models, Magic device generators, DRC rules |
@@ -33,7 +35,8 @@ The loop budget simulates the ideal second-order modulator and turns its specifi
     make size     # sizes, netlist and predictions under build/ota/c2p/
     make report   # build/ota/c2p/report.md, predicted beside simulated, after a sign-off run
     make mc       # the offset bench over 200 mismatch samples at tt, with mean, sigma and worst sample
-    make test     # tables, charts, budget, sizes, layout, unit tests, the layout check, a whole signoff run, then the open items
+    make test     # tables, charts, budget, sizes, layout, unit tests, the layout check, a whole signoff run,
+                  # the loop's numpy check, then the open items
 
 `make test` fails when `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
 
@@ -56,6 +59,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
 | `make mc` | `signoff sim signoff/ota.toml offset --samples 200` on the extracted block at tt, into `build/signoff/ota-VARIANT.mc/`, then `bin/sweda mc`, which prints the mean, the sigma (n - 1) and the sample farthest from zero; `MC_SAMPLES=N` changes the count |
+| `make loop-check` | `tests/check/loop.py` on every loop and idle record of the last `signoff run`, with its own loop model at tt |
+| `make loop-repeat` | two more runs of the `loop` bench at tt, into `build/signoff/loop-repeat-2` and `-3`, then `bin/sweda repeat`, which holds the three `sndr_db` within 1 dB and the three `noise_v2` within 0.1% and prints a spread over a bar as a miss (`tests/misses`); it is not part of `make test`, because its two runs took the two-core CI to 59 min 48 s |
+| `make loop-plot` | draws `doc/loop_spectrum.png` from the last `signoff run`'s tt record with `bin/sweda spectrum` |
 | `make unit` | the tcltest files under `tests/` |
 
 `VARIANT` defaults to `c2p`.
@@ -74,6 +80,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `slew` | slew_vus | the first integrator's stage: 1 pF from each input plate to a summing node, 2 pF from each output back to the opposite summing node, CL per side, the CMFB clocked; the input plates step by 4.4 V differential, 1 ns after phase 2 closes, so the output steps from -1.1 V to +1.1 V and back; the differential output's 20% to 80% rate, the slower of the rising and the falling edge |
 | `offset` | offset_mv | one mismatch sample: the DC point with a controlled source that sets the input difference to -1000 times the output difference, so the input that nulls the output is minus the offset; the ideal CMFB holds VCM |
 | `startup` | startup_bias_err_pct, startup_cm_err_mv | VDD and IBIAS ramped from zero in 1 us and in 100 us with the clocks running, each ramp followed by 64 clock cycles, every node starting at 0 V (`uic`, no hint); the tail current at the end against the DC point, and the clocked output common mode against VCM, the worse of the two ramps |
+| `loop` | sndr_db, peak_dbfs, records, ktc_ratio, noise_v2 | the OTA measured in each integrator phase (loop gain, slew, swing at the clocked common mode, `.noise`), the kT/C of the sampling network against 4kT/C1, and the sampled-data Boser-Wooley loop in ngspice with trnoise sources; a five-level amplitude sweep up to -5 dBFS, eight records a level, then the best level over 32 records (`doc/loop.md`) |
+| `idle` | tone_dbfs | the same loop at a DC input of VREF/512, with no dither or with VREF/16 rms at the comparator, as the row's `dither` selects; the largest in-band bin over 32 records against full scale |
 
 The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
 
@@ -85,7 +93,7 @@ Every ngspice run of a bench writes its standard output to `NAME.out` and its st
 
 Every bench also reads the IBIAS voltage and fails when it lies under 0.7 V, because a DC point with a starved bias leaves the block dead and its figures would read as a low current or a quiet output.
 
-The benches other than `startup` give the DC point a hint, `.nodeset v(ibias)=1.0`. The hint is allowed because the `startup` bench shows that the block starts on its own at every corner. Every deck also sets `rshunt=1e12`, a 1 TOhm resistor from each node to ground, because the RC netlist holds nodes that only capacitors reach. In a clean-clone CI run of main f0a23f9, with an extraction whose wiring pieces were named and ordered differently from the run before, the switched-capacitor load deck of `ac` and `swing` at fs_cold found no DC point: Newton's method, gmin stepping, source stepping and the transient start each failed. A hint that started both outputs at the common-mode target mended fs_cold, but at fs_hot it sent the same deck to the transient start, which found a second point and moved the phase-2 capacitance by 0.4%, so the hint was not kept. With `rshunt`, both decks converge at once, with no hint on the outputs, and the fs_hot deck gives the capacitance of the point that Newton's method finds there without the hint. The resistors draw at most 3.3 pA from each node.
+The benches other than `startup` give the DC point a hint, `.nodeset v(ibias)=1.0`. The hint is allowed because the `startup` bench shows that the block starts on its own at every corner. Every deck that holds the block also sets `rshunt=1e12`, a 1 TOhm resistor from each node to ground, because the RC netlist holds nodes that only capacitors reach. In a clean-clone CI run of main f0a23f9, with an extraction whose wiring pieces were named and ordered differently from the run before, the switched-capacitor load deck of `ac` and `swing` at fs_cold found no DC point: Newton's method, gmin stepping, source stepping and the transient start each failed. A hint that started both outputs at the common-mode target mended fs_cold, but at fs_hot it sent the same deck to the transient start, which found a second point and moved the phase-2 capacitance by 0.4%, so the hint was not kept. With `rshunt`, both decks converge at once, with no hint on the outputs, and the fs_hot deck gives the capacitance of the point that Newton's method finds there without the hint. The resistors draw at most 3.3 pA from each node.
 
 In the `startup` bench the references VCM and the input common mode are fixed fractions of the ramped VDD, and every clock phase swings from 0 to the ramped VDD, as on the chip, so that no pin is driven above the supply. The tail current is read from the tail devices, which the bench finds in the netlist by their gate (VBP) and channel (TAIL to VDD), because extraction renumbers them.
 
@@ -158,7 +166,7 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `make tables` under `taskset -c 0,1` | 34 s |
 | `make budget` | 7.6 s |
 | `make size` | 16 s |
-| unit tests (`make unit`), 977 cases | 4 min 0 s |
+| unit tests (`make unit`), 1,052 cases | 5 min 29 s |
 | `make layout` | 2 s |
 | `signoff run signoff/ota.toml`, RC extraction, with faults, on six cores | 1,089 s by the checks' own times (spec rows 627 s, faults 438 s) |
 | `.ci/run` from a clean clone, on six cores | 23 min 0 s |
@@ -176,8 +184,10 @@ Each bench time below is one run at tt, on one core, with other runs on the othe
 | `swing` | 5.0 s | | | | 76 s |
 | `slew` | 1.2 s | | | | 8.8 s |
 | `offset`, one sample | 0.4 s | | | | 2.5 s |
+| `loop` | | | | | 142 s |
+| `idle`, one dither setting | | | | | 122 s |
 
-The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples.
+The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples. The `loop` and `idle` times are bench times at tt on main 585ca56, each pinned to one core while a two-core CI ran on two others, without the 14 s that `signoff sim` spends before the bench. The `loop` bench spends 46 s on its ngspice loop decks, 33 s on the swing walk, 25 s on the clocked common mode and 16 s on the slew stage. `doc/loop.md` gives the loop's figures.
 
 ## Open items
 
@@ -188,10 +198,10 @@ The `swing`, `slew` and `offset` benches were timed on the RC extraction only; t
 | folder | holds |
 |---|---|
 | `bin/` | `sweda`, the command-line entry |
-| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, mismatch statistics |
+| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, mismatch statistics |
 | `specs/` | spec dicts of the OTA and the modulator |
 | `layout/` | the Magic Tcl layout script and the layout check in KLayout's DRC language |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | device tables, loop budget, hand sizing, design review table, the `make mc` record, the two-core CI study |
-| `tests/` | tcltest files, `check/` (the numpy checker), `cases/` (the table slice, budget cases, test bugs and the Magic scripts of the planted pair layouts), `misses` |
+| `doc/` | device tables, loop budget, behavioural loop, hand sizing, design review table, the `make mc` record, the two-core CI study |
+| `tests/` | tcltest files, `check/` (the numpy checkers of the budget and of the loop), `cases/` (the table slice, budget and loop cases, test bugs and the Magic scripts of the planted pair layouts), `misses` |
