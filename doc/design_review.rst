@@ -12,9 +12,10 @@ builds, and the DR-1, DR-3 and m-2 figures, which ``make budget`` and
 ``tests/budget_sim.test`` print. The swing, slew and clocked-level figures
 of m-1 and of the second review's cases come from the ``signoff run`` of a
 clean-clone ``.ci/run`` of main 09d7956, on the RC extraction. The loop
-figures of DR-1, DR-3, DR-4, DR-9 and DR-11 come from the ``signoff run``,
-``make loop-check`` and ``make loop-repeat`` of a clean-clone ``.ci/run``
-of main 585ca56 on six cores, on the RC extraction.
+figures of DR-1, DR-3, DR-4, DR-9 and DR-11 come from the ``signoff run``
+and ``make loop-check`` of a clean-clone ``.ci/run`` of main fb713d5 on six
+cores, on the RC extraction, and from ``make loop-repeat`` in the same
+clone, unless a row names main 585ca56.
 
 The review names a covering test for each serious finding only. For the minor
 findings, the test or run given here is taken from the SWEDA architecture,
@@ -96,10 +97,10 @@ sections Verification and Studies outside CI.
        simulated loop (83.5 dB at -7 dBFS, 81.6 dB with the noise budget
        spent), and the numpy checker matches it at every amplitude
        (``checker-peak`` in ``tests/budget.test``). The ``loop`` bench
-       prints its noise shares and SNDR at every corner: 81.62 dB at
+       prints its noise shares and SNDR at every corner: 82.68 dB at
        ss_hot, with 1.317e-10 V2 of kT/C, 0.944e-10 V2 of folded white
-       and 0.187e-10 V2 of flicker noise; the worst corner is ff_hot at
-       81.17 dB. The stretch row stays out of reach.
+       and 0.187e-10 V2 of flicker noise; the worst corner is sf_cold at
+       81.69 dB. The stretch row stays out of reach.
    * - DR-4, SNDR from a single record
      - A 4096-point record has 16 bins in the 10 kHz band. Over 200 start
        offsets the ideal loop at -6 dBFS reads 83.9 +- 2.6 dB, and the peak
@@ -119,10 +120,10 @@ sections Verification and Studies outside CI.
      - Partly covered: every record is read to within 0.001 dB by
        ``tests/check/loop.py``, which rejects the symmetric window
        (``check-symmetric`` in ``tests/loop.test``), and the ideal loop in
-       the bench's deck reads 83.47 dB at -7 dBFS. The repeat runs miss:
-       one level scatters by 0.41 dB (sigma) over 32 records, so ten runs
-       cannot agree within 0.5 dB, and three runs at tt spread 1.31 dB
-       (see DR-9).
+       the bench's deck reads 83.47 dB at -7 dBFS. Ten runs agreeing within
+       0.5 dB were not run: one level scatters by 0.41 dB (sigma) over 32
+       records, so ten runs would spread over 1 dB most of the time (see
+       DR-9).
    * - DR-5, CI time on two cores
      - A model load takes 3.2 s and a transient behavioural loop of 4608
        cycles takes 19 s. With nine corners, two variants and nine amplitude
@@ -137,8 +138,12 @@ sections Verification and Studies outside CI.
      - ``make test`` under ``taskset -c 0,1`` ending within 60 minutes, with
        its time recorded.
      - ``.ci/run`` on two cores took 43 min 31 s on main 09d7956, with
-       the swing, slew and offset benches (``doc/ci_two_cores.md``),
-       before the loop bench and c5p exist
+       the swing, slew and offset benches, and 56 min 16 s on main
+       fb713d5 with the sampled-data ``loop`` bench at nine corners and
+       ``idle`` twice (``doc/ci_two_cores.md``). The ``loop`` bench takes
+       99 s at tt on one core. c5p is not run yet, so the margin left is
+       under 4 minutes, which the parallel unit-test runner widens by
+       about 3.
    * - DR-6, cascode length fault
      - With 0.5 um cascodes at the hand cut, gm/gds falls to 31 to 42 and the
        gain drops from 89 dB to 65 to 67 dB at tt, ss 70 C and ff 70 C. A
@@ -201,11 +206,14 @@ sections Verification and Studies outside CI.
        is ``sndr_db``, printed with its record count.
      - The loop bench run three times at tt on one commit, agreeing within
        1 dB.
-     - Missed, listed in ``tests/misses``: three runs at tt read 83.09,
-       81.78 and 82.11 dB (1.31 dB). The numpy model gives a sigma of
+     - Met on main fb713d5 (81.71, 82.46 and 81.95 dB, 0.75 dB apart),
+       missed on main 585ca56 (83.09, 81.78 and 82.11 dB, 1.31 dB), and
+       listed in ``tests/misses``. The numpy model gives a sigma of
        0.41 dB for 32 records at tt, so three runs exceed 1 dB about one
-       time in five. ``noise_v2`` repeats within 0.004%. The row's worst
-       corner read 81.17 dB, 2.8 sigma over the row.
+       time in five. ``noise_v2`` repeats within 0.009%. The row's worst
+       corner read 81.69 dB, about four sigma over the row. ``make
+       loop-repeat`` is not part of CI, because its two runs took CI on
+       two cores to 59 min 48 s.
    * - DR-10, exact density count
      - In the ideal loop the second integrator sits on the threshold at 16
        of 512 decisions, so input errors of a few microvolts per volt move
@@ -225,8 +233,8 @@ sections Verification and Studies outside CI.
      - A repeat run of the unchanged design giving the same ``noise_v2``
        within 0.1%, and the gm/ID 12 attempt raising it by the predicted
        amount.
-     - Repeat covered: three runs at tt read 2.39678e-10, 2.39669e-10 and
-       2.39669e-10 V2. The attempts are not run yet.
+     - Repeat covered: three runs at tt read 2.39678e-10, 2.39657e-10 and
+       2.39657e-10 V2. The attempts are not run yet.
    * - DR-12, CMFB load left out of the gain bench
      - With the phase-2 switches held closed, an AC deck sees the switched
        capacitance but not its resistance, so a 64.3 dB reading falls to

@@ -580,7 +580,7 @@ proc OpenText {figures} {
     return "[join $lines \n]\n"
 }
 
-set printed {bias_v 1.1e+00 gain_db 6.5e+01 ugf_mhz 2.5e+01 pm_deg 7.0e+01}
+set printed {bias_v 1.1e+00 gain_db 6.5e+01 crossover 2.5e+07 pm_deg 7.0e+01}
 set open [OpenText $printed]
 
 test ac-figures {figures from set loads and responses} -body {
@@ -1159,5 +1159,10 @@ foreach key $touched {
 test swing-walk-pieces {a swing bracket cut in fewer than two pieces fails before any run} -body {
     list [catch {::sweda::bench::swing_walk t c2p {} 1.65 1e6 60 0.05 1} message] $message
 } -result {1 {bench: a swing bracket must be cut in 2 or more pieces, not '1'}}
+
+test open-loop-beta {a feedback factor of 0 or over 1 fails before any run} -body {
+    list [catch {::sweda::bench::open_loop t open c2p {} 1.65 1e6 phi2 0 2} message] $message \
+        [catch {::sweda::bench::open_loop t open c2p {} 1.65 1e6 phi2 1.01 2}]
+} -result {1 {bench: feedback factor '0' is not in (0, 1]} 1}
 
 cleanupTests

@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm biased figure devices clocked_cm switched_load swing_walk swing_edge swing_of slew_stage slew_edge slew_of
+    namespace export finite variant setting spec dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm biased figure devices clocked_cm switched_load open_loop swing_walk swing_edge swing_of slew_stage slew_edge slew_of
 }
 
 # Sign-off setting from the environment
@@ -442,6 +442,41 @@ proc ::sweda::bench::devices {path cell kind gate terminals} {
         error "bench: no $kind in $cell with its gate on $gate between [join $terminals { and }]"
     }
     return $found
+}
+
+# Open-loop response of the OTA in AC, times a feedback factor
+#
+# The outputs carry load_pf each and 1/(fs Cs) to VCM, the CMFB switches
+# of the phase given are closed, and the ideal CMFB holds the clocked
+# level through 1 MH. Returns the DC gain, the frequency where the gain
+# times beta crosses 0 dB, and the phase margin there.
+proc ::sweda::bench::open_loop {bench name variant spec vocm resistance phase beta load_pf} {
+    if {![finite $beta] || $beta <= 0 || $beta > 1} {
+        error "bench: feedback factor '$beta' is not in (0, 1]"
+    }
+    set vicm [dict get $spec vicm]
+    set body [join [list [dut $variant] [sources $spec 0 $load_pf] [phases $phase] \
+        "Vinp inp 0 dc $vicm ac 0.5\nVinn inn 0 dc $vicm ac -0.5" \
+        [ideal_cmfb $vocm inductor] \
+        "Rscp outp vcm $resistance" "Rscn outn vcm $resistance"] \n]
+    set control [join [list \
+        [precise] \
+        "op" \
+        "let bias_v = v(ibias)" \
+        "print bias_v" \
+        "ac dec 20 0.1 1e9" \
+        "let gain = db(v(outp) - v(outn))" \
+        "let looped = gain + [format %.10g [expr {20.0 * log10($beta)}]]" \
+        "let phase = 180 / pi * cph(v(outp) - v(outn))" \
+        "meas ac gain_db find gain at=0.1" \
+        "meas ac crossover when looped=0" \
+        "meas ac phase_at find phase when looped=0" \
+        "let pm_deg = 180 + phase_at" \
+        "print pm_deg"] \n]
+    set figures [run $name [deck "$bench: open loop, $phase closed, beta [format %.4g $beta]" $body $control] \
+        {bias_v gain_db crossover pm_deg}]
+    biased $bench $figures
+    return $figures
 }
 
 # Settled output common mode with the CMFB clocked

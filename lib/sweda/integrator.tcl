@@ -63,31 +63,7 @@ proc ::sweda::integrator::phase_network {c1 c2 cp cnext} {
 # load on each output and the CMFB switches of that phase closed, times
 # the feedback factor. Returns {gain_db crossover_hz pm_deg}.
 proc ::sweda::integrator::loop_gain {bench variant spec vocm resistance phase beta load} {
-    if {![finite $beta] || $beta <= 0 || $beta > 1} {
-        error "integrator: feedback factor '$beta' is not in (0, 1]"
-    }
-    set vicm [dict get $spec vicm]
-    set body [join [list [dut $variant] [sources $spec 0 [expr {$load * 1e12}]] [phases phi$phase] \
-        "Vinp inp 0 dc $vicm ac 0.5\nVinn inn 0 dc $vicm ac -0.5" \
-        [ideal_cmfb $vocm inductor] \
-        "Rscp outp vcm $resistance" "Rscn outn vcm $resistance"] \n]
-    set control [join [list \
-        [precise] \
-        "op" \
-        "let bias_v = v(ibias)" \
-        "print bias_v" \
-        "ac dec 20 0.1 1e9" \
-        "let gain = db(v(outp) - v(outn))" \
-        "let looped = gain + [format %.10g [expr {20.0 * log10($beta)}]]" \
-        "let phase = 180 / pi * cph(v(outp) - v(outn))" \
-        "meas ac gain_db find gain at=0.1" \
-        "meas ac crossover when looped=0" \
-        "meas ac phase_at find phase when looped=0" \
-        "let pm_deg = 180 + phase_at" \
-        "print pm_deg"] \n]
-    set figures [run phase$phase [deck "$bench: loop gain in phase $phase" $body $control] \
-        {bias_v gain_db crossover pm_deg}]
-    biased $bench $figures
+    set figures [open_loop $bench phase$phase $variant $spec $vocm $resistance phi$phase $beta [expr {$load * 1e12}]]
     return [list [dict get $figures gain_db] [dict get $figures crossover] [dict get $figures pm_deg]]
 }
 

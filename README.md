@@ -62,7 +62,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make loop-check` | `tests/check/loop.py` on every loop and idle record of the last `signoff run`, with its own loop model at tt |
 | `make loop-repeat` | two more runs of the `loop` bench at tt, into `build/signoff/loop-repeat-2` and `-3`, then `bin/sweda repeat`, which holds the three `sndr_db` within 1 dB and the three `noise_v2` within 0.1% and prints a spread over a bar as a miss (`tests/misses`); it is not part of `make test`, because its two runs took the two-core CI to 59 min 48 s |
 | `make loop-plot` | draws `doc/loop_spectrum.png` from the last `signoff run`'s tt record with `bin/sweda spectrum` |
-| `make unit` | the tcltest files under `tests/` |
+| `make unit` | the tcltest files under `tests/`, as many files at once as `nproc` allows |
 
 `VARIANT` defaults to `c2p`.
 
@@ -158,7 +158,7 @@ The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their bu
 
 ## Run times
 
-These times were taken once on an 8-core machine. The sign-off and CI times of main 09d7956 were taken under `taskset` on cores 2 to 7 and on cores 0 and 1, with both runs going at once, and `doc/ci_two_cores.md` gives the two-core run stage by stage. The table times are a benchmark, not a timed test. The first run of `make tables` took 19.6 s, and the one inside a clean-clone `.ci/run` 12.3 s.
+These times were taken once on an 8-core machine. The sign-off and CI times of main 09d7956 and fb713d5 were taken under `taskset` on cores 2 to 7 and on cores 0 and 1, with both runs going at once, and `doc/ci_two_cores.md` gives the two-core run stage by stage. The table times are a benchmark, not a timed test. The first run of `make tables` took 19.6 s, and the one inside a clean-clone `.ci/run` 12.3 s.
 
 | run | time |
 |---|---|
@@ -166,11 +166,13 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `make tables` under `taskset -c 0,1` | 34 s |
 | `make budget` | 7.6 s |
 | `make size` | 16 s |
-| unit tests (`make unit`), 1,052 cases | 5 min 29 s |
+| unit tests (`make unit`), 1,050 cases, under `taskset -c 2,3` | 3 min 31 s |
 | `make layout` | 2 s |
 | `signoff run signoff/ota.toml`, RC extraction, with faults, on six cores | 1,089 s by the checks' own times (spec rows 627 s, faults 438 s) |
 | `.ci/run` from a clean clone, on six cores | 23 min 0 s |
 | `.ci/run` from a clean clone under `taskset -c 0,1` | 43 min 31 s |
+| `.ci/run` from a clean clone of main fb713d5, with the `loop` and `idle` benches, on six cores | 35 min 6 s |
+| `.ci/run` from a clean clone of main fb713d5 under `taskset -c 0,1` | 56 min 16 s |
 
 Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The other columns are this release's benches.
 
@@ -184,10 +186,10 @@ Each bench time below is one run at tt, on one core, with other runs on the othe
 | `swing` | 5.0 s | | | | 76 s |
 | `slew` | 1.2 s | | | | 8.8 s |
 | `offset`, one sample | 0.4 s | | | | 2.5 s |
-| `loop` | | | | | 142 s |
-| `idle`, one dither setting | | | | | 122 s |
+| `loop` | | | | | 99 s |
+| `idle`, one dither setting | | | | | 92 s |
 
-The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples. The `loop` and `idle` times are bench times at tt on main 585ca56, each pinned to one core while a two-core CI ran on two others, without the 14 s that `signoff sim` spends before the bench. The `loop` bench spends 46 s on its ngspice loop decks, 33 s on the swing walk, 25 s on the clocked common mode and 16 s on the slew stage. `doc/loop.md` gives the loop's figures.
+The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples. The `loop` and `idle` times are bench times at tt on main fb713d5, each pinned to one core while other runs used the rest of the machine, without the 12 to 14 s that `signoff sim` spends before the bench. The `loop` bench spends 44 s on its ngspice loop decks, 22 s on the clocked common mode, 11 s on the swing walk and 7 s on the slew stage. `doc/loop.md` gives the loop's figures.
 
 ## Open items
 

@@ -51,7 +51,7 @@ Each register closes its phase with a closed form:
 - Phase 1 kick: the next integrator's C1 swings from the previous reference to u1, so u1 is sampled with the residual of that kick, settled with the phase-1 crossover.
 - Clipping: each state is held within half the measured swing.
 
-When the residual of the largest step that the clip allows stays under 1e-12 V, the deck leaves it out. That is the case at all nine corners (tau2 is 2.5 to 3.6 ns against 190 ns of settling), and it makes each run about a third faster.
+When the residual of the largest step that the clip allows stays under 1e-12 V, the deck leaves it out. That is the case at all nine corners (tau2 is 2.5 to 3.6 ns against 190 ns of settling), and it spares the deck that expression at every time point.
 
 The white trnoise source carries the kT/C and the folded white floor, with an rms per sample of sqrt((kT/C + white) OSR). The 1/f trnoise source has `NAMP` set so that its power from 937.5 Hz to 10 kHz is the flicker share: its density is NAMP^2/(pi f), which was checked in ngspice over 30 records from 1.25 to 640 kHz. `trnoise` does not repeat from run to run, whatever the seed.
 
@@ -61,7 +61,7 @@ Each record is a coherent 4096-point run of the bitstream after 1024 cycles of s
 
 The amplitude sweep has five levels, eight records each, and stops at -5 dBFS, the ideal loop's plateau edge, where the budget sets VREF and the OTA's swing. The coarse levels are -11, -8 and -5 dBFS, side by side in one deck with the same noise. The two fine levels lie 1.5 dB either side of the best coarse level, or 1.5 and 0.75 dB under it when that level is -5 dBFS. The level with the highest reading is run again over 32 records, and its SNDR is `sndr_db`. One level on eight records reads within about 0.7 dB, so the pick is noisy, and the 32 records take out the upward bias of picking the highest of five readings.
 
-The first runs swept -10, -7 and -4 dBFS. Past the plateau edge the loop nears overload: -4 dBFS read up to 83.1 dB on eight records but 80.35 dB (tt) and 80.66 dB (sf_hot) on 32, so whenever it won the sweep by chance, the row was met by only 0.35 to 0.66 dB. A least-squares parabola through the five readings was also tried, and it picked -4 dBFS at tt in the same way.
+The first runs swept -10, -7 and -4 dBFS. Past the plateau edge the loop nears overload: in the two clean-clone CI runs of main 585ca56 and a `signoff sim` before them, -4 dBFS read up to 83.1 dB on eight records but 80.35 dB (tt) and 80.66 dB (sf_hot) on 32, so whenever it won the sweep by chance, the row was met by only 0.35 to 0.66 dB. A least-squares parabola through the five readings was also tried on main 585ca56, and it picked -4 dBFS at tt in the same way.
 
 | figure | meaning |
 |---|---|
@@ -77,25 +77,25 @@ The first runs swept -10, -7 and -4 dBFS. Past the plateau edge the loop nears o
 
 The bench writes `loop_record.txt` into its run folder: the loop figures, the sweep, the chosen level's bitstream and the noise it injected, cycle by cycle.
 
-The figures below come from the `signoff run` inside a clean-clone `.ci/run` of main 585ca56 on cores 2 to 7, on the RC extraction. The SNDR row (at least 80 dB) is met at every corner, worst at ff_hot.
+The figures below come from the `signoff run` inside a clean-clone `.ci/run` of main fb713d5 on cores 2 to 7, on the RC extraction. The SNDR row (at least 80 dB) is met at every corner, worst at sf_cold (81.69 dB) and tt (81.71 dB).
 
 | corner | sndr_db | level (dBFS) | noise_v2 (1e-10 V2) | ktc_ratio | gain (dB) | phase 2 crossover (MHz) | phase 2 margin (deg) | phase 1 crossover (MHz) | phase 1 margin (deg) | slew (V/us) | swing (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 83.09 | -7 | 2.397 | 0.9994 | 67.75 | 54.0 | 79.4 | 58.6 | 77.4 | 65.1 | 3.528 |
-| ss_hot | 81.62 | -7 | 2.448 | 0.9994 | 66.11 | 44.2 | 80.8 | 48.2 | 78.6 | 59.0 | 3.169 |
-| ss_cold | 82.18 | -5.5 | 1.953 | 0.9994 | 67.53 | 52.1 | 80.7 | 56.6 | 78.4 | 59.3 | 3.680 |
-| ff_hot | 81.17 | -7 | 3.094 | 0.9994 | 67.58 | 54.4 | 78.2 | 58.8 | 76.3 | 71.7 | 3.262 |
-| ff_cold | 81.96 | -7 | 2.462 | 0.9994 | 69.04 | 64.2 | 78.0 | 69.3 | 76.1 | 72.1 | 3.751 |
-| sf_hot | 82.32 | -7 | 2.753 | 0.9994 | 66.82 | 48.7 | 79.6 | 52.9 | 77.6 | 64.8 | 3.197 |
-| sf_cold | 82.86 | -7 | 2.194 | 0.9994 | 68.25 | 57.3 | 79.5 | 62.2 | 77.5 | 65.0 | 3.696 |
-| fs_hot | 82.95 | -5.5 | 2.724 | 0.9994 | 66.88 | 49.1 | 79.4 | 53.4 | 77.4 | 65.2 | 3.238 |
-| fs_cold | 83.24 | -5.5 | 2.170 | 0.9994 | 68.33 | 58.1 | 79.3 | 62.8 | 77.2 | 65.4 | 3.736 |
+| tt | 81.71 | -5 | 2.397 | 0.9994 | 67.75 | 54.0 | 79.4 | 58.6 | 77.4 | 64.8 | 3.526 |
+| ss_hot | 82.68 | -5.75 | 2.448 | 0.9994 | 66.11 | 44.2 | 80.8 | 48.2 | 78.6 | 58.9 | 3.167 |
+| ss_cold | 82.94 | -6.5 | 1.953 | 0.9994 | 67.53 | 52.1 | 80.7 | 56.6 | 78.4 | 59.2 | 3.678 |
+| ff_hot | 82.49 | -6.5 | 3.094 | 0.9994 | 67.58 | 54.4 | 78.2 | 58.8 | 76.3 | 71.3 | 3.260 |
+| ff_cold | 82.65 | -5 | 2.462 | 0.9994 | 69.04 | 64.2 | 78.0 | 69.3 | 76.1 | 71.8 | 3.750 |
+| sf_hot | 82.34 | -5.75 | 2.753 | 0.9994 | 66.82 | 48.7 | 79.6 | 52.9 | 77.6 | 64.5 | 3.195 |
+| sf_cold | 81.69 | -5.75 | 2.194 | 0.9994 | 68.25 | 57.3 | 79.5 | 62.2 | 77.5 | 64.7 | 3.695 |
+| fs_hot | 82.24 | -5.75 | 2.724 | 0.9994 | 66.88 | 49.1 | 79.4 | 53.4 | 77.4 | 64.8 | 3.236 |
+| fs_cold | 82.23 | -6.5 | 2.169 | 0.9994 | 68.33 | 58.0 | 79.3 | 62.8 | 77.2 | 65.2 | 3.734 |
 
-The kT/C ratio reads 0.9994 at every corner, so the resistor network and the hand value agree, and C1 reads 0.999 pF at tt, 1.123 pF at the high cap corner and 0.882 pF at the low one. At tt the noise splits into 1.295e-10 V2 of kT/C, 0.937e-10 V2 of folded white OTA noise (a 9.90 nV/rtHz floor) and 0.165e-10 V2 of flicker noise. The OTA's share, 1.10e-10 V2, is over the budget's `noise_v2_max` of 0.79e-10 V2, as the sizer warns, and ff_hot, with the highest kT/C and white floor, has the lowest SNDR.
+One 32-record figure scatters with a sigma of about 0.4 dB (see the numpy check below), so the corners differ by less than their scatter, and the row's margin at the worst corner is about four sigma. The kT/C ratio reads 0.9994 at every corner, so the resistor network and the hand value agree, and C1 reads 0.999 pF at tt, 1.123 pF at the high cap corner and 0.882 pF at the low one. At tt the noise splits into 1.295e-10 V2 of kT/C, 0.937e-10 V2 of folded white OTA noise (a 9.90 nV/rtHz floor) and 0.165e-10 V2 of flicker noise. The OTA's share, 1.10e-10 V2, is over the budget's `noise_v2_max` of 0.79e-10 V2, as the sizer warns. ff_hot has the highest `noise_v2` (3.09e-10 V2), from the low cap corner's kT/C and the highest white floor.
 
-With the budget spent, `make budget` expects 81.6 dB. At tt the bench reads 83.09 dB, 1.5 dB more. The ideal loop's 83.5 dB at -7 dBFS puts 4.9e-10 V2 of quantization noise in the band, and the circuit noise counted from bin 1.5 adds 2.2e-10 V2, which gives 81.9 dB. The numpy model at tt's figures reads 82.22 dB on average over 24 seeds of 32 records, with a sigma of 0.41 dB, so the bench's figure lies 2.1 sigma over that mean. The gap to the budget is under 2 dB.
+With the budget spent, `make budget` expects 81.6 dB. At tt the bench reads 81.71 dB at -5 dBFS, 0.1 dB more. The ideal loop's 83.3 dB at -5 dBFS (the budget's sweep) puts 8.2e-10 V2 of quantization noise in the band, and the circuit noise counted from bin 1.5 adds 2.2e-10 V2, which gives 82.3 dB. The numpy model at tt's figures read 82.23 dB in the same run. The gap to the budget is under 2 dB.
 
-The spectrum of the tt run, drawn from its record by `make loop-plot` (`bin/sweda spectrum`), shows the tone in bins 3 to 7 and the second-order shaping of the noise, 40 dB a decade up to about 400 kHz.
+The spectrum of that tt run, drawn from its record by `make loop-plot` (`bin/sweda spectrum`), shows the tone in bins 3 to 7 and the second-order shaping of the noise, 40 dB a decade up to about 400 kHz.
 
 ![Spectrum of the peak run at tt](loop_spectrum.png)
 
@@ -105,7 +105,7 @@ The `idle` bench runs the loop with the corner's figures at a DC input of VREF/5
 
 The figure is the largest bin, tone or noise. Near the band edge the shaped noise alone reads about -93 to -95 dBFS in one bin, so a figure there is the noise floor, not a tone.
 
-In the same run, the idle bench read -94.64 dBFS at tt with no dither (bin 8, the limit cycle) and -91.73 dBFS with dither (bin 16, the band edge). Both meet the -90 dBFS stretch rows. The dither takes the bin-8 tone down by 4 to 5 dB, but the shaped dither raises the band edge, so the largest bin moves there and reads higher. The circuit noise alone, 0.17 mV rms per sample at tt, already breaks up most of the tone. A lone run of the dithered bench at tt read -91.95 dBFS, so the figure moves by a few tenths of a dB from run to run.
+In the same run, the idle bench read -93.68 dBFS at tt with no dither and -91.01 dBFS with dither, both in bin 16, the band edge. Both meet the -90 dBFS stretch rows. In the run of main 585ca56 the figures were -94.64 dBFS (bin 8, the limit cycle) and -91.73 dBFS (bin 16). The dither takes the bin-8 tone down by 4 to 5 dB, but the shaped dither raises the band edge, so the largest bin moves there and reads higher. The circuit noise alone, 0.17 mV rms per sample at tt, already breaks up most of the tone.
 
 ## Numpy check
 
@@ -121,9 +121,9 @@ In the same run, the idle bench read -94.64 dBFS at tt with no dither (bin 8, th
 
 `make test` runs `loop-check` after the sign-off run. `make loop-repeat` compares three runs: it holds the three `sndr_db` within 1 dB and the three `noise_v2` within 0.1%, and prints a spread over either bar as a miss. It stays out of `make test`, because its two runs (about 2.5 minutes on two cores) took the two-core CI of main 585ca56 to 59 min 48 s.
 
-In that run, the check read every corner's SNDR and both idle tones from the bits to within 0.001 dB, and the injected noise from bin 1.5 to 10 kHz lay from 0.5% under (ss_hot) to 16% over (ff_cold) the value from `noise_v2`. At tt the numpy model read 82.11 dB against the bench's 83.09 dB, within the 1.5 dB bar.
+In the run of main fb713d5, the check read every corner's SNDR and both idle tones from the bits to within 0.001 dB, and the injected noise from bin 1.5 to 10 kHz lay from 9.0% under (fs_hot) to 6.4% over (fs_cold) the value from `noise_v2`. The estimate itself scatters by about 5%. At tt the numpy model read 82.23 dB against the bench's 81.71 dB, within the 1.5 dB bar.
 
-Three runs of the loop bench at tt on one commit should agree within 1 dB. In that run they read 83.09, 81.78 and 82.11 dB, a spread of 1.31 dB, while `noise_v2` agreed within 0.004%. With a sigma of 0.41 dB per run, three runs of one level spread over 1 dB about one time in five, and the level that the sweep picks can also change between runs. The case stays in `tests/misses`, and `make loop-repeat` prints it as a miss, not a failure. A run that fails or prints no figure still fails the target.
+Three runs of the loop bench at tt on one commit should agree within 1 dB. On main fb713d5, `make loop-repeat` in the same clone read 81.71, 82.46 and 81.95 dB, a spread of 0.75 dB, and `noise_v2` agreed within 0.009%. On main 585ca56, with the first sweep, three runs read 83.09, 81.78 and 82.11 dB, a spread of 1.31 dB. With a sigma of 0.41 dB per run, three runs of one level spread over 1 dB about one time in five, and the level that the sweep picks can also change between runs. The case stays in `tests/misses`, and `make loop-repeat` prints a spread over a bar as a miss, not a failure. A run that fails or prints no figure still fails the target.
 
 ## Tests
 
@@ -131,7 +131,8 @@ Three runs of the loop bench at tt on one commit should agree within 1 dB. In th
 
 - the kT/C check at ratios 0.899 and 1.101 (fail) and 0.901 and 1.099 (pass), a 1 kOhm, 1 pF, 1 kOhm network in ngspice (64.4 uV, so 4kT/C1 over both phases and sides), the same network at 2 pF against 1 pF (fails), and a `.noise` run that printed nothing (fails);
 - the leak, fold, noise sum, white floor, band power and settling residual against hand values;
-- the picks of the peak, of the level to run again and of the largest tone, with unequal values in both orders and a tie;
+- the picks of the peak level and of the largest tone, with unequal values in both orders and a tie, the fine levels, and the sweep's top level against the budget's plateau edge;
+- the repeat check at a spread just over and just under 1 dB and 0.1%, in both orders, and with two runs or a missing figure (fails);
 - an ideal loop (gain 1e6, no noise, settled, unclipped) in the bench's deck, which must read the budget's 83.5 dB at -7 dBFS within 0.5 dB;
 - a loop that slews at 2 V/us and settles to 1% in phase 1, which must lose SNDR and agree with the numpy model;
 - the numpy check on the ideal record, and on a missing, a short and a garbled one;
@@ -139,4 +140,4 @@ Three runs of the loop bench at tt on one commit should agree within 1 dB. In th
 
 ## Run times
 
-At tt on main 585ca56, pinned to one core, the `loop` bench took 142 s: 1 s for the sampling network, 25 s for the clocked common mode, 3 s for the switched load, 7 s for the two loop-gain runs, 16 s for the slew stage, 33 s for the swing walk, 6 s for the OTA's `.noise`, and 46 s for the three loop decks (13 s for three levels of eight records, 11 s for two, 22 s for one level of 32 records), with about 5 s of spectra in Tcl. The `idle` bench took 122 s for one dither setting. The sign-off runs the `loop` bench at nine corners and the `idle` bench twice at tt.
+At tt on main fb713d5, pinned to one core while other runs used the rest of the machine, the `loop` bench took 99 s: under 1 s for the sampling network, 22 s for the clocked common mode, 1 s for the switched load, 5 s for the two loop-gain runs, 7 s for the slew stage, 11 s for the swing walk, 3 s for the OTA's `.noise`, and 44 s for the three loop decks (12 s for three levels of eight records, 10 s for two, 22 s for one level of 32 records), with about 6 s of spectra in Tcl. The `idle` bench took 92 s for one dither setting. The sign-off runs the `loop` bench at nine corners and the `idle` bench twice at tt. On main 585ca56 the `loop` bench took 142 s, with a 2 ns step in the slew stage and the swing bracket cut in twelve.
