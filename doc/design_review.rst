@@ -141,9 +141,8 @@ sections Verification and Studies outside CI.
        the swing, slew and offset benches, and 56 min 16 s on main
        fb713d5 with the sampled-data ``loop`` bench at nine corners and
        ``idle`` twice (``doc/ci_two_cores.md``). The ``loop`` bench takes
-       99 s at tt on one core. c5p is not run yet, so the margin left is
-       under 4 minutes, which the parallel unit-test runner widens by
-       about 3.
+       99 s at tt on one core. With the unit tests run a file per core,
+       main cd915f7 took 49 min 16 s on two cores. c5p is not run yet.
    * - DR-6, cascode length fault
      - With 0.5 um cascodes at the hand cut, gm/gds falls to 31 to 42 and the
        gain drops from 89 dB to 65 to 67 dB at tt, ss 70 C and ff 70 C. A

@@ -158,7 +158,7 @@ The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their bu
 
 ## Run times
 
-These times were taken once on an 8-core machine. The sign-off and CI times of main 09d7956 and fb713d5 were taken under `taskset` on cores 2 to 7 and on cores 0 and 1, with both runs going at once, and `doc/ci_two_cores.md` gives the two-core run stage by stage. The table times are a benchmark, not a timed test. The first run of `make tables` took 19.6 s, and the one inside a clean-clone `.ci/run` 12.3 s.
+These times were taken once on an 8-core machine. The sign-off and CI times of main 09d7956, fb713d5 and cd915f7 were taken under `taskset` on cores 2 to 7 and on cores 0 and 1, with both runs going at once, and `doc/ci_two_cores.md` gives the two-core run stage by stage. The table times are a benchmark, not a timed test. The first run of `make tables` took 19.6 s, and the one inside a clean-clone `.ci/run` 12.3 s.
 
 | run | time |
 |---|---|
@@ -173,6 +173,8 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `.ci/run` from a clean clone under `taskset -c 0,1` | 43 min 31 s |
 | `.ci/run` from a clean clone of main fb713d5, with the `loop` and `idle` benches, on six cores | 35 min 6 s |
 | `.ci/run` from a clean clone of main fb713d5 under `taskset -c 0,1` | 56 min 16 s |
+| `.ci/run` from a clean clone of main cd915f7, unit tests a file per core, on six cores | 22 min 49 s |
+| `.ci/run` from a clean clone of main cd915f7 under `taskset -c 0,1` | 49 min 16 s |
 
 Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The other columns are this release's benches.
 

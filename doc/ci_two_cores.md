@@ -30,3 +30,5 @@ The `loop` bench (nine corners) and the `idle` bench (twice at tt) came with iss
 | whole `.ci/run` | 59 min 48 s | 56 min 16 s |
 
 On two cores the nine `loop` runs take about 1,090 s between them and the two `idle` runs about 175 s. Main 585ca56 came within 12 s of the 60-minute bar, so main fb713d5 took `make loop-repeat` out of `make test` and trimmed the `loop` bench's slew stage (5 ns step) and swing walk (cut in six, to 50 mV). The unit tests then ran one file at a time on one core. `tests/all.tcl` now runs as many test files at once as it may use cores, which took the unit tests on cores 2 and 3 to 3 min 31 s for 1,050 cases. A 20 ns step in the `startup` bench, the largest item (about 1,500 s on two cores), was tried at tt and saved only 10% (2 min 52 s against 3 min 11 s), so it was not kept.
+
+On main cd915f7, with the unit tests running a file per core, the same two-core `.ci/run` took 49 min 16 s (spec rows 2,239 s, faults 431 s), and the six-core clone beside it 22 min 49 s.
