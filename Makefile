@@ -6,6 +6,8 @@ CELL := sweda_ota_$(VARIANT)
 SPEC := specs/ota_$(VARIANT).tcl
 LIMITS := build/budget/ota_limits.tcl
 SIZED := $(OTA)/sizes.tcl $(OTA)/$(CELL).spice $(OTA)/predicted.csv
+FULL_RC := $(OTA)/rc/$(CELL).spice
+OWN_RC := $(OTA)/$(CELL).rcx.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 TABLES := build/tables
@@ -13,7 +15,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff mc loop-repeat loop-plot loop-check report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff mc rc-compare loop-repeat loop-plot loop-check report unit test pending misses clean
 
 all: netlist layout
 
@@ -58,7 +60,21 @@ $(OTA)/$(CELL).gds: $(OTA)/sizes.tcl layout/ota.tcl lib/sweda/netlist.tcl
 	SWEDA_SIZES=$(OTA)/sizes.tcl SWEDA_VARIANT=$(VARIANT) SWEDA_OUT=$(OTA) \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
 
-layout: $(OTA)/$(CELL).gds
+# Own extraction: signoff's full RC netlist with the supply pieces merged.
+# A layout that does not match its schematic gets no netlist, and signoff's
+# lvs and pex checks fail on it, so the LVS faults still build.
+$(OWN_RC): $(OTA)/$(CELL).gds $(OTA)/$(CELL).spice layout/merged_nets.tcl lib/sweda/extract.tcl
+	rm -f $@ $(FULL_RC)
+	if signoff extract signoff/ota.toml -D variant=$(VARIANT) -D netlist= \
+			--out $(OTA)/extract --to $(OTA)/rc > $(OTA)/extract.txt 2>&1; then \
+		bin/sweda extract $(FULL_RC) layout/merged_nets.tcl $@; \
+	elif grep -q 'does not match the schematic' $(OTA)/extract.txt; then \
+		cat $(OTA)/extract.txt; echo "extract: no netlist, the layout does not match its schematic"; \
+	else \
+		cat $(OTA)/extract.txt; exit 1; \
+	fi
+
+layout: $(OTA)/$(CELL).gds $(OWN_RC)
 
 # Own layout check: guard ring, common centroid, end dummies
 layout-check: $(OTA)/$(CELL).gds

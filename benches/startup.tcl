@@ -14,7 +14,7 @@ set ibias [dict get $spec ibias_ua]
 
 # Clock cycles after each ramp, the start-up cycles of the density bench
 set cycles 64
-set ramps {fast 1000 slow 100000}
+set ramps [list fast 1000 slow [slow_ramp [sizes $variant] $period]]
 
 # Tail devices, read from the netlist because extraction renumbers them
 set tails [devices [setting NETLIST] sweda_ota_$variant pfet vbp {tail vdd}]

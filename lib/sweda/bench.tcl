@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm biased figure devices clocked_cm switched_load open_loop swing_walk swing_edge swing_of slew_stage slew_edge slew_of
+    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm biased figure devices clocked_cm switched_load open_loop swing_walk swing_edge swing_of slew_stage slew_edge slew_of
 }
 
 # Sign-off setting from the environment
@@ -42,6 +42,46 @@ proc ::sweda::bench::spec {variant} {
         }
     }
     return $spec
+}
+
+# Sizes dict of a variant, as the sizer wrote it
+proc ::sweda::bench::sizes {variant} {
+    set path [file join build ota $variant sizes.tcl]
+    if {![file exists $path]} {
+        error "bench: no sizes $path; make size writes it"
+    }
+    return [uplevel #0 [list source $path]]
+}
+
+# Slow power-up ramp in ns, ten time constants of the slowest node
+#
+# The slowest node is the output common mode. The switched-capacitor CMFB
+# moves it by Cs / (Cs + Cc) of its error once a cycle, so its time
+# constant is -1 / ln(Cc / (Cc + Cs)) cycles, with the MIM areas in the
+# ratio. A node that follows a ramp lags it by its time constant times the
+# slope, a tenth of the step over ten time constants, so a longer ramp
+# passes through the same states. The ramp is rounded up to whole cycles.
+proc ::sweda::bench::slow_ramp {sizes period} {
+    if {![finite $period] || $period <= 0} {
+        error "bench: the clock period is not a positive number: '$period'"
+    }
+    foreach key {c_sense c_switch} {
+        if {![dict exists $sizes $key]} {
+            error "bench: the sizes have no $key"
+        }
+        set area 1.0
+        foreach side {w l} {
+            if {![dict exists $sizes $key $side] || ![finite [dict get $sizes $key $side]]
+                    || [dict get $sizes $key $side] <= 0} {
+                error "bench: $key has no positive $side"
+            }
+            set area [expr {$area * [dict get $sizes $key $side]}]
+        }
+        set areas($key) $area
+    }
+    set kept [expr {$areas(c_sense) / ($areas(c_sense) + $areas(c_switch))}]
+    set cycles [expr {-1.0 / log($kept)}]
+    return [expr {ceil(10.0 * $cycles) * $period}]
 }
 
 proc ::sweda::bench::dut {variant} {
