@@ -413,6 +413,9 @@ if {[file exists $stem.print]} {
 file attributes $fake -permissions 0755
 Write [file join $stand specs ota_stand.tcl] \
     [SpecText {variant stand cl_pf 2.0 vcm 1.5 vicm 1.2 ibias_ua 10 fs_mhz 1}]
+
+# Capacitors whose ratio keeps 0.8 a cycle: a slow ramp of 45 cycles
+Write [file join $stand build ota stand sizes.tcl] {dict create c_sense {w 10 l 10} c_switch {w 5 l 5}}
 set ::env(SIGNOFF_HEADER) [Write [file join $stand header.spice] "* stand-in header\n"]
 set ::env(SIGNOFF_NETLIST) [Write [file join $stand cells.spice] "* stand-in netlist\n"]
 set ::env(SIGNOFF_VDD) 3.3
@@ -645,7 +648,7 @@ proc StartupFiles {dc fast slow} {
         fast.print "bias_v = 1.2\ntail_ua = $fast_tail\n" \
         fast.wave [WaveText [Levels 1000 [lrepeat 65 $fast_level]]] \
         slow.print "bias_v = 1.2\ntail_ua = $slow_tail\n" \
-        slow.wave [WaveText [Levels 1000 [lrepeat 164 $slow_level]]]]
+        slow.wave [WaveText [Levels 1000 [lrepeat 109 $slow_level]]]]
 }
 
 # Netlist with two tail fingers, the second drawn source up
@@ -717,7 +720,7 @@ test startup-not-printed {a ramp that prints no tail current fails} -body {
 
 test startup-moving {a common mode still moving at the end fails} -body {
     set files [StartupFiles 80.0 {80.0 1.5} {80.0 1.5}]
-    dict set files slow.wave [WaveText [Levels 1000 [concat [lrepeat 148 1.5] [lrepeat 16 1.5006]]]]
+    dict set files slow.wave [WaveText [Levels 1000 [concat [lrepeat 93 1.5] [lrepeat 16 1.5006]]]]
     Startup $files
 } -returnCodes error -match glob -result {*has not settled*}
 
@@ -1164,5 +1167,36 @@ test open-loop-beta {a feedback factor of 0 or over 1 fails before any run} -bod
     list [catch {::sweda::bench::open_loop t open c2p {} 1.65 1e6 phi2 0 2} message] $message \
         [catch {::sweda::bench::open_loop t open c2p {} 1.65 1e6 phi2 1.01 2}]
 } -result {1 {bench: feedback factor '0' is not in (0, 1]} 1}
+
+
+# Slow ramp: ten CMFB time constants, in whole cycles
+
+test slow-ramp-hand {a 10x10 um sense and 5x5 um switched capacitor keep 0.8 a cycle: 44.8 cycles, 45 whole} -body {
+    ::sweda::bench::slow_ramp {c_sense {w 10 l 10} c_switch {w 5 l 5}} 390.625
+} -result 17578.125
+
+test slow-ramp-whole {time constants of 3.9999 and 4.0001 cycles round up to 40 and 41 cycles} -body {
+    set under [expr {1.0 / (exp(1.0 / 3.9999) - 1.0)}]
+    set over [expr {1.0 / (exp(1.0 / 4.0001) - 1.0)}]
+    list [::sweda::bench::slow_ramp [list c_sense [list w $under l 1] c_switch {w 1 l 1}] 1.0] \
+        [::sweda::bench::slow_ramp [list c_sense [list w $over l 1] c_switch {w 1 l 1}] 1.0]
+} -result {40.0 41.0}
+
+test slow-ramp-larger-switch {a larger switched capacitor settles the common mode sooner} -body {
+    expr {[::sweda::bench::slow_ramp {c_sense {w 10 l 10} c_switch {w 6 l 6}} 1.0]
+        < [::sweda::bench::slow_ramp {c_sense {w 10 l 10} c_switch {w 5 l 5}} 1.0]}
+} -result 1
+
+test slow-ramp-missing {sizes without a switched capacitor fail} -body {
+    ::sweda::bench::slow_ramp {c_sense {w 10 l 10}} 390.625
+} -returnCodes error -result {bench: the sizes have no c_switch}
+
+test slow-ramp-zero {a capacitor of no width fails} -body {
+    ::sweda::bench::slow_ramp {c_sense {w 10 l 10} c_switch {w 0 l 5}} 390.625
+} -returnCodes error -result {bench: c_switch has no positive w}
+
+test slow-ramp-garbled-period {a period that is not a number fails} -body {
+    ::sweda::bench::slow_ramp {c_sense {w 10 l 10} c_switch {w 5 l 5}} 390ns
+} -returnCodes error -result {bench: the clock period is not a positive number: '390ns'}
 
 cleanupTests
