@@ -99,6 +99,15 @@ mc: netlist layout
 	signoff sim signoff/ota.toml offset -D variant=$(VARIANT) --samples $(MC_SAMPLES) --out $(MC_OUT)
 	bin/sweda mc $(MC_OUT)/spec/offset offset_mv
 
+# Spec rows at nine corners on the own, the full RC and the C-only netlist,
+# side by side in build/rc-compare/VARIANT/compare.md; not part of make test
+RC_COMPARE := build/rc-compare/$(VARIANT)
+rc-compare: netlist layout
+	signoff run signoff/ota.toml -D variant=$(VARIANT) --only spec --out $(RC_COMPARE)/own
+	signoff run signoff/ota.toml -D variant=$(VARIANT) -D netlist= --only spec --out $(RC_COMPARE)/full
+	signoff run signoff/ota.toml -D variant=$(VARIANT) -D netlist= -D parasitics=c --only spec --out $(RC_COMPARE)/conly
+	bin/sweda rc-compare $(RC_COMPARE) "$$(git rev-parse --short HEAD)"
+
 # Two more runs of the loop bench at tt beside the last sign-off run's, which
 # should agree within 1 dB in sndr_db and 0.1% in noise_v2. A run that fails
 # or prints no figure fails the target; a spread over the bars is a known

@@ -1,10 +1,26 @@
 # Own extraction: supply pieces merged
 
 namespace eval ::sweda::extract {
-    namespace export read_list merge resistance compare write_file
+    namespace export read_list merge resistance compare write_file run_figures compare_runs compare_table
 
     # Only these nets may lose their wiring resistance
     variable supplies {VDD VSS}
+
+    # Figures of the netlist comparison: bench, figure, and whether it is
+    # judged. The SNDR scatters by about 0.4 dB from run to run, and the
+    # own rows are printed beside the judged figures.
+    variable compared {
+        ac gain_db 1 ac ugf_mhz 1 ac pm_deg 1
+        swing swing_vpp 1 slew slew_vus 1 supply current_ua 1
+        loop ugf1_mhz 1 loop pm1_deg 1 loop ugf2_mhz 1 loop pm2_deg 1 loop noise_v2 1
+        loop sndr_db 0
+        cmfb cm_error_mv 0 cmfb cm_settle_cycles 0
+        startup startup_bias_err_pct 0 startup startup_cm_err_mv 0
+        predict gm_err_pct 0 predict ugf_err_pct 0 predict vgs_err_mv 0
+    }
+
+    # Share by which a judged figure may differ from the full RC netlist's
+    variable agreement 0.01
 }
 
 # Merged-net list: a dict of net to {current_ua drop_mv point}
@@ -216,6 +232,140 @@ proc ::sweda::extract::write_file {full_path list_path output} {
     puts $channel $merged_text
     close $channel
     return [dict get $result merged]
+}
+
+# Figures of a sign-off run folder: a dict of bench, corner and figure
+#
+# Each bench's corner folder under spec/ holds its command.log. Sample and
+# swept folders (offset, idle) are not corners and are left out. A log
+# without a figure line, or a figure that is not a number, fails.
+proc ::sweda::extract::run_figures {folder benches} {
+    set spec [file join $folder spec]
+    if {![file isdirectory $spec]} {
+        error "extract: no sign-off run in $folder (no spec folder)"
+    }
+    set figures {}
+    foreach bench $benches {
+        set corners [glob -nocomplain -tails -type d -directory [file join $spec $bench] *]
+        set corners [lsearch -all -inline -not -regexp $corners {_sample_|=}]
+        if {![llength $corners]} {
+            error "extract: $folder has no corner of the $bench bench"
+        }
+        foreach corner [lsort $corners] {
+            set log [file join $spec $bench $corner command.log]
+            if {![file exists $log]} {
+                error "extract: $bench at $corner has no command.log in $folder"
+            }
+            set channel [open $log r]
+            set text [read $channel]
+            close $channel
+            set found 0
+            foreach line [split $text \n] {
+                if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                    continue
+                }
+                if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                    error "extract: $bench at $corner printed $name = '$value', not a number"
+                }
+                dict set figures $bench $corner $name $value
+                incr found
+            }
+            if {!$found} {
+                error "extract: $bench at $corner printed no figure in $folder"
+            }
+        }
+    }
+    return $figures
+}
+
+# Differences of the own and the C-only netlist from the full RC netlist
+#
+# Returns one row per judged or printed figure and corner of the full run:
+# {bench figure corner full own own_pct conly conly_pct flags}. A judged
+# figure is flagged "over 1%" when the own netlist is off by more than the
+# agreement, and "over C-only" when it is farther from the full netlist
+# than the C-only one is. A figure missing from a run fails.
+proc ::sweda::extract::compare_runs {full own conly} {
+    variable compared
+    variable agreement
+    set rows {}
+    foreach {bench figure judged} $compared {
+        if {![dict exists $full $bench]} {
+            error "extract: the full RC run has no $bench bench"
+        }
+        foreach corner [lsort [dict keys [dict get $full $bench]]] {
+            set values {}
+            foreach {name run} [list full $full own $own "C-only" $conly] {
+                if {![dict exists $run $bench $corner $figure]} {
+                    error "extract: the $name run has no $bench $figure at $corner"
+                }
+                lappend values [dict get $run $bench $corner $figure]
+            }
+            lassign $values reference mine plain
+            set own_pct [Percent $mine $reference]
+            set conly_pct [Percent $plain $reference]
+            set flags {}
+            if {$judged} {
+                if {abs($own_pct) > 100.0 * $agreement} {
+                    lappend flags "over [expr {round(100 * $agreement)}]%"
+                }
+                if {abs($own_pct) > abs($conly_pct)} {
+                    lappend flags "over C-only"
+                }
+            }
+            lappend rows [list $bench $figure $corner $reference $mine $own_pct $plain $conly_pct $flags]
+        }
+    }
+    return $rows
+}
+
+proc ::sweda::extract::Percent {value reference} {
+    if {$reference == 0} {
+        return [expr {$value == 0 ? 0.0 : Inf}]
+    }
+    return [expr {100.0 * ($value - $reference) / abs($reference)}]
+}
+
+# Markdown of the comparison: the worst corner of each figure, then every row
+proc ::sweda::extract::compare_table {rows title} {
+    set lines [list "# $title" ""]
+    lappend lines "| figure | worst own vs full RC | at | worst C-only vs full RC | at | flagged corners |"
+    lappend lines "|---|---|---|---|---|---|"
+    set order {}
+    foreach row $rows {
+        lassign $row bench figure corner full own own_pct conly conly_pct flags
+        set key $bench.$figure
+        if {$key ni $order} {
+            lappend order $key
+            set worst($key) {0.0 - 0.0 - 0}
+        }
+        lassign $worst($key) own_worst own_at conly_worst conly_at flagged
+        if {abs($own_pct) >= abs($own_worst)} {
+            set own_worst $own_pct
+            set own_at $corner
+        }
+        if {abs($conly_pct) >= abs($conly_worst)} {
+            set conly_worst $conly_pct
+            set conly_at $corner
+        }
+        if {[llength $flags]} {
+            incr flagged
+        }
+        set worst($key) [list $own_worst $own_at $conly_worst $conly_at $flagged]
+    }
+    foreach key $order {
+        lassign $worst($key) own_worst own_at conly_worst conly_at flagged
+        lappend lines [format "| %s | %+.3f%% | %s | %+.3f%% | %s | %d |" \
+            $key $own_worst $own_at $conly_worst $conly_at $flagged]
+    }
+    lappend lines "" "| figure | corner | full RC | own | own vs full | C-only | C-only vs full | flags |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach row $rows {
+        lassign $row bench figure corner full own own_pct conly conly_pct flags
+        lappend lines [format "| %s | %s | %.6g | %.6g | %+.3f%% | %.6g | %+.3f%% | %s |" \
+            $bench.$figure $corner $full $own $own_pct $conly $conly_pct [join $flags ", "]]
+    }
+    return [join $lines \n]
 }
 
 package provide sweda::extract 0.1
