@@ -145,6 +145,120 @@ test compare-new-net {resistors on a net that the full netlist does not wire are
     ::sweda::extract::compare $full_small {OUT {count 2 ohms 30.0} IN {count 1 ohms 5.0}} {VDD VSS}
 } -result {IN {resistors on a net that the full netlist does not wire}}
 
+# Run figures and the three-netlist comparison
+
+proc Logs {name logs} {
+    set folder [file join $::scratch runs $name]
+    file delete -force $folder
+    foreach {path text} $logs {
+        file mkdir [file join $folder spec [file dirname $path]]
+        if {$text ne "-"} {
+            set channel [open [file join $folder spec $path] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+    }
+    return $folder
+}
+
+test figures-read {figures by bench and corner; sample folders are left out} -body {
+    set folder [Logs read {ac/tt/command.log "ac: open loop\ngain_db = 67.7\nugf_mhz = 40.4\n"
+        ac/ss_hot/command.log "gain_db = 66.2\n" ac/tt_sample_1/command.log "gain_db = 1\n"}]
+    ::sweda::extract::run_figures $folder ac
+} -result {ac {ss_hot {gain_db 66.2} tt {gain_db 67.7 ugf_mhz 40.4}}}
+
+test figures-garbled {a figure that is not a number fails} -body {
+    ::sweda::extract::run_figures [Logs garbled {ac/tt/command.log "gain_db = 67.7dB\n"}] ac
+} -returnCodes error -match glob -result {*ac at tt printed gain_db = '67.7dB', not a number*}
+
+test figures-none {a log without a figure fails} -body {
+    ::sweda::extract::run_figures [Logs none {ac/tt/command.log "ac: open loop\n"}] ac
+} -returnCodes error -match glob -result {*ac at tt printed no figure*}
+
+test figures-no-log {a corner without its log fails} -body {
+    ::sweda::extract::run_figures [Logs nolog {ac/tt/command.log -}] ac
+} -returnCodes error -match glob -result {*ac at tt has no command.log*}
+
+test figures-no-bench {a run without the bench fails} -body {
+    ::sweda::extract::run_figures [Logs nobench {ac/tt/command.log "gain_db = 1\n"}] {ac swing}
+} -returnCodes error -match glob -result {*no corner of the swing bench*}
+
+test figures-no-run {a folder without a run fails} -body {
+    ::sweda::extract::run_figures [file join $scratch runs absent] ac
+} -returnCodes error -match glob -result {*no sign-off run*}
+
+# Runs of every compared figure at one corner, one figure moved
+proc Runs {corner {figure ""} {own ""} {conly ""}} {
+    set full {}
+    foreach {bench name judged} $::sweda::extract::compared {
+        dict set full $bench $corner $name 100.0
+    }
+    set mine $full
+    set plain $full
+    if {$figure ne ""} {
+        lassign [split $figure .] bench name
+        dict set mine $bench $corner $name $own
+        dict set plain $bench $corner $name $conly
+    }
+    return [list $full $mine $plain]
+}
+
+proc Flags {rows figure} {
+    lassign [split $figure .] bench name
+    foreach row $rows {
+        if {[lindex $row 0] eq $bench && [lindex $row 1] eq $name} {
+            return [lindex $row 8]
+        }
+    }
+    error "no row of $figure"
+}
+
+foreach {name own conly flags} {
+    under_agreement 100.99 100.995 {}
+    over_agreement 101.01 101.02 {{over 1%}}
+    under_agreement_low 99.01 98.9 {}
+    over_agreement_low 98.99 98.9 {{over 1%}}
+    closer_than_conly 100.2 100.3 {}
+    farther_than_conly 100.3 100.2 {{over C-only}}
+    farther_other_sign 99.7 100.2 {{over C-only}}
+    both 98.5 99.9 {{over 1%} {over C-only}}
+} {
+    test compare-runs-$name "own $own and C-only $conly against 100 on a judged figure" -body {
+        Flags [::sweda::extract::compare_runs {*}[Runs tt ac.gain_db $own $conly]] ac.gain_db
+    } -result $flags
+}
+
+test compare-runs-printed {a printed figure is never flagged} -body {
+    Flags [::sweda::extract::compare_runs {*}[Runs tt loop.sndr_db 90.0 100.0]] loop.sndr_db
+} -result {}
+
+test compare-runs-missing {a figure missing from the own run fails} -body {
+    lassign [Runs tt] full own conly
+    dict unset own loop tt
+    ::sweda::extract::compare_runs $full $own $conly
+} -returnCodes error -match glob -result {*the own run has no loop * at tt*}
+
+test compare-table-worst {the worst corner is the largest difference, in both orders} -body {
+    set picked {}
+    foreach {first second} {100.5 99.2 99.2 100.5} {
+        lassign [Runs ss_hot ac.ugf_mhz $first 100.0] full own conly
+        dict set full ac tt ugf_mhz 100.0
+        dict set own ac tt ugf_mhz $second
+        dict set conly ac tt ugf_mhz 100.0
+        foreach {bench name judged} $::sweda::extract::compared {
+            if {"$bench.$name" ne "ac.ugf_mhz"} {
+                foreach run {full own conly} {
+                    dict set $run $bench tt $name 100.0
+                }
+            }
+        }
+        set table [::sweda::extract::compare_table [::sweda::extract::compare_runs $full $own $conly] test]
+        regexp -line {^\| ac\.ugf_mhz \| (\S+) \| (\S+) \|} $table -> worst corner
+        lappend picked $worst $corner
+    }
+    set picked
+} -result {-0.800% tt -0.800% ss_hot}
+
 # Built netlists
 
 set full_wiring [::sweda::extract::resistance [Text $full_path]]
