@@ -277,12 +277,14 @@ proc ::sweda::bench::deck {title body control} {
     set header [file normalize [setting HEADER]]
     set netlist [file normalize [setting NETLIST]]
 
-    # KLU solves the RC netlist about three times faster than Sparse. The
-    # RC netlist holds nodes that only capacitors reach, and 1 TOhm from
+    # The default Sparse solver, not KLU: on the own extraction KLU found a
+    # DC point with 4.5 dB of gain in the swing walk at ff_cold, where
+    # Sparse finds 68.7 dB, and stalled a slew transient at ff_hot. The RC
+    # netlist holds nodes that only capacitors reach, and 1 TOhm from
     # every node to ground keeps its matrix regular: without it, Newton,
     # gmin and source stepping all failed on DC points at fs_cold and
     # fs_hot, and the transient start found another point.
-    return "* $title\n.include $header\n.include $netlist\n.options klu rshunt=1e12\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
+    return "* $title\n.include $header\n.include $netlist\n.options rshunt=1e12\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
 }
 
 # Lines of an ngspice log that void its run
