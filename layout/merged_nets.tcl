@@ -5,8 +5,7 @@
 # largest current through the net's pin, at the worst corner of the supply
 # row less the 10 uA reference that enters by IBIAS. drop_mv is the hand
 # calculation at tt of doc/extraction.md (track, stub vias and source
-# contacts) at the point named. The merged pieces sit behind the pin on
-# one resistor of drop_mv / current_ua (12.2 and 10.9 Ohm).
+# contacts) at the point named.
 dict create \
     VDD {
         current_ua 221

@@ -80,22 +80,13 @@ test list-missing {a missing list fails} -body {
 
 # Merge and wiring on a small netlist
 
-test merge-small {supply pieces join one node behind the pin, signal pieces stay} -body {
-    set result [::sweda::extract::merge $small {VDD 12 VSS 11}]
+test merge-small {supply pieces join their net, signal pieces stay} -body {
+    set result [::sweda::extract::merge $small {VDD VSS}]
     set text [dict get $result text]
-    list [dict get $result merged] [regexp {(VDD|VSS)__a} $text] \
-        [regexp -line {^X0 OUT__a1 IN VSS__merged VSS__merged } $text] [regexp -line {^Cw1 OUT VDD__merged } $text] \
-        [regexp -line {^Rw4 OUT OUT__a1 10$} $text] [regexp -line {^Rmerged_VDD VDD VDD__merged 12$} $text] \
-        [regexp -line {^Rmerged_VSS VSS VSS__merged 11$} $text] [regexp -line {^\.subckt small VDD VSS OUT IN$} $text]
-} -result {{VDD {pieces 3 resistors 2 capacitors 0} VSS {pieces 3 resistors 2 capacitors 0}} 0 1 1 1 1 1 1}
-
-test merge-lumped-zero {a lumped resistor of no value fails} -body {
-    ::sweda::extract::merge $small {VDD 0}
-} -returnCodes error -match glob -result {*lumped resistor of VDD is not a positive number*}
-
-test lumped-hand {the lumped resistor is the drop over the current} -body {
-    ::sweda::extract::lumped {VDD {current_ua 221 drop_mv 2.7 point x} VSS {current_ua 200 drop_mv 2 point y}}
-} -result {VDD 12.2172 VSS 10}
+    list [dict get $result merged] [regexp {(VDD|VSS)__} $text] \
+        [regexp -line {^X0 OUT__a1 IN VSS VSS } $text] [regexp -line {^Cw1 OUT VDD } $text] \
+        [regexp -line {^Rw4 OUT OUT__a1 10$} $text]
+} -result {{VDD {pieces 2 resistors 2 capacitors 0} VSS {pieces 2 resistors 2 capacitors 0}} 0 1 1 1}
 
 test resistance-small {wiring by net: counts and sums} -body {
     ::sweda::extract::resistance $small
@@ -114,18 +105,16 @@ test resistance-no-subckt {a netlist without .subckt fails} -body {
 } -returnCodes error -match glob -result {*no .subckt*}
 
 test merge-no-subckt {a merge of a netlist without .subckt fails} -body {
-    ::sweda::extract::merge "" {VDD 1}
+    ::sweda::extract::merge "" {VDD}
 } -returnCodes error -match glob -result {*no .subckt*}
 
 # Comparison, each way past its tolerance
 
 set full_small [::sweda::extract::resistance $small]
 
-set small_lumped {VDD 12 VSS 11}
-
 test compare-equal {the merged small netlist agrees with the full one} -body {
     ::sweda::extract::compare $full_small \
-        [::sweda::extract::resistance [dict get [::sweda::extract::merge $small $small_lumped] text]] $small_lumped
+        [::sweda::extract::resistance [dict get [::sweda::extract::merge $small {VDD VSS}] text]] {VDD VSS}
 } -result {}
 
 foreach {name ohms result} {
@@ -135,38 +124,25 @@ foreach {name ohms result} {
     over_low 29.69 {OUT {29.69 Ohm, not 30}}
 } {
     test compare-$name "a signal net at $ohms Ohm against 30 Ohm, 1% allowed" -body {
-        set merged [dict create VDD {count 1 ohms 12} VSS {count 1 ohms 11} OUT [list count 2 ohms $ohms]]
-        ::sweda::extract::compare $full_small $merged $small_lumped
+        set merged [dict create OUT [list count 2 ohms $ohms]]
+        ::sweda::extract::compare $full_small $merged {VDD VSS}
     } -result $result
 }
 
-set supplies_small {VDD {count 1 ohms 12} VSS {count 1 ohms 11}}
-
 test compare-count {a signal net with a resistor fewer fails} -body {
-    ::sweda::extract::compare $full_small [dict merge $supplies_small {OUT {count 1 ohms 30.0}}] $small_lumped
+    ::sweda::extract::compare $full_small {OUT {count 1 ohms 30.0}} {VDD VSS}
 } -result {OUT {1 resistors, not 2}}
 
 test compare-lost {a signal net with no resistor left is named} -body {
-    ::sweda::extract::compare $full_small $supplies_small $small_lumped
+    ::sweda::extract::compare $full_small {} {VDD VSS}
 } -result {OUT {no resistor left of 2}}
 
-test compare-supply-left {a merged net that keeps a resistor of its own is named} -body {
-    ::sweda::extract::compare $full_small {VDD {count 1 ohms 12} VSS {count 2 ohms 14.0} OUT {count 2 ohms 30.0}} $small_lumped
-} -result {VSS {2 resistors on a merged net, not the lumped one}}
-
-test compare-no-lumped {a merged net without its lumped resistor is named} -body {
-    ::sweda::extract::compare $full_small {VDD {count 1 ohms 12} OUT {count 2 ohms 30.0}} $small_lumped
-} -result {VSS {no lumped resistor}}
-
-foreach {name ohms result} {under 12.11 {} over 12.13 {VDD {12.13 Ohm lumped, not 12}}} {
-    test compare-lumped-$name "a lumped resistor of $ohms Ohm against 12 Ohm, 1% allowed" -body {
-        ::sweda::extract::compare $full_small [list VDD [list count 1 ohms $ohms] VSS {count 1 ohms 11} \
-            OUT {count 2 ohms 30.0}] $small_lumped
-    } -result $result
-}
+test compare-supply-left {a merged net that keeps resistors is named} -body {
+    ::sweda::extract::compare $full_small {VSS {count 1 ohms 3.0} OUT {count 2 ohms 30.0}} {VDD VSS}
+} -result {VSS {1 resistors left on a merged net}}
 
 test compare-new-net {resistors on a net that the full netlist does not wire are named} -body {
-    ::sweda::extract::compare $full_small [dict merge $supplies_small {OUT {count 2 ohms 30.0} IN {count 1 ohms 5.0}}] $small_lumped
+    ::sweda::extract::compare $full_small {OUT {count 2 ohms 30.0} IN {count 1 ohms 5.0}} {VDD VSS}
 } -result {IN {resistors on a net that the full netlist does not wire}}
 
 # Run figures and the three-netlist comparison
@@ -290,15 +266,14 @@ set own_wiring [::sweda::extract::resistance [Text $own_path]]
 puts "extract.test: [dict size $full_wiring] wired nets in the full RC netlist,\
     [dict size $own_wiring] in the own extraction"
 
-set built_lumped [::sweda::extract::lumped [::sweda::extract::read_list [file join $root layout merged_nets.tcl]]]
-
 test built-signal-nets {every signal net of the built c2p keeps its count and summed resistance} -body {
-    ::sweda::extract::compare $full_wiring $own_wiring $built_lumped
+    ::sweda::extract::compare $full_wiring $own_wiring {VDD VSS}
 } -result {}
 
-test built-supplies {the built c2p keeps one lumped resistor on each supply} -body {
-    list [dict size $full_wiring] [dict size $own_wiring] [dict get $own_wiring VDD count] [dict get $own_wiring VSS count]
-} -result {27 27 1 1}
+test built-signal-count {the built c2p keeps resistance on every net but the supplies} -body {
+    list [expr {[dict size $full_wiring] - [dict size $own_wiring]}] \
+        [expr {[dict exists $own_wiring VDD] || [dict exists $own_wiring VSS]}]
+} -result {2 0}
 
 test built-foldp-merged {a merge patched to take foldp as well fails and names foldp} -body {
     set copy [file join $scratch merge_foldp]

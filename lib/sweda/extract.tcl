@@ -1,7 +1,7 @@
 # Own extraction: supply pieces merged
 
 namespace eval ::sweda::extract {
-    namespace export read_list merge lumped resistance compare write_file run_figures compare_runs compare_table
+    namespace export read_list merge resistance compare write_file run_figures compare_runs compare_table
 
     # Only these nets may lose their wiring resistance
     variable supplies {VDD VSS}
@@ -69,24 +69,17 @@ proc ::sweda::extract::Lines {text} {
     return [split [regsub -all {\n\+} $text " "] \n]
 }
 
-# Merge every piece of the given nets into one node behind its pin
+# Merge every piece of the given nets into the net's own node
 #
-# lumped is a dict of net to ohms. Each net's pieces, its pin's own node
-# among them, become NET__merged, which one resistor of the lumped value
-# joins to the pin. With the pin and the merged node one node, KLU took
-# four minutes for a slew transient at ff and 70 C that runs in 3 s
-# with the resistor. Returns a dict: text, the merged netlist, and per net
-# the pieces and the resistors and capacitors dropped because both their
-# ends then lay on the merged node. Every other line keeps its order.
-proc ::sweda::extract::merge {text lumped} {
+# Returns a dict: text, the merged netlist, and per net the pieces and the
+# resistors that went. A resistor or capacitor with both ends on one
+# merged net is dropped; every other line keeps its order.
+proc ::sweda::extract::merge {text nets} {
     if {![regexp -nocase {(^|\n)\.subckt\s} $text]} {
         error "extract: the netlist holds no .subckt"
     }
     set merged {}
-    dict for {net ohms} $lumped {
-        if {![string is double -strict $ohms] || $ohms <= 0} {
-            error "extract: the lumped resistor of $net is not a positive number: '$ohms'"
-        }
+    foreach net $nets {
         dict set merged $net {pieces 0 resistors 0 capacitors 0}
         set canonical([string tolower $net]) $net
     }
@@ -95,35 +88,30 @@ proc ::sweda::extract::merge {text lumped} {
     foreach line [Lines $text] {
         set fields [regexp -all -inline {\S+} $line]
         set kind [string tolower [string index [lindex $fields 0] 0]]
-        if {[string equal -nocase [lindex $fields 0] .subckt]} {
-            lappend out $line
-            dict for {net ohms} $lumped {
-                lappend out "Rmerged_$net $net ${net}__merged $ohms"
-            }
-            continue
-        }
         if {$kind ni {r c x m d}} {
             lappend out $line
             continue
         }
 
-        # Nodes of a merged net become its merged node
+        # Nodes of a merged net become the net
         set mapped [list [lindex $fields 0]]
         foreach field [lrange $fields 1 end] {
             set key [string tolower [Net $field]]
             if {[string first = $field] < 0 && [info exists canonical($key)]} {
-                dict set pieces $field $canonical($key)
-                set field $canonical($key)__merged
+                if {$field ne $canonical($key)} {
+                    dict set pieces $field $canonical($key)
+                }
+                set field $canonical($key)
             }
             lappend mapped $field
         }
 
         # Elements shorted by the merge
-        set node [lindex $mapped 1]
-        if {$kind in {r c} && $node eq [lindex $mapped 2] && [string match *__merged $node]} {
-            set net [Net $node]
-            set key [expr {$kind eq "r" ? "resistors" : "capacitors"}]
-            dict set merged $net $key [expr {[dict get $merged $net $key] + 1}]
+        if {$kind in {r c} && [lindex $mapped 1] eq [lindex $mapped 2]
+                && [info exists canonical([string tolower [lindex $mapped 1]])]} {
+            set net [lindex $mapped 1]
+            dict set merged $net [expr {$kind eq "r" ? "resistors" : "capacitors"}] \
+                [expr {[dict get $merged $net [expr {$kind eq "r" ? "resistors" : "capacitors"}]] + 1}]
             continue
         }
         lappend out [join $mapped " "]
@@ -132,15 +120,6 @@ proc ::sweda::extract::merge {text lumped} {
         dict set merged $net pieces [expr {[dict get $merged $net pieces] + 1}]
     }
     return [dict create text [join $out \n] merged $merged]
-}
-
-# Lumped resistor of each listed net in ohms: its drop over its current
-proc ::sweda::extract::lumped {list} {
-    set lumped {}
-    dict for {net entry} $list {
-        dict set lumped $net [format %.6g [expr {1e3 * [dict get $entry drop_mv] / [dict get $entry current_ua]}]]
-    }
-    return $lumped
 }
 
 # Wiring resistance of each net: a dict of net to {count N ohms SUM}
@@ -184,23 +163,18 @@ proc ::sweda::extract::resistance {text} {
 
 # Nets whose wiring differs between the full and the merged netlist
 #
-# lumped is a dict of each merged net to its resistor in ohms, which must
-# be the net's only resistor. Every other net keeps its count and its
-# summed resistance within the tolerance (a fraction). Returns
+# A merged net must have no resistor left. Every other net keeps its count
+# and its summed resistance within the tolerance (a fraction). Returns
 # {net reason ...}, empty when the two agree.
-proc ::sweda::extract::compare {full merged lumped {tolerance 0.01}} {
+proc ::sweda::extract::compare {full merged nets {tolerance 0.01}} {
     set differences {}
-    dict for {net ohms} $lumped {
-        if {![dict exists $merged $net]} {
-            lappend differences $net "no lumped resistor"
-        } elseif {[dict get $merged $net count] != 1} {
-            lappend differences $net "[dict get $merged $net count] resistors on a merged net, not the lumped one"
-        } elseif {abs([dict get $merged $net ohms] - $ohms) > $tolerance * $ohms} {
-            lappend differences $net "[format %.6g [dict get $merged $net ohms]] Ohm lumped, not $ohms"
+    foreach net $nets {
+        if {[dict exists $merged $net]} {
+            lappend differences $net "[dict get $merged $net count] resistors left on a merged net"
         }
     }
     dict for {net wiring} $full {
-        if {[dict exists $lumped $net]} {
+        if {$net in $nets} {
             continue
         }
         if {![dict exists $merged $net]} {
@@ -236,10 +210,9 @@ proc ::sweda::extract::write_file {full_path list_path output} {
     set text [read $channel]
     close $channel
 
-    set lumped [lumped $list]
-    set result [merge $text $lumped]
+    set result [merge $text [dict keys $list]]
     set merged_text [dict get $result text]
-    set differences [compare [resistance $text] [resistance $merged_text] $lumped]
+    set differences [compare [resistance $text] [resistance $merged_text] [dict keys $list]]
     if {[llength $differences]} {
         set lines {}
         foreach {net reason} $differences {
@@ -251,8 +224,7 @@ proc ::sweda::extract::write_file {full_path list_path output} {
     set header [list "* Own extraction: $full_path with its supply pieces merged"]
     lappend header "* Generated by sweda extract (lib/sweda/extract.tcl) from $list_path; do not edit."
     dict for {net counts} [dict get $result merged] {
-        lappend header "* $net: [dict get $counts pieces] pieces into ${net}__merged, [dict get $counts resistors]\
-            resistors dropped, [dict get $lumped $net] Ohm from the pin"
+        lappend header "* $net: [dict get $counts pieces] pieces, [dict get $counts resistors] resistors merged"
     }
     file mkdir [file dirname $output]
     set channel [open $output w]
