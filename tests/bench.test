@@ -779,9 +779,11 @@ test devices-no-file {a missing netlist fails} -body {
 
 puts "bench: transient and supplied clocks"
 
-test transient-line {a 10 ns maximum step after the stop time} -body {
+test transient-line {the Sparse solver, then a 10 ns maximum step after the stop time} -body {
     list [::sweda::bench::transient 25000] [::sweda::bench::transient 1000 uic]
-} -result {{tran 1n 25000n 0 10n} {tran 1n 1000n 0 10n uic}}
+} -result {{option sparse
+tran 1n 25000n 0 10n} {option sparse
+tran 1n 1000n 0 10n uic}}
 
 test transient-bad-stop {a stop time of zero, below zero or a word fails} -body {
     lmap stop {0 -1 long} {catch {::sweda::bench::transient $stop}}
@@ -789,7 +791,9 @@ test transient-bad-stop {a stop time of zero, below zero or a word fails} -body 
 
 test transient-step {the maximum step given lands after the stop time} -body {
     list [::sweda::bench::transient 1000 "" 2] [::sweda::bench::transient 1000 uic 0.5]
-} -result {{tran 1n 1000n 0 2n} {tran 1n 1000n 0 0.5n uic}}
+} -result {{option sparse
+tran 1n 1000n 0 2n} {option sparse
+tran 1n 1000n 0 0.5n uic}}
 
 test transient-bad-step {a maximum step of zero, below zero, a word or nothing fails, a tiny one passes} -body {
     set outcomes {}

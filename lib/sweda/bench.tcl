@@ -247,19 +247,22 @@ proc ::sweda::bench::offset_of {point bound_mv} {
     return $offset
 }
 
-# Transient line of a clocked run, stop time and maximum step in ns
+# Transient lines of a clocked run, stop time and maximum step in ns
 #
 # The pulse corners set breakpoints, so the clock edges are resolved at any
 # maximum step. A 10 ns step takes under a third of the time points of a
 # 1 ns one. At 20 ns the trapezoidal rule rang by 0.3 mV on the settled
 # output common mode of the C-only extraction at sf and 0 C.
+#
+# Transients run with the Sparse solver. On the own extraction KLU took
+# minutes on a slew transient at ff_hot that Sparse runs in 12 s.
 proc ::sweda::bench::transient {stop {extra ""} {step 10}} {
     foreach {name value} [list "stop time" $stop "maximum step" $step] {
         if {![finite $value] || $value <= 0} {
             error "bench: transient $name is not a positive number: '$value'"
         }
     }
-    return [string trimright "tran 1n ${stop}n 0 ${step}n $extra"]
+    return [string trimright "option sparse\ntran 1n ${stop}n 0 ${step}n $extra"]
 }
 
 # Control line ahead of an operating point and its small-signal runs
@@ -277,14 +280,14 @@ proc ::sweda::bench::deck {title body control} {
     set header [file normalize [setting HEADER]]
     set netlist [file normalize [setting NETLIST]]
 
-    # The default Sparse solver, not KLU: on the own extraction KLU found a
-    # DC point with 4.5 dB of gain in the swing walk at ff_cold, where
-    # Sparse finds 68.7 dB, and stalled a slew transient at ff_hot. The RC
-    # netlist holds nodes that only capacitors reach, and 1 TOhm from
-    # every node to ground keeps its matrix regular: without it, Newton,
-    # gmin and source stepping all failed on DC points at fs_cold and
-    # fs_hot, and the transient start found another point.
-    return "* $title\n.include $header\n.include $netlist\n.options rshunt=1e12\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
+    # KLU for the DC and AC analyses: on the own extraction Sparse found
+    # no DC point for one offset sample, where KLU converged at every
+    # point of two whole runs. Transients switch to Sparse (transient).
+    # The RC netlist holds nodes that only capacitors reach, and 1 TOhm
+    # from every node to ground keeps its matrix regular: without it,
+    # Newton, gmin and source stepping all failed on DC points at fs_cold
+    # and fs_hot, and the transient start found another point.
+    return "* $title\n.include $header\n.include $netlist\n.options klu rshunt=1e12\n$body\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
 }
 
 # Lines of an ngspice log that void its run
