@@ -107,11 +107,10 @@ proc ::sweda::extract::merge {text nets} {
         }
 
         # Elements shorted by the merge
-        if {$kind in {r c} && [lindex $mapped 1] eq [lindex $mapped 2]
-                && [info exists canonical([string tolower [lindex $mapped 1]])]} {
-            set net [lindex $mapped 1]
-            dict set merged $net [expr {$kind eq "r" ? "resistors" : "capacitors"}] \
-                [expr {[dict get $merged $net [expr {$kind eq "r" ? "resistors" : "capacitors"}]] + 1}]
+        set net [lindex $mapped 1]
+        if {$kind in {r c} && $net eq [lindex $mapped 2] && [dict exists $merged $net]} {
+            set count [expr {$kind eq "r" ? "resistors" : "capacitors"}]
+            dict set merged $net $count [expr {[dict get $merged $net $count] + 1}]
             continue
         }
         lappend out [join $mapped " "]

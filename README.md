@@ -54,10 +54,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make size` | runs the sizer on `specs/ota_VARIANT.tcl` and the budget's limits, and writes `sizes.tcl`, `sweda_ota_VARIANT.spice` and `predicted.csv` under `build/ota/VARIANT/` |
 | `make netlist` | the same as `make size` |
 | `make report` | writes `build/ota/VARIANT/report.md` from `predicted.csv` and the last `signoff run` |
-| `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF |
+| `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF, then the own extraction `sweda_ota_VARIANT.rcx.spice`, signoff's RC netlist with the supply pieces merged (`doc/extraction.md`) |
 | `make layout-check` | runs the project's own layout check, `layout/check.drc`, on that GDS: guard rings, common centroid, end dummies |
 | `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
+| `make rc-compare` | the specification rows at nine corners on the own extraction, on signoff's full RC netlist and on its C-only netlist, into `build/rc-compare/VARIANT/`, and `compare.md`, each figure against the full RC one; not part of `make test` |
 | `make mc` | `signoff sim signoff/ota.toml offset --samples 200` on the extracted block at tt, into `build/signoff/ota-VARIANT.mc/`, then `bin/sweda mc`, which prints the mean, the sigma (n - 1) and the sample farthest from zero; `MC_SAMPLES=N` changes the count |
 | `make loop-check` | `tests/check/loop.py` on every loop and idle record of the last `signoff run`, with its own loop model at tt |
 | `make loop-repeat` | two more runs of the `loop` bench at tt, into `build/signoff/loop-repeat-2` and `-3`, then `bin/sweda repeat`, which holds the three `sndr_db` within 1 dB and the three `noise_v2` within 0.1% and prints a spread over a bar as a miss (`tests/misses`); it is not part of `make test`, because its two runs took the two-core CI to 59 min 48 s |
@@ -79,7 +80,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `swing` | swing_vpp | open loop with the `ac` bench's load and clocked common mode; twice the largest differential output Vd at which the incremental gain is still 60 dB or more, the worse of +Vd and -Vd |
 | `slew` | slew_vus | the first integrator's stage: 1 pF from each input plate to a summing node, 2 pF from each output back to the opposite summing node, CL per side, the CMFB clocked; the input plates step by 4.4 V differential, 1 ns after phase 2 closes, so the output steps from -1.1 V to +1.1 V and back; the differential output's 20% to 80% rate, the slower of the rising and the falling edge |
 | `offset` | offset_mv | one mismatch sample: the DC point with a controlled source that sets the input difference to -1000 times the output difference, so the input that nulls the output is minus the offset; the ideal CMFB holds VCM |
-| `startup` | startup_bias_err_pct, startup_cm_err_mv | VDD and IBIAS ramped from zero in 1 us and in 100 us with the clocks running, each ramp followed by 64 clock cycles, every node starting at 0 V (`uic`, no hint); the tail current at the end against the DC point, and the clocked output common mode against VCM, the worse of the two ramps |
+| `startup` | startup_bias_err_pct, startup_cm_err_mv | VDD and IBIAS ramped from zero in 1 us and in ten time constants of the CMFB (17.6 us for c2p) with the clocks running, each ramp followed by 64 clock cycles, every node starting at 0 V (`uic`, no hint); the tail current at the end against the DC point, and the clocked output common mode against VCM, the worse of the two ramps |
 | `loop` | sndr_db, peak_dbfs, records, ktc_ratio, noise_v2 | the OTA measured in each integrator phase (loop gain, slew, swing at the clocked common mode, `.noise`), the kT/C of the sampling network against 4kT/C1, and the sampled-data Boser-Wooley loop in ngspice with trnoise sources; a five-level amplitude sweep up to -5 dBFS, eight records a level, then the best level over 32 records (`doc/loop.md`) |
 | `idle` | tone_dbfs | the same loop at a DC input of VREF/512, with no dither or with VREF/16 rms at the comparator, as the row's `dither` selects; the largest in-band bin over 32 records against full scale |
 
@@ -99,7 +100,7 @@ In the `startup` bench the references VCM and the input common mode are fixed fr
 
 Without the hint, ngspice's Sparse solver found a starved DC point at ss_cold on the C-only extraction (IBIAS at 0.1 mV), at the first point of a clocked bench, where both phases are open and the ideal CMFB is still connected. That point holds the CMFB port at -23.7 V, which only the bench's unbounded ideal CMFB can drive. With the ideal CMFB kept connected, a 10 us transient from that point stays starved. Released to the clocked CMFB, as every clocked bench does at 1 ns, the block recovers to IBIAS = 1.2464 V within 10 us. The starved point is therefore a second DC solution of the bench, not of the block.
 
-The cell is extracted with wire resistance (`parasitics = "rc"`), which gives about 7,100 wiring resistors. The decks therefore use the KLU solver (`.options klu`), which took a third of Sparse's time on the RC netlist. At the default `reltol` of 1e-3 the operating point of the RC netlist stopped 1.25 mV off on TAIL, with either solver, and the UGF at tt read 40.95 or 40.39 MHz depending on the path that Newton's method took. The operating points and AC runs therefore use `reltol=1e-4`, which agrees with 1e-5, and the transients keep 1e-3, which the tighter value made 60% slower for 0.2 mV on the settled common mode. The same change moved the schematic's UGF at tt from 42.48 to 41.94 MHz. Every clocked transient has a 10 ns maximum step, because the pulse corners set breakpoints at every clock edge. The `ac` bench settles its clocked common mode over 96 cycles (128 before), `supply` averages cycles 16 to 48 (32 to 64 before), and `cmfb` still steps VCM at cycle 96 of 160. With 64 cycles the `ac` bench stopped on a common mode still moving 0.6 mV at sf_cold under the `tail_half` fault, so it keeps 96.
+The cell is signed off on the project's own extraction (`extracted` in `signoff/ota.toml`): signoff's RC netlist with the VDD and VSS pieces merged, which keeps the wiring resistance of every signal net, 1,376 resistors of the full netlist's 7,157. `doc/extraction.md` says how it is made and checked, and compares its figures with the full RC and the C-only netlist. The DC and AC analyses use the KLU solver (`.options klu`), which took a third of Sparse's time on the full RC netlist, and the transients switch to Sparse (`option sparse`), because on the own extraction KLU stalled the loop bench's slew stage at ff_hot and ff_cold, and Sparse found no DC point for one offset sample (`doc/extraction.md`). At the default `reltol` of 1e-3 the operating point of the RC netlist stopped 1.25 mV off on TAIL, with either solver, and the UGF at tt read 40.95 or 40.39 MHz depending on the path that Newton's method took. The operating points and AC runs therefore use `reltol=1e-4`, which agrees with 1e-5, and the transients keep 1e-3, which the tighter value made 60% slower for 0.2 mV on the settled common mode. The same change moved the schematic's UGF at tt from 42.48 to 41.94 MHz. Every clocked transient has a 10 ns maximum step, because the pulse corners set breakpoints at every clock edge. The `ac` bench settles its clocked common mode over 96 cycles (128 before), `supply` averages cycles 16 to 48 (32 to 64 before), and `cmfb` still steps VCM at cycle 96 of 160. With 64 cycles the `ac` bench stopped on a common mode still moving 0.6 mV at sf_cold under the `tail_half` fault, so it keeps 96.
 
 The project's own rows are `cm_error` (at most 30 mV), `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench), `startup_bias` (at most 2%), `startup_cm` (at most 30 mV) and `vgs_prediction` (at most 75 mV). The VGS bar was set from the clean design's worst error at the nine corners, 68.1 mV at ss_hot on the VCN net (`signoff sim signoff/ota.toml predict` on the C-only extraction), with 10% over it. On the RC extraction the same error is 72.0 mV (`signoff run signoff/ota.toml` on main 6c662a3).
 
@@ -154,7 +155,7 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | guard_ring_deleted | the pair's guard ring | the layout check: `make layout-check` prints `n-tap ring missing` and `FAIL (guard ring)` |
 | swap_ss_ff | ss and ff table lookups of the sizer swapped | spec:vgs_prediction |
 
-The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their build reruns the sizer. The sizer picks each worst corner over the process tables apart from the MIM corner, so the swapped lookups leave `sizes.tcl` as it was and move only the predictions.
+Every fault copy that remakes the layout remakes the own extraction with it, so the `tail_half` copy is simulated with half the tail (`tests/extract.test` counts it). A copy whose layout no longer matches its schematic, as under the two LVS faults, gets no extracted netlist, and signoff's `lvs` check fails on it. The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their build reruns the sizer. The sizer picks each worst corner over the process tables apart from the MIM corner, so the swapped lookups leave `sizes.tcl` as it was and move only the predictions.
 
 ## Run times
 
@@ -167,7 +168,7 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `make budget` | 7.6 s |
 | `make size` | 16 s |
 | unit tests (`make unit`), 1,050 cases, under `taskset -c 2,3` | 3 min 31 s |
-| `make layout` | 2 s |
+| `make layout`, with the own extraction | 12.8 s, of which about 10 s is `signoff extract` |
 | `signoff run signoff/ota.toml`, RC extraction, with faults, on six cores | 1,089 s by the checks' own times (spec rows 627 s, faults 438 s) |
 | `.ci/run` from a clean clone, on six cores | 23 min 0 s |
 | `.ci/run` from a clean clone under `taskset -c 0,1` | 43 min 31 s |
@@ -175,21 +176,24 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `.ci/run` from a clean clone of main fb713d5 under `taskset -c 0,1` | 56 min 16 s |
 | `.ci/run` from a clean clone of main cd915f7, unit tests a file per core, on six cores | 22 min 49 s |
 | `.ci/run` from a clean clone of main cd915f7 under `taskset -c 0,1` | 49 min 16 s |
+| `.ci/run` from a clean clone of main e0f9203 under `taskset -c 0,1` | 46 min 49 s |
+| `.ci/run` from a clean clone of main 7259816, own extraction, under `taskset -c 0,1` | 33 min 50 s (spec rows 1,381 s, faults 376 s) |
+| spec rows of main 7259816 on the own extraction, on six cores beside a two-core CI run (`make rc-compare`) | 458 s |
 
-Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The other columns are this release's benches.
+Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The C-only and RC columns are the benches of the release before, with KLU throughout. The last column is main 7259816 on the own extraction, with KLU for DC and AC, Sparse for transients and the slow start-up ramp of 17.6 us, taken from the file times of the run folders of `make rc-compare`'s own run, on six cores beside a two-core CI run.
 
-| bench | schematic | C only, first benches | RC, first benches | C only | RC |
-|---|---|---|---|---|---|
-| `ac` | 4.7 s | 56 s | 936 s | 12.2 s | 50 s |
-| `supply` | 2.1 s | 28 s | 449 s | 4.2 s | 18 s |
-| `cmfb` | 6.0 s | 61 s | 1,189 s | 13.4 s | 63 s |
-| `predict` | 0.9 s | 1.9 s | 6.7 s | 1.4 s | 5.3 s |
-| `startup` | 16.7 s | | | 40 s | 176 s |
-| `swing` | 5.0 s | | | | 76 s |
-| `slew` | 1.2 s | | | | 8.8 s |
-| `offset`, one sample | 0.4 s | | | | 2.5 s |
-| `loop` | | | | | 99 s |
-| `idle`, one dither setting | | | | | 92 s |
+| bench | schematic | C only, first benches | RC, first benches | C only | RC | own |
+|---|---|---|---|---|---|---|
+| `ac` | 4.7 s | 56 s | 936 s | 12.2 s | 50 s | 28.9 s |
+| `supply` | 2.1 s | 28 s | 449 s | 4.2 s | 18 s | 11.1 s |
+| `cmfb` | 6.0 s | 61 s | 1,189 s | 13.4 s | 63 s | 46.7 s |
+| `predict` | 0.9 s | 1.9 s | 6.7 s | 1.4 s | 5.3 s | 2.2 s |
+| `startup` | 16.7 s | | | 40 s | 176 s | 67.3 s |
+| `swing` | 5.0 s | | | | 76 s | 31.3 s |
+| `slew` | 1.2 s | | | | 8.8 s | 7.6 s |
+| `offset`, one sample | 0.4 s | | | | 2.5 s | 1.0 s |
+| `loop` | | | | | 99 s | 74.7 s |
+| `idle`, one dither setting | | | | | 92 s | 66.5 s |
 
 The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples. The `loop` and `idle` times are bench times at tt on main fb713d5, each pinned to one core while other runs used the rest of the machine, without the 12 to 14 s that `signoff sim` spends before the bench. The `loop` bench spends 44 s on its ngspice loop decks, 22 s on the clocked common mode, 11 s on the swing walk and 7 s on the slew stage. `doc/loop.md` gives the loop's figures.
 
@@ -202,10 +206,10 @@ The `swing`, `slew` and `offset` benches were timed on the RC extraction only; t
 | folder | holds |
 |---|---|
 | `bin/` | `sweda`, the command-line entry |
-| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, mismatch statistics |
+| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, mismatch statistics, the own extraction and its comparison |
 | `specs/` | spec dicts of the OTA and the modulator |
-| `layout/` | the Magic Tcl layout script and the layout check in KLayout's DRC language |
+| `layout/` | the Magic Tcl layout script, the layout check in KLayout's DRC language, and the list of nets merged in the own extraction |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | device tables, loop budget, behavioural loop, hand sizing, design review table, the `make mc` record, the two-core CI study |
-| `tests/` | tcltest files, `check/` (the numpy checkers of the budget and of the loop), `cases/` (the table slice, budget and loop cases, test bugs and the Magic scripts of the planted pair layouts), `misses` |
+| `doc/` | device tables, loop budget, behavioural loop, hand sizing, design review table, the `make mc` record, the extraction guide, the two-core CI study |
+| `tests/` | tcltest files, `check/` (the numpy checkers of the budget and of the loop), `cases/` (the table slice, budget, loop and extraction cases, test bugs and the Magic scripts of the planted pair layouts), `misses` |

@@ -32,3 +32,19 @@ The `loop` bench (nine corners) and the `idle` bench (twice at tt) came with iss
 On two cores the nine `loop` runs take about 1,090 s between them and the two `idle` runs about 175 s. Main 585ca56 came within 12 s of the 60-minute bar, so main fb713d5 took `make loop-repeat` out of `make test` and trimmed the `loop` bench's slew stage (5 ns step) and swing walk (cut in six, to 50 mV). The unit tests then ran one file at a time on one core. `tests/all.tcl` now runs as many test files at once as it may use cores, which took the unit tests on cores 2 and 3 to 3 min 31 s for 1,050 cases. A 20 ns step in the `startup` bench, the largest item (about 1,500 s on two cores), was tried at tt and saved only 10% (2 min 52 s against 3 min 11 s), so it was not kept.
 
 On main cd915f7, with the unit tests running a file per core, the same two-core `.ci/run` took 49 min 16 s (spec rows 2,239 s, faults 431 s), and the six-core clone beside it 22 min 49 s.
+
+## With the own extraction
+
+The own extraction (`doc/extraction.md`) and the shorter start-up ramp came with the issue on CI on two cores. Both runs below are clean clones under `taskset -c 0,1`, with other runs of the project on cores 2 to 7: the two-core run of main e0f9203 beside six-core runs of work in progress, and the run of main 7259816 beside `make rc-compare`. The run of e0f9203 ended in `make test`'s last step, where the loop's numpy model read 81.480 dB against the bench's 82.992 dB and missed its 1.5 dB bar (listed in `tests/misses`). That step takes seconds, so its time stands. The issue's figure for e0f9203, 56 min 25 s, came from another run with another load beside it.
+
+| stage | main e0f9203 | main 7259816 |
+|---|---|---|
+| package check, tables, charts, budget, sizes, layout (and the own extraction) | 68 s | 73 s |
+| unit tests (1,050, then 1,105 cases) and the layout check | 185 s | 196 s |
+| sign-off lock, DRC, LVS and extraction | about 24 s | about 15 s |
+| sign-off spec rows, nine corners | 2,068 s | 1,381 s |
+| sign-off faults (seven, three of them re-simulating a row at nine corners) | 485 s | 376 s |
+| loop check and open items | 2 s | 4 s |
+| whole `.ci/run` | 46 min 49 s | 33 min 50 s |
+
+The first stage of e0f9203 is split from the unit tests by the time stamp of its GDS, and the sign-off stages are the checks' own times, which overlap a little. The c2p sign-off takes 29.5 minutes on two cores, against the 15 minutes that the plan gives it. The own extraction and the shorter ramp cut the spec stage to two thirds of its time, and what is left is spread over the benches. Of the spec stage's work on the own extraction (2,549 core-seconds in `make rc-compare`'s own run of main 7259816), the `loop` bench takes 27% (most of it its behavioural loop decks, which do not hold the OTA), `startup` 22%, `cmfb` 16%, `swing` 11%, `ac` 10% and `idle` 5%. The transients run with the Sparse solver, about 1.6 times slower than KLU on this netlist, because KLU stalled one of them (`doc/extraction.md`). The `ac`, `swing` and `loop` benches each settle the clocked common mode over 96 cycles at every corner, the same transient three times.
