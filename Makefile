@@ -62,7 +62,7 @@ $(OTA)/$(CELL).gds: $(OTA)/sizes.tcl layout/ota.tcl lib/sweda/netlist.tcl
 
 # Own extraction: signoff's full RC netlist with the supply pieces merged.
 # A layout that does not match its schematic gets no netlist, and signoff's
-# lvs and pex checks fail on it, so the LVS faults still build.
+# lvs check fails on it, so the LVS faults still build.
 $(OWN_RC): $(OTA)/$(CELL).gds $(OTA)/$(CELL).spice layout/merged_nets.tcl lib/sweda/extract.tcl
 	rm -f $@ $(FULL_RC)
 	if signoff extract signoff/ota.toml -D variant=$(VARIANT) -D netlist= \

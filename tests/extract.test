@@ -355,7 +355,7 @@ puts "extract.test: [llength $vdd_pieces] tail and [llength $vss_pieces] sink so
 set drops [DcDrops]
 set list [::sweda::extract::read_list [file join $root layout merged_nets.tcl]]
 puts "extract.test: VDD drop [format %.3f [dict get $drops vdd_worst_mv]] mV simulated,\
-    [dict get $list VDD drop_mv] mV by hand; VSS [format %.3f [dict get $drops vss_worst_mv]] mV,\
+    [dict get $list VDD drop_mv] mV in the hand calculation; VSS [format %.3f [dict get $drops vss_worst_mv]] mV,\
     [dict get $list VSS drop_mv] mV"
 
 test drop-pieces {the tail and sink source pieces are found} -body {

@@ -26,8 +26,9 @@ namespace eval ::sweda::extract {
 # Merged-net list: a dict of net to {current_ua drop_mv point}
 #
 # Each entry gives the largest current the net carries, the drop that this
-# current makes across its merged pieces by hand calculation, and the point
-# where that drop is taken. A signal net on the list fails.
+# current makes across its merged pieces in the hand calculation of
+# doc/extraction.md, and the point where that drop is taken. A signal net
+# on the list fails.
 proc ::sweda::extract::read_list {path} {
     variable supplies
     if {![file exists $path]} {

@@ -18,7 +18,7 @@ Dropping resistors under a tolerance was not chosen, because it changes signal n
 
 `signoff/ota.toml` gives this netlist to signoff as `extracted`. Signoff checks that it matches the schematic and holds at least half of Magic's capacitance, and its `pex` check reports 1,596 fF and 1,376 resistors of wiring.
 
-Because the extraction is part of `make layout`, every fault copy that remakes the layout remakes its own extraction too. A layout that does not match its schematic gets no netlist. `make layout` prints why and still succeeds, so that the LVS faults build, and signoff's `lvs` and `pex` checks fail on such a layout.
+Because the extraction is part of `make layout`, every fault copy that remakes the layout remakes its own extraction too. A layout that does not match its schematic gets no netlist. `make layout` prints why and still succeeds, so that the LVS faults build, and signoff's `lvs` check fails on such a layout.
 
 The build stops when:
 
@@ -30,7 +30,7 @@ The build stops when:
 
 Each supply is carried across the block by one metal 3 track, 0.5 um wide, fed from its label at the left end. At 47 mOhm per square the track has 0.094 Ohm/um. The devices draw their current through metal 2 stubs, each through one via 2 and one via 1 (3.41 and 4.5 Ohm), along the track.
 
-| net | largest current | drop by hand | DC run on the full RC netlist, tt | point |
+| net | largest current | drop, hand calculation | DC run on the full RC netlist, tt | point |
 |---|---|---|---|---|
 | VDD | 221 uA | 2.7 mV | 3.25 mV | source of the tail instance farthest along the track, x = 223.8 um |
 | VSS | 221 uA | 2.4 mV | 3.04 mV | source of the sink farthest along the track, x = 217.9 um |
