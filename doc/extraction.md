@@ -4,9 +4,9 @@ The OTA is signed off on its own extraction. This is signoff's RC netlist of the
 
 ## Why the supplies are merged
 
-Signoff's RC netlist of the c2p layout holds 7,157 wiring resistors. Of these, 5,781 lie on VDD and VSS, most of them on the tap rings, and many are over 1 MOhm after signoff reduces the network. Those pieces carry the supply current and the leakage of the rings, not the signal, but every transient has to solve them. With them merged, 1,376 resistors are left, all on signal nets. At tt on one core, `signoff sim signoff/ota.toml ac` took 16 s on the merged netlist against 46 s on the full one, with the same 12 to 14 s of set-up in each. The `startup` bench, still with its 100 us ramp, took 62 s against the 176 s (without set-up) of the earlier bench times.
+Signoff's RC netlist of the c2p layout holds 7,157 wiring resistors. Of these, 5,781 lie on VDD and VSS, most of them on the tap rings, and many are over 1 MOhm after signoff reduces the network. Those pieces carry the supply current and the leakage of the rings, not the signal, but every transient has to solve them. With them merged, 1,376 resistors are left, all on signal nets. At tt on one core, `signoff sim signoff/ota.toml ac` took 16 s on the merged netlist against 46 s on the full one, with the same 12 to 14 s of set-up in each, both with KLU. The `startup` bench, still with its 100 us ramp and KLU, took 62 s against the 176 s (without set-up) of the earlier bench times.
 
-Dropping resistors under a tolerance was not chosen, because it changes signal nets too, and every such net would then need its own justification. Strapping the rings in metal was not chosen either, because Magic still cuts a strapped ring into one piece per contact.
+Dropping resistors under a tolerance was not chosen, because it changes signal nets too, and every such net would then need its own justification. Strapping the rings in metal was not tried, because the rings' contacts would stay, and with them most of the pieces.
 
 ## How the own extraction is made
 
@@ -77,3 +77,28 @@ A node that follows a ramp lags it by its time constant times the slope. Over te
 ## Comparison with the full RC and the C-only netlist
 
 `make rc-compare` runs the specification rows at the nine corners three times, on the own extraction, on signoff's full RC netlist and on its C-only netlist, and writes `build/rc-compare/c2p/compare.md`. It is not part of `make test`. The judged figures are gain, UGF, phase margin, swing, slew, current, the `loop` bench's crossovers and phase margins in both phases, and `noise_v2`. Each must lie within 1% of the full RC figure, and no farther from it than the C-only figure. The `sndr_db` figure scatters by about 0.4 dB from run to run, so it is printed beside the others and not judged, and so are the project's own rows.
+
+The run below is `make rc-compare` on main 7259816, on six cores beside a two-core CI run (spec stages of 458 s on the own extraction, 2,476 s on the full RC netlist and 264 s on the C-only netlist). Every row passed on all three netlists. The table gives each figure's worst corner, as a percentage of the full RC figure.
+
+| figure | own vs full RC | at | C-only vs full RC | at | corners where own is farther than C-only |
+|---|---|---|---|---|---|
+| gain | -0.017% | sf_cold | +0.121% | ff_cold | 0 |
+| UGF | -0.019% | fs_cold | +0.611% | fs_cold | 0 |
+| phase margin | -0.017% | ff_cold | +0.502% | ff_cold | 0 |
+| swing | +0.435% | fs_hot | +0.820% | ss_hot | 0 |
+| slew | -0.027% | ff_cold | -5.696% | fs_hot | 3 |
+| supply current | -0.259% | fs_cold | -0.261% | fs_cold | 1 |
+| loop crossover, phase 1 | -0.020% | fs_cold | +0.650% | ss_cold | 0 |
+| loop phase margin, phase 1 | -0.028% | ff_cold | +0.870% | ff_cold | 0 |
+| loop crossover, phase 2 | -0.066% | ff_hot | +0.615% | ff_cold | 0 |
+| loop phase margin, phase 2 | -0.026% | ff_cold | +0.740% | ff_cold | 0 |
+| `noise_v2` | +0.075% | fs_hot | -1.295% | fs_cold | 0 |
+| `sndr_db`, printed only | +1.063% | fs_hot | +1.717% | fs_hot | |
+
+Every judged figure of the own extraction lies within 0.44% of the full RC netlist, and within 0.07% apart from the swing and the supply current. Four corners are farther from the full RC figure than the C-only netlist, and they are listed in `tests/misses`:
+
+- The slew rate at ff_cold, ff_hot and fs_cold reads 0.023 to 0.027% low on the own extraction and 0.017 to 0.022% high on the C-only one. Both are under a thirtieth of the 1% agreement, and the cause was not traced.
+- The supply current at sf_hot reads 228.115 uA on the own extraction and 228.116 uA on the C-only one, against 228.627 uA on the full RC netlist. Neither holds the supply wiring, so both miss the same 0.51 uA, which that wiring makes. At every corner the own and C-only currents agree within 0.003%.
+
+The C-only slew at fs_hot, 23.80 V/us against 25.24 V/us, is the one large difference of the C-only netlist and was not traced either. The own rows move by a few percent of small figures: the common-mode error and the start-up common-mode error are 9 to 15 mV, and the own extraction reads them up to 0.6 mV and 1.0 mV lower. `build/rc-compare/c2p/compare.md` gives every corner.
+
