@@ -48,3 +48,16 @@ The own extraction (`doc/extraction.md`) and the shorter start-up ramp came with
 | whole `.ci/run` | 46 min 49 s | 33 min 50 s |
 
 The first stage of e0f9203 is split from the unit tests by the time stamp of its GDS, and the sign-off stages are the checks' own times, which overlap a little. The c2p sign-off takes 29.5 minutes on two cores, against the 15 minutes that the plan gives it. The own extraction and the shorter ramp cut the spec stage to two thirds of its time, and what is left is spread over the benches. Of the spec stage's work on the own extraction (2,549 core-seconds in `make rc-compare`'s own run of main 7259816), the `loop` bench takes 27% (most of it its behavioural loop decks, which do not hold the OTA), `startup` 22%, `cmfb` 16%, `swing` 11%, `ac` 10% and `idle` 5%. The transients run with the Sparse solver, about 1.6 times slower than KLU on this netlist, because KLU stalled one of them (`doc/extraction.md`). The `ac`, `swing` and `loop` benches each settle the clocked common mode over 96 cycles at every corner, the same transient three times.
+
+The stage budget on two cores, with main 7259816 measured:
+
+| stage | budget | main 7259816 |
+|---|---|---|
+| tables, budget, sizes, layouts, unit tests, layout check | 6 min | 4.5 min |
+| `signoff run` of c2p, spec rows and faults | 15 min | 29.5 min (spec 1,381 s, faults 376 s) |
+| `signoff run` of c5p, spec rows and faults | 15 min | not built |
+| `signoff run` of the modulator: cells, density at five corners, decimator | 15 min | not built |
+| loop check, views, datasheet | 3 min | 4 s |
+| whole `.ci/run` | 54 min | 33 min 50 s |
+
+The c2p sign-off is still 14.5 minutes over its budget, so c5p and the modulator do not fit yet. The faults alone take 6.3 minutes: each of the seven copies is rebuilt, extracted and checked, and three of them simulate a row at nine corners.
