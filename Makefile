@@ -108,20 +108,26 @@ rc-compare: netlist layout
 	signoff run signoff/ota.toml -D variant=$(VARIANT) -D netlist= -D parasitics=c --only spec --out $(RC_COMPARE)/conly
 	bin/sweda rc-compare $(RC_COMPARE) "$$(git rev-parse --short HEAD)"
 
-# Two more runs of the loop bench at tt beside the last sign-off run's, which
-# should agree within 1 dB in sndr_db and 0.1% in noise_v2. A run that fails
-# or prints no figure fails the target; a spread over the bars is a known
-# miss (tests/misses) and is printed as one.
-REPEAT := build/signoff/loop-repeat
+# REPEAT runs of the loop bench at one corner (CORNER, tt unless given),
+# JOBS at a time, each in its own folder; the numpy loop over 24 seeds at
+# the first run's figures gives the sigma they are compared with. A run
+# that fails or prints no figure fails the target; a bar missed (sigma
+# over 0.3 dB, a run over 1 dB under the mean, noise_v2 over 0.1%, or a
+# sigma outside 1/1.5 to 1.5 of the model's) is printed as a miss.
+REPEAT ?= 10
+CORNER ?= tt
+JOBS ?= 2
+REPEAT_DIR := build/loop-repeat/$(VARIANT)/$(CORNER)
 loop-repeat: netlist layout
-	rm -rf $(REPEAT)-2 $(REPEAT)-3
-	signoff sim signoff/ota.toml loop -D variant=$(VARIANT) --corner tt --out $(REPEAT)-2 > $(REPEAT)-2.log 2>&1 & first=$$!; \
-	signoff sim signoff/ota.toml loop -D variant=$(VARIANT) --corner tt --out $(REPEAT)-3 > $(REPEAT)-3.log 2>&1 & second=$$!; \
-	wait $$first; one=$$?; wait $$second; two=$$?; \
-	if [ $$one -ne 0 ] || [ $$two -ne 0 ]; then cat $(REPEAT)-2.log $(REPEAT)-3.log; exit 1; fi
-	bin/sweda repeat build/signoff/ota-$(VARIANT)/spec/loop/tt/command.log \
-		$(REPEAT)-2/spec/loop/tt/command.log $(REPEAT)-3/spec/loop/tt/command.log; \
-	status=$$?; if [ $$status -eq 3 ]; then echo "loop-repeat: MISS, the spread is over a bar (tests/misses)"; \
+	rm -rf $(REPEAT_DIR)
+	mkdir -p $(REPEAT_DIR)
+	seq 1 $(REPEAT) | xargs -P $(JOBS) -I RUN sh -c \
+		'signoff sim signoff/ota.toml loop -D variant=$(VARIANT) --corner $(CORNER) --out $(REPEAT_DIR)/run-RUN > $(REPEAT_DIR)/run-RUN.log 2>&1 || { cat $(REPEAT_DIR)/run-RUN.log; exit 1; }'
+	$${PYTHON_EXE:-python3} tests/check/loop.py $(REPEAT_DIR)/run-1/spec/loop/$(CORNER)/loop_record.txt --scatter \
+		> $(REPEAT_DIR)/scatter.log || { cat $(REPEAT_DIR)/scatter.log; exit 1; }
+	tail -3 $(REPEAT_DIR)/scatter.log
+	bin/sweda repeat -model $(REPEAT_DIR)/scatter.log $(REPEAT_DIR)/run-*/spec/loop/$(CORNER)/command.log; \
+	status=$$?; if [ $$status -eq 3 ]; then echo "loop-repeat: MISS, the runs miss a bar (tests/misses)"; \
 	elif [ $$status -ne 0 ]; then exit $$status; fi
 
 # Spectrum of the loop's peak run at tt, from the last sign-off run
@@ -148,7 +154,7 @@ misses:
 	@cat tests/misses
 
 # Whole test: tables, build, unit tests, layout check, sign-off, the loop's
-# numpy check, open items. loop-repeat stays out: its two runs would take CI
+# numpy check, open items. loop-repeat stays out: its ten runs would take CI
 # on two cores over 60 minutes.
 test:
 	$(MAKE) tables charts budget size

@@ -43,7 +43,7 @@ if {[dict get $figures cycles_run] != $count + 1} {
 set columns [::sweda::loop::bitstreams [file join [setting DIR] loop.txt] {a} $count]
 set bits [dict get $columns a]
 set counted [lrange $bits $startup end]
-set power [::sweda::budget::spectrum $counted $record]
+set power [::sweda::loop::spectrum $counted $record $record]
 lassign [::sweda::loop::tone $power $record $band_bin] bin level
 
 # Record for the numpy check, in the run folder

@@ -15,7 +15,8 @@ set startup [dict get $modulator startup]
 set tone_bin [dict get $modulator tone_bin]
 set band_bin [expr {int(floor([dict get $modulator band_hz] * $record / [dict get $modulator fs_hz] + 1e-9))}]
 
-# One deck of loops side by side at the amplitudes given, records each
+# One deck of loops side by side at the amplitudes given, each read over
+# its records in half-overlapping records
 proc Levels {name levels records} {
     global values record startup tone_bin band_bin
     set count [expr {$startup + $records * $record}]
@@ -34,30 +35,33 @@ proc Levels {name levels records} {
     }
     file rename -force [file join [setting DIR] loop.txt] [file join [setting DIR] $name.txt]
     set columns [::sweda::loop::bitstreams [file join [setting DIR] $name.txt] $names $count]
+    set hop [expr {$record / 2}]
     set rows {}
     foreach dbfs $levels loop $names {
-        set result [::sweda::loop::analyse [dict get $columns $loop] $startup $record $records $tone_bin $band_bin]
-        puts [format "loop: %s at %g dBFS: SNDR %.2f dB over %d records" $name $dbfs [dict get $result sndr_db] $records]
-        lappend rows [dict create dbfs $dbfs sndr_db [dict get $result sndr_db] \
+        set result [::sweda::loop::analyse [dict get $columns $loop] $startup $record $records $tone_bin $band_bin $hop]
+        puts [format "loop: %s at %g dBFS: SNDR %.2f dB over %d records, read in %d half-overlapping ones" \
+            $name $dbfs [dict get $result sndr_db] $records [expr {2 * $records - 1}]]
+        lappend rows [dict create dbfs $dbfs sndr_db [dict get $result sndr_db] records $records hop $hop \
             bits [dict get $columns $loop] noise [dict get $columns noise] tone [dict get $result tone]]
     }
     return $rows
 }
 
-# Coarse-to-fine sweep up to the plateau edge, eight records a level,
-# then the peak level again over 32 records, since trnoise does not repeat
-set coarse [Levels coarse [::sweda::loop::coarse_levels] 8]
-set fine [Levels fine [::sweda::loop::fine_levels $coarse] 8]
-set level [dict get [::sweda::loop::peak [concat $coarse $fine]] dbfs]
-set final [lindex [Levels final [list $level] 32] 0]
+# The fixed candidate levels on the plateau, side by side with the same
+# noise, each over the same records; the peak is the highest of them.
+# trnoise does not repeat, so the record count sets the figure's spread.
+set records [::sweda::loop::candidate_records]
+set rows [Levels peak [::sweda::loop::candidate_levels] $records]
+set final [::sweda::loop::peak $rows]
+set level [dict get $final dbfs]
 
 # Record for the numpy check, in the run folder
 set sweep {}
-foreach row [concat $coarse $fine] {
+foreach row $rows {
     lappend sweep [dict get $row dbfs] [format %.4f [dict get $row sndr_db]]
 }
 set fields [dict merge $values [dict create \
-    record $record records 32 startup $startup tone_bin $tone_bin band_bin $band_bin \
+    record $record records $records hop [dict get $final hop] startup $startup tone_bin $tone_bin band_bin $band_bin \
     dbfs $level dc 0 sndr_db [format %.6f [dict get $final sndr_db]] \
     noise_v2 [format %.8g [dict get $measured printed noise_v2]] \
     ktc_band_v2 [format %.8g [dict get $measured printed ktc_band_v2]] \
@@ -70,7 +74,9 @@ set fields [dict merge $values [dict create \
 
 figure sndr_db [dict get $final sndr_db]
 figure peak_dbfs $level
-figure records 32
+figure records $records
+figure segments [expr {2 * $records - 1}]
+figure candidates [llength $rows]
 dict for {name value} [dict get $measured printed] {
     figure $name $value
 }

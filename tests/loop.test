@@ -245,34 +245,52 @@ test residual-garbled {a time constant of 0 or a step that is not a number fails
 # Picks: the peak amplitude and the largest tone
 
 test peak-orders {the higher SNDR wins in both orders} -body {
-    set a {dbfs -7 sndr_db 82.0}
-    set b {dbfs -5.5 sndr_db 82.5}
+    set a {dbfs -7 sndr_db 82.0 records 64}
+    set b {dbfs -5.5 sndr_db 82.5 records 64}
     list [dict get [::sweda::loop::peak [list $a $b]] dbfs] [dict get [::sweda::loop::peak [list $b $a]] dbfs]
 } -result {-5.5 -5.5}
 
-test peak-tie {a tie goes to the lower amplitude in both orders} -body {
-    set a {dbfs -7 sndr_db 82.0}
-    set b {dbfs -5.5 sndr_db 82.0}
+test peak-orders-low {the higher SNDR wins in both orders when it is the lower level} -body {
+    set a {dbfs -7 sndr_db 82.5 records 64}
+    set b {dbfs -5.5 sndr_db 82.0 records 64}
     list [dict get [::sweda::loop::peak [list $a $b]] dbfs] [dict get [::sweda::loop::peak [list $b $a]] dbfs]
 } -result {-7 -7}
 
-test peak-garbled {no rows, or a row without an SNDR, fail} -body {
-    list [catch {::sweda::loop::peak {}}] [catch {::sweda::loop::peak {{dbfs -7}}}]
-} -result {1 1}
+test peak-tie {a tie goes to the lower amplitude in both orders} -body {
+    set a {dbfs -7 sndr_db 82.0 records 64}
+    set b {dbfs -5.5 sndr_db 82.0 records 64}
+    list [dict get [::sweda::loop::peak [list $a $b]] dbfs] [dict get [::sweda::loop::peak [list $b $a]] dbfs]
+} -result {-7 -7}
 
-test fine-levels {the fine levels lie 1.5 dB each side of the best coarse one} -body {
-    ::sweda::loop::fine_levels {{dbfs -11 sndr_db 79} {dbfs -8 sndr_db 82} {dbfs -5 sndr_db 81}}
-} -result {-9.5 -6.5}
+test peak-garbled {no rows, or a row without an SNDR or a record count, fail} -body {
+    list [catch {::sweda::loop::peak {}}] [catch {::sweda::loop::peak {{dbfs -7 records 64}}}] \
+        [catch {::sweda::loop::peak {{dbfs -7 sndr_db 82}}}]
+} -result {1 1 1}
 
-test fine-levels-edge {at the plateau edge both fine levels lie under it} -body {
-    ::sweda::loop::fine_levels {{dbfs -11 sndr_db 79} {dbfs -8 sndr_db 81} {dbfs -5 sndr_db 82}}
-} -result {-6.5 -5.75}
+test peak-short {a reading over 31 records never enters the peak, in either order; 32 do} -body {
+    set lucky {dbfs -8 sndr_db 82.84 records 31}
+    set long {dbfs -6 sndr_db 82.18 records 64}
+    list [catch {::sweda::loop::peak [list $lucky $long]} message] $message \
+        [catch {::sweda::loop::peak [list $long $lucky]}] \
+        [dict get [::sweda::loop::peak [list [dict replace $lucky records 32] $long]] dbfs]
+} -result {1 {loop: the reading at -8 dBFS is over 31 records, fewer than 32} 1 -8}
 
-test plateau-edge {the sweep stops at the budget's plateau edge} -body {
+test candidates-plateau {each candidate lies on the budget's plateau, at or under its edge} -body {
     set rows [::sweda::budget::sweep $modulator]
-    list [::sweda::loop::plateau_edge] [dict get [::sweda::budget::plateau $rows [dict get $modulator plateau_db]] dbfs] \
-        [lindex [lsort -real [::sweda::loop::coarse_levels]] end]
-} -result {-5 -5 -5}
+    set best [dict get [::sweda::budget::peak $rows] sqnr_db]
+    set edge [dict get [::sweda::budget::plateau $rows [dict get $modulator plateau_db]] dbfs]
+    set out [list [::sweda::loop::plateau_edge] $edge]
+    foreach level [::sweda::loop::candidate_levels] {
+        set on 0
+        foreach row $rows {
+            if {[dict get $row dbfs] == $level && [dict get $row sqnr_db] >= $best - [dict get $modulator plateau_db]} {
+                set on 1
+            }
+        }
+        lappend out [expr {$on && $level <= $edge}]
+    }
+    lappend out [expr {[::sweda::loop::candidate_records] >= $::sweda::loop::least_records}]
+} -result {-5 -5 1 1}
 
 proc Power {values} {
     # bins 0 and 1, then the band from bin 2
@@ -302,22 +320,59 @@ test tone-garbled {a band past the spectrum or a garbled bin fails} -body {
 
 # Repeat runs
 
-proc Runs {sndr noise} {
-    return [lmap a $sndr b $noise {dict create sndr_db $a noise_v2 $b}]
+proc Runs {sndr noise {level -6}} {
+    return [lmap a $sndr b $noise {dict create sndr_db $a peak_dbfs $level noise_v2 $b}]
 }
 
-test repeat-limits {1.01 dB or 0.101% of spread fails, 0.99 dB and 0.099% pass, in either order} -body {
-    list [catch {::sweda::loop::repeat_check [Runs {82.0 82.5 81.49} {2e-10 2e-10 2e-10}]}] \
-        [catch {::sweda::loop::repeat_check [Runs {81.49 82.0 82.5} {2e-10 2e-10 2e-10}]}] \
-        [catch {::sweda::loop::repeat_check [Runs {82.0 82.5 81.51} {2e-10 2.00198e-10 2.00198e-10}]}] \
-        [catch {::sweda::loop::repeat_check [Runs {82.0 82.0 82.0} {2.00202e-10 2e-10 2e-10}]}] \
-        [catch {::sweda::loop::repeat_check [Runs {82.0 82.0 82.0} {2e-10 2e-10 2.00202e-10}]}]
-} -result {1 1 0 1 1}
+# Misses of repeat runs, first words only
+proc Misses {runs {model {}}} {
+    return [lmap miss [dict get [::sweda::loop::repeat_stats $runs $model] misses] {lindex $miss 0}]
+}
 
-test repeat-garbled {two runs, or a run without noise_v2, fail} -body {
-    list [catch {::sweda::loop::repeat_check [Runs {82 82} {2e-10 2e-10}]}] \
-        [catch {::sweda::loop::repeat_check [list {sndr_db 82} {sndr_db 82 noise_v2 2e-10} {sndr_db 82 noise_v2 2e-10}]}]
-} -result {1 1}
+test repeat-stats {mean, spread and n-1 sigma of three runs} -body {
+    set stats [::sweda::loop::repeat_stats [Runs {82.0 82.3 82.6} {2e-10 2e-10 2e-10}] {}]
+    lassign [dict get $stats figures sndr_db] mean spread sigma
+    list [format %.3f $mean] [format %.3f $spread] [format %.3f $sigma] [format %.3f [dict get $stats under_db]]
+} -result {82.300 0.600 0.300 0.300}
+
+test repeat-sigma {a sigma of 0.303 dB misses, 0.297 dB passes, in either order} -body {
+    list [Misses [Runs {82.0 82.303 82.606} {2e-10 2e-10 2e-10}]] \
+        [Misses [Runs {82.606 82.303 82.0} {2e-10 2e-10 2e-10}]] \
+        [Misses [Runs {82.0 82.297 82.594} {2e-10 2e-10 2e-10}]]
+} -result {sndr_db sndr_db {}}
+
+test repeat-under {a run 1.01 dB under the mean misses, 0.99 dB passes, in either order} -body {
+    # nine runs at 82.0 and one low: the low one lies 0.9 of its drop under the mean
+    set high [lrepeat 9 82.0]
+    set noise [lrepeat 10 2e-10]
+    set far [expr {82.0 - 1.01 / 0.9}]
+    set near [expr {82.0 - 0.99 / 0.9}]
+    set low [Misses [Runs [concat [list $far] $high] $noise]]
+    set last [Misses [Runs [concat $high [list $far]] $noise]]
+    set within [Misses [Runs [concat $high [list $near]] $noise]]
+    list [lsearch -inline $low a] [lsearch -inline $last a] [lsearch -inline $within a]
+} -result {a a {}}
+
+test repeat-noise {0.101% of noise_v2 spread misses, 0.099% passes, in either order} -body {
+    list [Misses [Runs {82.0 82.0 82.0} {2.00202e-10 2e-10 2e-10}]] \
+        [Misses [Runs {82.0 82.0 82.0} {2e-10 2e-10 2.00202e-10}]] \
+        [Misses [Runs {82.0 82.0 82.0} {2e-10 2.00198e-10 2.00198e-10}]]
+} -result {noise_v2 noise_v2 {}}
+
+test repeat-model {a sigma 1.51 times the model's or under 1/1.51 of it misses; 1.49 and 1/1.49 pass} -body {
+    # three runs of sigma 0.2 dB
+    set runs [Runs {82.0 82.2 82.4} {2e-10 2e-10 2e-10}]
+    list [Misses $runs [expr {0.2 / 1.51}]] [Misses $runs [expr {0.2 * 1.51}]] \
+        [Misses $runs [expr {0.2 / 1.49}]] [Misses $runs [expr {0.2 * 1.49}]]
+} -result {the the {} {}}
+
+test repeat-garbled {two runs, a run without noise_v2 or a level, or a garbled model sigma, fail} -body {
+    list [catch {::sweda::loop::repeat_stats [Runs {82 82} {2e-10 2e-10}] {}}] \
+        [catch {::sweda::loop::repeat_stats [list {sndr_db 82 peak_dbfs -6} {sndr_db 82 peak_dbfs -6 noise_v2 2e-10} {sndr_db 82 peak_dbfs -6 noise_v2 2e-10}] {}}] \
+        [catch {::sweda::loop::repeat_stats [list {sndr_db 82 noise_v2 2e-10} {sndr_db 82 peak_dbfs -6 noise_v2 2e-10} {sndr_db 82 peak_dbfs -6 noise_v2 2e-10}] {}}] \
+        [catch {::sweda::loop::repeat_stats [Runs {82 82.1 82.2} {2e-10 2e-10 2e-10}] 0}] \
+        [catch {::sweda::loop::repeat_stats [Runs {82 82.1 82.2} {2e-10 2e-10 2e-10}] x}]
+} -result {1 1 1 1 1}
 
 test printed-log {figures come from name = value lines; a garbled value fails} -body {
     set path [Write [file join $scratch command.log] "loop: coarse\nsndr_db = 82.1\nnoise_v2 = 2.4e-10\n"]
@@ -373,12 +428,63 @@ test ideal-leaves-settled {the settled deck leaves the residual out; a slow one 
 test slow-settling {a loop that slews at 2 V/us in phase 2 and settles to 1% in phase 1 loses SNDR, as the numpy model does} -body {
     set values [dict replace [Ideal] slew2_vps 2e6 tau1_s 40e-9 slew1_vps 1e9]
     set columns [Loop slow $values {a -7 0} 8]
+    set ::slow [dict get $columns a]
     set sndr [Sndr [dict get $columns a] 8]
     set path [Record [file join $scratch slow.record] $values -7 [dict get $columns a] \
         [dict get $columns noise] [format %.6f $sndr]]
     puts "loop.test: slewing at 2 V/us reads [format %.2f $sndr] dB"
     list [expr {$sndr < [dict get $::ideal sndr] - 3}] [Run $python $checker $path --model]
 } -result {1 {0 PASS}}
+
+test lucky-short {a level whose first eight records read high and all 32 low is taken at its 32-record reading} -body {
+    # eight records of the ideal loop, then the slow loop's eight three times
+    set slow [lrange $::slow 1024 end]
+    set bits [concat [lrange [dict get $::ideal bits] 0 end] $slow $slow $slow]
+    set short [Sndr $bits 8]
+    set long [dict get [::sweda::loop::analyse $bits 1024 4096 32 5 16 2048] sndr_db]
+    set peak [::sweda::loop::peak [list [dict create dbfs -7 sndr_db $long records 32]]]
+    list [expr {$short > $long + 3}] [expr {[dict get $peak sndr_db] == $long}]
+} -result {1 1}
+
+proc Relative {a b} {
+    set worst 0.0
+    foreach x $a y $b {
+        set worst [expr {max($worst, abs($x - $y) / max(abs($x), 1e-9))}]
+    }
+    return $worst
+}
+
+test spectrum-whole {records that do not overlap read as the budget's spectrum, for odd and even counts} -body {
+    set counted [lrange [dict get $::ideal bits] 1024 end]
+    set seven [lrange $counted 0 end-4096]
+    list [expr {[Relative [::sweda::loop::spectrum $counted 4096 4096] [::sweda::budget::spectrum $counted 4096]] < 1e-9}] \
+        [expr {[Relative [::sweda::loop::spectrum $seven 4096 4096] [::sweda::budget::spectrum $seven 4096]] < 1e-9}]
+} -result {1 1}
+
+test spectrum-half {three records at half a record's hop are the mean of five records' spectra} -body {
+    set counted [lrange [dict get $::ideal bits] 1024 [expr {1024 + 3 * 4096 - 1}]]
+    set sum {}
+    foreach start {0 2048 4096 6144 8192} {
+        set one [::sweda::budget::spectrum [lrange $counted $start [expr {$start + 4095}]] 4096]
+        set sum [expr {$sum eq {} ? $one : [lmap a $sum b $one {expr {$a + $b}}]}]
+    }
+    set mean [lmap a $sum {expr {$a / 5.0}}]
+    expr {[Relative [::sweda::loop::spectrum $counted 4096 2048] $mean] < 1e-9}
+} -result 1
+
+test spectrum-garbled {a hop that does not divide the record, a hop of 0 or past the record, and a short sample list fail} -body {
+    set counted [lrange [dict get $::ideal bits] 1024 [expr {1024 + 2 * 4096 - 1}]]
+    list [catch {::sweda::loop::spectrum $counted 4096 3}] [catch {::sweda::loop::spectrum $counted 4096 0}] \
+        [catch {::sweda::loop::spectrum $counted 4096 8192}] [catch {::sweda::loop::spectrum $counted 4096 x}] \
+        [catch {::sweda::loop::spectrum [lrange $counted 0 end-1] 4096 2048}]
+} -result {1 1 1 1 1}
+
+test deck-registers {a settled phase 1 holds u1 once; a slow one adds the kick, its sample and the previous bit} -body {
+    set count [expr {1024 + 4096}]
+    set fast [::sweda::loop::deck t [Ideal] {a -7 0} $count 1024 4096 5 1]
+    set slow [::sweda::loop::deck t [dict replace [Ideal] tau1_s 40e-9 slew1_vps 1e9] {a -7 0} $count 1024 4096 5 1]
+    list [regexp -all -line {^B} $fast] [regexp -all -line {^B} $slow] [string match {*v(s_a)*} $slow] [string match {*v(yp_a)*} $fast]
+} -result {8 11 1 0}
 
 test clipped {states clipped at 0.5 VREF ruin the loop at -7 dBFS} -body {
     set columns [Loop clipped [dict replace [Ideal] clip_v 0.5] {a -7 0} 8]
@@ -436,6 +542,25 @@ test check-sndr {an SNDR 0.6 dB off the bits fails; 0.4 dB passes} -body {
     }
     set out
 } -result {1 0}
+
+test check-hop {a record read at half a record's hop passes; a hop that does not divide the record fails} -body {
+    set sndr [dict get [::sweda::loop::analyse [dict get $::ideal bits] 1024 4096 8 5 16 2048] sndr_db]
+    set path [Record [file join $scratch hop.record] [dict merge [dict get $::ideal values] {hop 2048}] -7 \
+        [dict get $::ideal bits] [dict get $::ideal noise] [format %.6f $sndr]]
+    set good [Run $python $checker $path]
+    set text [Read $path]
+    set bad [Write [file join $scratch badhop.record] [regsub -line {^hop .*$} $text {hop 3000}]]
+    list $good [Run $python $checker $bad]
+} -result {{0 PASS} {1 {FAIL: hop 3000 does not divide the record of 4096}}}
+
+test check-scatter {the model's scatter over 24 seeds of a loop without noise is 0 dB; a missing record fails} -body {
+    set path [file join $scratch ideal.record]
+    set status [catch {exec $python $checker $path --scatter 2>@1} output]
+    set figures [::sweda::loop::printed [Write [file join $scratch scatter.log] $output]]
+    list $status [dict get $figures seeds] [dict get $figures sigma_db] \
+        [Near [dict get $figures mean_db] [dict get $::ideal sndr] 0.5] \
+        [lindex [Run $python $checker [file join $scratch none.record] --scatter] 0]
+} -result {0 24 0.0000 1 1}
 
 # Deliberate test bugs: the loop's tools patched in a copy
 proc Patched {patch} {

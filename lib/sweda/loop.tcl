@@ -4,8 +4,8 @@ package require math::fourier
 
 namespace eval ::sweda::loop {
     namespace export ktc_hand ktc_ratio ktc_check leak fold noise_v2 white_floor band_power residual \
-        flicker_amplitude coarse_levels fine_levels plateau_edge peak tone figures deck bitstreams \
-        analyse write_record read_record plot printed repeat_check
+        flicker_amplitude candidate_levels candidate_records plateau_edge peak tone figures deck bitstreams \
+        spectrum analyse write_record read_record plot printed repeat_stats
 
     variable boltzmann 1.380649e-23
     variable pi [expr {acos(-1.0)}]
@@ -13,12 +13,27 @@ namespace eval ::sweda::loop {
     # Largest share by which the kT/C figure may leave 4kT/C1
     variable ktc_band 0.10
 
-    # Coarse amplitudes in dBFS, the fine step around the best of them, and
-    # the highest level swept: the ideal loop's plateau edge, where the
-    # budget sets VREF and the OTA's swing (make budget prints -5 dBFS)
-    variable coarse {-11 -8 -5}
-    variable fine_step 1.5
+    # The highest level of the budget's plateau (make budget prints -5
+    # dBFS: the ideal loop's plateau edge, where the budget sets VREF and
+    # the OTA's swing), and the fixed candidate levels of the peak under
+    # it. With the corner's circuit noise the loop's SNDR is flat within
+    # 0.05 dB from -6.5 to -5.5 dBFS at all nine corners and 0.2 dB lower
+    # at -5 dBFS (the numpy model, 100 seeds of 64 records a corner, in
+    # doc/loop.md), so one level 1 dB under the edge reads the peak.
     variable edge -5
+    variable candidates {-6}
+
+    # Records a candidate is read over, and the fewest that a reading of
+    # the peak may have: 32 records read one level within a sigma of
+    # 0.3 dB, 64 within 0.21 dB (half-overlapping records, numpy model)
+    variable records 64
+    variable least_records 32
+
+    # Bars of the repeat runs (make loop-repeat): the sigma of sndr_db and
+    # the farthest run under their mean in dB, the share by which noise_v2
+    # may spread, and the factor by which the sigma may leave the numpy
+    # loop's
+    variable repeat_bars {sigma_db 0.3 under_db 1.0 noise 1e-3 model_factor 1.5}
 
     # Keys of the measured figures that the loop reads
     variable keys {
@@ -183,45 +198,42 @@ proc ::sweda::loop::flicker_amplitude {flicker_v2 low band} {
     return [expr {sqrt($pi * $flicker_v2 / log($band / $low))}]
 }
 
-# Coarse amplitudes of the sweep
-proc ::sweda::loop::coarse_levels {} {
-    variable coarse
-    return $coarse
+# Candidate levels of the peak, dBFS, and the records each is read over
+proc ::sweda::loop::candidate_levels {} {
+    variable candidates
+    return $candidates
 }
 
-# Two fine amplitudes around the best coarse row, 1.5 dB each side of it,
-# or 1.5 and 0.75 dB under it where the upper one would pass the edge
-#
-# Past the edge the loop nears overload: in the first runs, -4 dBFS read
-# up to 83.1 dB on eight records and 80.4 dB on 32, so a level there would
-# be picked by chance and then read low.
-proc ::sweda::loop::fine_levels {rows} {
-    variable fine_step
-    variable edge
-    set best [dict get [peak $rows] dbfs]
-    if {$best + $fine_step > $edge} {
-        return [list [expr {$best - $fine_step}] [expr {$best - $fine_step / 2.0}]]
-    }
-    return [list [expr {$best - $fine_step}] [expr {$best + $fine_step}]]
+proc ::sweda::loop::candidate_records {} {
+    variable records
+    return $records
 }
 
-# Highest level of the sweep, dBFS
+# Highest level of the plateau, dBFS
 proc ::sweda::loop::plateau_edge {} {
     variable edge
     return $edge
 }
 
 # Row of the highest SNDR; the lower amplitude wins a tie
+#
+# Each row is a level read over its records {dbfs sndr_db records}; a
+# reading over fewer than least_records never enters the peak, so that
+# a short reading that is high by chance cannot be taken for it.
 proc ::sweda::loop::peak {rows} {
+    variable least_records
     if {![llength $rows]} {
         error "loop: no amplitudes to pick a peak from"
     }
     set best {}
     foreach row $rows {
-        foreach key {dbfs sndr_db} {
+        foreach key {dbfs sndr_db records} {
             if {![dict exists $row $key] || ![Finite [dict get $row $key]]} {
                 error "loop: an amplitude row has no number $key"
             }
+        }
+        if {[dict get $row records] < $least_records} {
+            error "loop: the reading at [dict get $row dbfs] dBFS is over [dict get $row records] records, fewer than $least_records"
         }
         if {$best eq {}} {
             set best $row
@@ -291,15 +303,18 @@ proc ::sweda::loop::figures {values} {
 # leaves alone otherwise. Backward Euler (gear, order 1) takes it there in
 # one step within 1e-11; the trapezoidal rule would ring. The windows are
 # functions of time, not nodes, so that Newton meets each step exactly in
-# its first iteration. Phase 1 is the time point at nT, within 0.02T of
-# which the white noise source's breakpoint puts the only one:
-# the comparator decides on u2, the input and noise are sampled, and the
-# second integrator samples u1 against the kick of its sampling capacitor,
-# which left the previous reference. Phase 2 is any time point from
-# (n + 1/4)T to (n + 3/4)T, and the 0.45T maximum step puts one there: each
-# integrator moves toward p u + g (v - y VREF), slews and settles for the
-# phase's time, and clips at the swing. A counter register checks that
-# every cycle had both phases.
+# its first iteration. Phase 1 is the time point at nT, where the white
+# noise source puts a breakpoint: the comparator decides on u2, the noise
+# is sampled, and the first integrator's state is held, for the second
+# integrator to sample against the kick of its sampling capacitor, which
+# left the previous reference. Phase 2 is every time point from
+# (n + 0.05)T to (n + 0.95)T; ngspice puts three or four there, since it
+# cuts the first step after a breakpoint to a tenth and at most doubles
+# it. Each integrator moves toward p u + g (v - y VREF), with v the input
+# or the held first state, slews and settles for the phase's time, and
+# clips at the swing. Every value a register takes depends only on the
+# held registers and on n, so a second time point in a window gives the
+# same value. A counter register checks that every cycle had both phases.
 #
 # loops: {name dbfs dc ...}, the tone amplitude in dBFS and a DC input as
 # a fraction of VREF; the tone sits on tone_bin of a record.
@@ -325,7 +340,7 @@ proc ::sweda::loop::deck {title values loops count startup record tone_bin seed}
     lappend lines [format ".param p1=%.12g g1=%.12g p2=%.12g g2=%.12g kick=%.12g" \
         [dict get $v p1] [dict get $v g1] [dict get $v p2] [dict get $v g2] [dict get $v kick]]
     lappend lines ".func window1() {cos(2 * pi * time / T) > cos(2 * pi * 0.02) ? 1 : 0}"
-    lappend lines ".func window2() {cos(2 * pi * time / T) < 0 ? 1 : 0}"
+    lappend lines ".func window2() {cos(2 * pi * time / T) < cos(2 * pi * 0.05) ? 1 : 0}"
     lappend lines ".func limit(u) {max(-clip, min(clip, u))}"
 
     # Residual of a step of size a after slewing and settling for the
@@ -377,32 +392,38 @@ proc ::sweda::loop::deck {title values loops count startup record tone_bin seed}
         }
         lappend names $name
         set amplitude [expr {$dbfs <= -300 ? 0.0 : pow(10.0, $dbfs / 20.0) * $vref}]
-        set x [format "%.12g + %.12g * sin(%.15g * (floor(time / T + 0.5) - %d))" \
+
+        # Input of cycle n with its noise, read in phase 2, where
+        # floor(time / T) is n
+        set x [format "%.12g + %.12g * sin(%.15g * (floor(time / T) - %d)) + v(ns)" \
             [expr {$dc * $vref}] $amplitude $omega $startup]
 
-        # Phase 1
+        # Phase 1: the held states, the bit, and the second integrator's
+        # sample of u1, which is the held u1 when phase 1 settles
         lappend lines {*}[Register h1_$name 1 "v(u1_$name)"]
         lappend lines {*}[Register h2_$name 1 "v(u2_$name)"]
         lappend lines {*}[Register y_$name 1 "v(u2_$name) + v(dither) >= 0 ? 1 : -1"]
-        lappend lines {*}[Register xs_$name 1 "$x + v(white) + v(flicker)"]
         if {[dict get $settled 1]} {
-            lappend lines {*}[Register s_$name 1 "v(u1_$name)"]
+            set sample "v(h1_$name)"
         } else {
             lappend lines "Bk_$name k_$name 0 v={-kick * (v(u1_$name) - vref * v(yp_$name))}"
             lappend lines {*}[Register s_$name 1 "v(u1_$name) + sgn(v(k_$name)) * late1(abs(v(k_$name)))"]
+            set sample "v(s_$name)"
         }
 
         # Phase 2
-        foreach {i input} [list 1 xs_$name 2 s_$name] {
-            set target "p$i * v(h${i}_$name) + g$i * (v($input) - vref * v(y_$name))"
+        foreach {i input} [list 1 $x 2 $sample] {
+            set target "p$i * v(h${i}_$name) + g$i * ($input - vref * v(y_$name))"
             if {[dict get $settled 2]} {
                 lappend lines {*}[Register u${i}_$name 2 "limit($target)"]
                 continue
             }
-            lappend lines "Bd${i}_$name d${i}_$name 0 v={(p$i - 1) * v(h${i}_$name) + g$i * (v($input) - vref * v(y_$name))}"
+            lappend lines "Bd${i}_$name d${i}_$name 0 v={(p$i - 1) * v(h${i}_$name) + g$i * ($input - vref * v(y_$name))}"
             lappend lines {*}[Register u${i}_$name 2 "limit(v(h${i}_$name) + v(d${i}_$name) - sgn(v(d${i}_$name)) * late2(abs(v(d${i}_$name))))"]
         }
-        lappend lines {*}[Register yp_$name 2 "v(y_$name)"]
+        if {![dict get $settled 1]} {
+            lappend lines {*}[Register yp_$name 2 "v(y_$name)"]
+        }
     }
 
     # linearize reads each register at nT, where phase 1 has just set it;
@@ -415,7 +436,8 @@ proc ::sweda::loop::deck {title values loops count startup record tone_bin seed}
     lappend lines ".options method=gear maxord=1 trtol=1e9 seed=$seed"
     lappend lines ".control"
     lappend lines "set num_threads=1"
-    lappend lines [format "tran %.12g %.12g 0 %.12g uic" $period $stop [expr {0.45 * $period}]]
+    lappend lines "save v(ns) v(cycles) [join $columns { }]"
+    lappend lines [format "tran %.12g %.12g 0 %.12g uic" $period $stop [expr {0.95 * $period}]]
     lappend lines "let cycles_run = v(cycles)\[length(v(cycles)) - 1\]"
     lappend lines "print cycles_run"
     lappend lines "linearize v(ns) [join $columns { }]"
@@ -500,13 +522,67 @@ proc ::sweda::loop::bitstreams {path names count} {
     return $columns
 }
 
-# SNDR and largest tone of the counted records of one bitstream
-proc ::sweda::loop::analyse {bits startup record records tone_bin band_bin} {
+# Power spectrum averaged over records that start every hop samples,
+# bins 0 to record/2, periodic Hann window
+#
+# With hop = record/2 the records overlap by half: n records of samples
+# give 2n - 1 of them, and the averaged in-band noise scatters about 1.3
+# times less than over the n whole records (numpy model at tt).
+proc ::sweda::loop::spectrum {samples record hop} {
+    if {![string is integer -strict $record] || $record < 4 || ($record & ($record - 1))} {
+        error "loop: record '$record' is not a power of two"
+    }
+    if {![string is integer -strict $hop] || $hop < 1 || $hop > $record || $record % $hop} {
+        error "loop: hop '$hop' does not divide the record of $record"
+    }
+    set count [llength $samples]
+    if {$count == 0 || $count % $record} {
+        error "loop: $count samples do not fill whole records of $record"
+    }
+    set weights [::sweda::budget::window $record]
+    set half [expr {$record / 2}]
+    set power [lrepeat [expr {$half + 1}] 0.0]
+    set starts {}
+    for {set start 0} {$start + $record <= $count} {incr start $hop} {
+        lappend starts $start
+    }
+    set segments [llength $starts]
+
+    # Two real records go into one complex transform, x + i y, and come
+    # apart by symmetry: X_k = (Z_k + Z*_(N-k))/2, Y_k = (Z_k - Z*_(N-k))/2i
+    foreach {first second} $starts {
+        set one [lrange $samples $first [expr {$first + $record - 1}]]
+        if {$second eq {}} {
+            set packed [lmap value $one weight $weights {list [expr {$value * $weight}] 0.0}]
+        } else {
+            set two [lrange $samples $second [expr {$second + $record - 1}]]
+            set packed [lmap x $one y $two weight $weights {list [expr {$x * $weight}] [expr {$y * $weight}]}]
+        }
+        set bins [::math::fourier::dft $packed]
+        for {set k 0} {$k <= $half} {incr k} {
+            lassign [lindex $bins $k] zr zi
+            lassign [lindex $bins [expr {($record - $k) % $record}]] nr ni
+            set both [expr {(($zr + $nr) ** 2 + ($zi - $ni) ** 2 + ($zi + $ni) ** 2 + ($nr - $zr) ** 2) / 4.0}]
+            lset power $k [expr {[lindex $power $k] + $both / $segments}]
+        }
+    }
+    return $power
+}
+
+# SNDR and largest tone of the counted records of one bitstream, the
+# records starting every hop samples
+proc ::sweda::loop::analyse {bits startup record records tone_bin band_bin {hop {}}} {
+    if {$hop eq {}} {
+        set hop $record
+    }
+    if {![string is integer -strict $records] || $records < 1} {
+        error "loop: records '$records' is not a whole number above 0"
+    }
     set counted [lrange $bits $startup [expr {$startup + $record * $records - 1}]]
     if {[llength $counted] != $record * $records} {
         error "loop: [llength $counted] counted bits, not $records records of $record"
     }
-    set power [::sweda::budget::spectrum $counted $record]
+    set power [spectrum $counted $record $hop]
     return [dict create \
         sndr_db [::sweda::budget::sqnr $power $tone_bin $band_bin] \
         tone [tone $power $record $band_bin] \
@@ -583,7 +659,8 @@ proc ::sweda::loop::plot {path png title} {
     if {[llength $counted] != $records * $record} {
         error "loop: $path holds [llength $counted] counted bits, not $records records of $record"
     }
-    set power [::sweda::budget::spectrum $counted $record]
+    set hop [expr {[dict exists $fields hop] ? [dict get $fields hop] : $record}]
+    set power [spectrum $counted $record $hop]
     set full [expr {pow($record / 4.0, 2)}]
     set fs [dict get $fields fs_hz]
     set lines {}
@@ -610,7 +687,7 @@ proc ::sweda::loop::plot {path png title} {
         "set xrange \[[expr {$fs / $record}]:[expr {$fs / 2.0}]\]" \
         "set key bottom right" \
         "set arrow from $edge, graph 0 to $edge, graph 1 nohead dashtype 2" \
-        "plot '$data' using 1:2 with lines linewidth 1 title 'averaged over $records records of $record, periodic Hann'"]
+        "plot '$data' using 1:2 with lines linewidth 1 title '[Averaged $records $record $hop]'"]
     set gp [file rootname $png].gp
     set channel [open $gp w]
     puts $channel [join $script \n]
@@ -623,6 +700,15 @@ proc ::sweda::loop::plot {path png title} {
         error "loop: gnuplot wrote no $png"
     }
     return $png
+}
+
+# Legend of a spectrum averaged over records that start every hop samples
+proc ::sweda::loop::Averaged {records record hop} {
+    if {$hop == $record} {
+        return "averaged over $records records of $record, periodic Hann"
+    }
+    set segments [expr {($records - 1) * $record / $hop + 1}]
+    return "averaged over $segments records of $record every $hop points, periodic Hann"
 }
 
 # Figures printed as "name = value" in a bench's log
@@ -645,36 +731,72 @@ proc ::sweda::loop::printed {path} {
     return $figures
 }
 
-# Repeat runs of the loop bench: the spread of sndr_db and noise_v2,
-# held to 1 dB and 0.1%
-proc ::sweda::loop::repeat_check {runs} {
+# Repeat runs of the loop bench: each figure's mean, spread and n-1 sigma
+#
+# runs: one dict per run with sndr_db, peak_dbfs and noise_v2; model_sigma:
+# the numpy loop's sigma of sndr_db over its seeds, or {} for none. The
+# bars: sndr_db within a sigma of 0.3 dB and no run more than 1 dB under
+# the mean, noise_v2 within 0.1%, and the sigma within a factor of 1.5 of
+# the model's either way. Returns {figures {name {mean spread sigma}
+# ...} under_db ratio misses {text ...}}; a bar missed is a miss, not an
+# error, and a missing or garbled figure is an error.
+proc ::sweda::loop::repeat_stats {runs model_sigma} {
+    variable repeat_bars
     if {[llength $runs] < 3} {
         error "loop: [llength $runs] runs to compare, not three or more"
     }
-    foreach key {sndr_db noise_v2} {
+    set figures {}
+    foreach key {sndr_db peak_dbfs noise_v2} {
         set values {}
         foreach run $runs {
-            if {![dict exists $run $key] || ![Finite [dict get $run $key]]} {
+            if {[catch {dict exists $run $key} present] || !$present || ![Finite [dict get $run $key]]} {
                 error "loop: a run has no number $key"
             }
             lappend values [dict get $run $key]
         }
+        set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+        set squares 0.0
+        foreach value $values {
+            set squares [expr {$squares + ($value - $mean) ** 2}]
+        }
         set sorted [lsort -real $values]
-        dict set spread $key [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+        dict set figures $key [list $mean [expr {[lindex $sorted end] - [lindex $sorted 0]}] \
+            [expr {sqrt($squares / ([llength $values] - 1))}]]
         dict set least $key [lindex $sorted 0]
     }
-    set sndr [dict get $spread sndr_db]
-    if {![dict get $least noise_v2] > 0} {
+    lassign [dict get $figures sndr_db] mean spread sigma
+    set under [expr {$mean - [dict get $least sndr_db]}]
+    lassign [dict get $figures noise_v2] noise_mean noise_spread
+    if {!([dict get $least noise_v2] > 0)} {
         error "loop: noise_v2 is not above 0"
     }
-    set noise [expr {[dict get $spread noise_v2] / [dict get $least noise_v2]}]
-    if {$sndr > 1.0} {
-        error "loop: sndr_db spreads [format %.3f $sndr] dB over [llength $runs] runs, more than 1 dB"
+    set misses {}
+    if {$sigma > [dict get $repeat_bars sigma_db]} {
+        lappend misses [format "sndr_db scatters with a sigma of %.3f dB over %d runs, more than %g dB" \
+            $sigma [llength $runs] [dict get $repeat_bars sigma_db]]
     }
-    if {$noise > 1e-3} {
-        error "loop: noise_v2 spreads [format %.4f [expr {$noise * 100}]]% over [llength $runs] runs, more than 0.1%"
+    if {$under > [dict get $repeat_bars under_db]} {
+        lappend misses [format "a run reads sndr_db %.3f dB under the mean of %d runs, more than %g dB" \
+            $under [llength $runs] [dict get $repeat_bars under_db]]
     }
-    return [list $sndr $noise]
+    set noise [expr {$noise_spread / [dict get $least noise_v2]}]
+    if {$noise > [dict get $repeat_bars noise]} {
+        lappend misses [format "noise_v2 spreads %.4f%% over %d runs, more than %g%%" \
+            [expr {$noise * 100}] [llength $runs] [expr {[dict get $repeat_bars noise] * 100}]]
+    }
+    set ratio {}
+    if {$model_sigma ne {}} {
+        if {![Finite $model_sigma] || $model_sigma <= 0} {
+            error "loop: the model's sigma '$model_sigma' is not a number above 0"
+        }
+        set ratio [expr {$sigma / $model_sigma}]
+        set factor [dict get $repeat_bars model_factor]
+        if {$ratio > $factor || $ratio < 1.0 / $factor} {
+            lappend misses [format "the sigma of sndr_db, %.3f dB, is %.2f times the numpy loop's %.3f dB, outside 1/%g to %g" \
+                $sigma $ratio $model_sigma $factor $factor]
+        }
+    }
+    return [dict create figures $figures under_db $under noise_share $noise ratio $ratio misses $misses]
 }
 
 proc ::sweda::loop::Finite {value} {

@@ -1,6 +1,6 @@
 """Independent check of the behavioural loop bench's record.
 
-Usage: loop.py RECORD [--model]
+Usage: loop.py RECORD [--model | --scatter]
 
 Recomputes the SNDR (a record with sndr_db) or the largest in-band tone
 (a record with tone_dbfs) from the bitstream within 0.5 dB, and the
@@ -8,7 +8,13 @@ in-band power of the injected noise against noise_v2 within 20%: its
 white shares (kT/C and the OTA's folded floor) are taken over 0 to the
 band edge, as the budget takes them, and the counted bins start at 1.5. With
 --model it also runs its own discrete-time loop with the record's figures
-and its own noise, whose SNDR must lie within 1.5 dB of the bench's.
+and its own noise, whose SNDR must lie within 1.5 dB of the bench's. With
+--scatter it runs that loop over 24 seeds at the record's level, record
+count and overlap, and prints the mean and sigma of their SNDR, which
+`make loop-repeat` holds the bench's repeat runs to.
+
+Records start every hop samples (the record's hop, or the record length
+where it has none): half-overlapping records when hop is half of it.
 """
 
 import sys
@@ -19,6 +25,7 @@ FIGURES = ("fs_hz", "vref_v", "p1", "g1", "p2", "g2", "settle_s", "tau1_s", "tau
            "slew1_vps", "slew2_vps", "kick", "clip_v", "white_rms_v", "flicker_amp_v",
            "dither_rms_v")
 WHOLE = ("record", "records", "startup", "tone_bin", "band_bin")
+WHOLE_OPTIONAL = ("hop",)
 SCALARS = FIGURES + ("dbfs", "dc")
 OPTIONAL = ("sndr_db", "tone_dbfs", "tone_at", "noise_v2", "ktc_band_v2", "white_band_v2",
             "flicker_band_v2", "sweep")
@@ -27,6 +34,7 @@ READ_BAR_DB = 0.5
 MODEL_BAR_DB = 1.5
 NOISE_BAR = 0.20
 SEED = 20261224
+SCATTER_SEEDS = 24
 
 
 class CaseError(Exception):
@@ -44,7 +52,7 @@ def read_record(path):
         if not line.strip() or line.startswith("#"):
             continue
         key, _, rest = line.partition(" ")
-        if key not in FIGURES + WHOLE + SCALARS + OPTIONAL + ("bits", "noise"):
+        if key not in FIGURES + WHOLE + WHOLE_OPTIONAL + SCALARS + OPTIONAL + ("bits", "noise"):
             raise CaseError(f"line {number}: unknown key '{key}'")
         if key in fields:
             raise CaseError(f"line {number}: key '{key}' given twice")
@@ -61,7 +69,7 @@ def read_record(path):
     if ("sndr_db" in fields) == ("tone_dbfs" in fields):
         raise CaseError("the record must hold one of sndr_db and tone_dbfs")
     case = {}
-    for key in WHOLE:
+    for key in WHOLE + tuple(key for key in WHOLE_OPTIONAL if key in fields):
         value = fields[key]
         if value.size != 1 or value[0] != int(value[0]) or value[0] < 0:
             raise CaseError(f"'{key}' is not one whole number")
@@ -89,6 +97,9 @@ def read_record(path):
     record = case["record"]
     if record < 16 or record & (record - 1):
         raise CaseError(f"record {record} is not a power of two of at least 16")
+    case.setdefault("hop", record)
+    if not 0 < case["hop"] <= record or record % case["hop"]:
+        raise CaseError(f"hop {case['hop']} does not divide the record of {record}")
     if not (4 <= case["tone_bin"] and case["tone_bin"] + 2 <= case["band_bin"] < record // 2):
         raise CaseError("tone bin and band bin do not fit the record")
     return case
@@ -100,18 +111,24 @@ def window(length):
 
 
 def spectrum(values, case):
-    record = case["record"]
-    counted = values[case["startup"]:case["startup"] + case["records"] * record]
-    chunks = counted.reshape(case["records"], record) * window(record)
-    return np.mean(np.abs(np.fft.rfft(chunks, axis=1)) ** 2, axis=0)
+    """Power spectrum averaged over the records that start every hop samples.
+
+    values holds one bitstream, or one per row.
+    """
+    record, hop = case["record"], case["hop"]
+    counted = values[..., case["startup"]:case["startup"] + case["records"] * record]
+    weights = window(record)
+    starts = range(0, counted.shape[-1] - record + 1, hop)
+    return np.mean([np.abs(np.fft.rfft(counted[..., start:start + record] * weights, axis=-1)) ** 2
+                    for start in starts], axis=0)
 
 
 def sndr(power, case):
     k, band = case["tone_bin"], case["band_bin"]
     bins = np.arange(2, band + 1)
-    signal = power[k - 2:k + 3].sum()
-    noise = power[bins[np.abs(bins - k) > 2]].sum()
-    if not noise > 0:
+    signal = power[..., k - 2:k + 3].sum(axis=-1)
+    noise = power[..., bins[np.abs(bins - k) > 2]].sum(axis=-1)
+    if not np.all(noise > 0):
         raise CaseError("no noise in band")
     return 10 * np.log10(signal / noise)
 
@@ -196,6 +213,13 @@ def model(case, rng):
     return bits
 
 
+def scatter(case):
+    """Mean and n-1 sigma of the model's SNDR over SCATTER_SEEDS seeds."""
+    readings = np.array([sndr(spectrum(model(case, np.random.default_rng(SEED + index)), case), case)
+                         for index in range(SCATTER_SEEDS)])
+    return readings.mean(), readings.std(ddof=1), readings
+
+
 def check(path, run_model):
     case = read_record(path)
     failures = []
@@ -229,12 +253,29 @@ def check(path, run_model):
     return failures
 
 
+def spread(path):
+    case = read_record(path)
+    if "sndr_db" not in case:
+        raise CaseError("the scatter is run on a record with sndr_db")
+    mean, sigma, readings = scatter(case)
+    print(f"numpy loop over {SCATTER_SEEDS} seeds at {case['dbfs']:g} dBFS, {case['records']} records, "
+          f"hop {case['hop']}: " + " ".join(f"{value:.2f}" for value in readings))
+    print(f"seeds = {SCATTER_SEEDS}")
+    print(f"mean_db = {mean:.4f}")
+    print(f"sigma_db = {sigma:.4f}")
+    return []
+
+
 def main(arguments):
-    if len(arguments) not in (1, 2) or (len(arguments) == 2 and arguments[1] != "--model"):
-        print("usage: loop.py RECORD [--model]", file=sys.stderr)
+    modes = ("--model", "--scatter")
+    if len(arguments) not in (1, 2) or (len(arguments) == 2 and arguments[1] not in modes):
+        print("usage: loop.py RECORD [--model | --scatter]", file=sys.stderr)
         return 2
     try:
-        failures = check(arguments[0], len(arguments) == 2)
+        if arguments[1:] == ["--scatter"]:
+            failures = spread(arguments[0])
+        else:
+            failures = check(arguments[0], arguments[1:] == ["--model"])
     except CaseError as error:
         print(f"FAIL: {error}")
         return 1
