@@ -562,6 +562,13 @@ test check-scatter {the model's scatter over 24 seeds of a loop without noise is
         [lindex [Run $python $checker [file join $scratch none.record] --scatter] 0]
 } -result {0 24 0.0000 1 1}
 
+test check-levels {the model's curve over levels; a garbled level or one at or over full scale fails} -body {
+    set path [file join $scratch ideal.record]
+    set status [catch {exec $python $checker $path --levels -7,-6 2>@1} output]
+    set lines [lmap line [split $output \n] {expr {[string match {*dBFS: mean*} $line] ? [lindex $line 0] : [continue]}}]
+    list $status $lines [lindex [Run $python $checker $path --levels -6,x] 0] [lindex [Run $python $checker $path --levels 0] 0]
+} -result {0 {-7 -6} 1 1}
+
 # Deliberate test bugs: the loop's tools patched in a copy
 proc Patched {patch} {
     set copy [file join $::scratch [file rootname [file tail $patch]]]

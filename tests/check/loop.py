@@ -1,6 +1,6 @@
 """Independent check of the behavioural loop bench's record.
 
-Usage: loop.py RECORD [--model | --scatter]
+Usage: loop.py RECORD [--model | --scatter | --levels DBFS,DBFS,...]
 
 Recomputes the SNDR (a record with sndr_db) or the largest in-band tone
 (a record with tone_dbfs) from the bitstream within 0.5 dB, and the
@@ -11,7 +11,9 @@ band edge, as the budget takes them, and the counted bins start at 1.5. With
 and its own noise, whose SNDR must lie within 1.5 dB of the bench's. With
 --scatter it runs that loop over 24 seeds at the record's level, record
 count and overlap, and prints the mean and sigma of their SNDR, which
-`make loop-repeat` holds the bench's repeat runs to.
+`make loop-repeat` holds the bench's repeat runs to; with --levels it
+does so at each level given, which draws the loop's SNDR against the
+input level with the record's figures.
 
 Records start every hop samples (the record's hop, or the record length
 where it has none): half-overlapping records when hop is half of it.
@@ -266,13 +268,31 @@ def spread(path):
     return []
 
 
+def curve(path, levels):
+    case = read_record(path)
+    try:
+        values = [float(word) for word in levels.split(",")]
+    except ValueError:
+        raise CaseError(f"levels '{levels}' are not numbers in dBFS")
+    if not values or not all(np.isfinite(values)) or max(values) >= 0:
+        raise CaseError(f"levels '{levels}' are not numbers under 0 dBFS")
+    for level in values:
+        mean, sigma, _ = scatter(dict(case, dbfs=level))
+        print(f"{level:g} dBFS: mean {mean:.3f} dB, sigma {sigma:.3f} dB over {SCATTER_SEEDS} seeds "
+              f"of {case['records']} records, hop {case['hop']}")
+    return []
+
+
 def main(arguments):
     modes = ("--model", "--scatter")
-    if len(arguments) not in (1, 2) or (len(arguments) == 2 and arguments[1] not in modes):
-        print("usage: loop.py RECORD [--model | --scatter]", file=sys.stderr)
+    levels = len(arguments) == 3 and arguments[1] == "--levels"
+    if not levels and (len(arguments) not in (1, 2) or (len(arguments) == 2 and arguments[1] not in modes)):
+        print("usage: loop.py RECORD [--model | --scatter | --levels DBFS,DBFS,...]", file=sys.stderr)
         return 2
     try:
-        if arguments[1:] == ["--scatter"]:
+        if levels:
+            failures = curve(arguments[0], arguments[2])
+        elif arguments[1:] == ["--scatter"]:
             failures = spread(arguments[0])
         else:
             failures = check(arguments[0], arguments[1:] == ["--model"])
