@@ -15,7 +15,7 @@ clean-clone ``.ci/run`` of main 09d7956, on the RC extraction. The loop
 figures of DR-1, DR-3, DR-4, DR-9 and DR-11 come from the ``signoff run``
 and ``make loop-check`` of a clean-clone ``.ci/run`` of main fb713d5 on six
 cores, on the RC extraction, and from ``make loop-repeat`` in the same
-clone, unless a row names main 585ca56.
+clone, unless a row names another commit.
 
 The review names a covering test for each serious finding only. For the minor
 findings, the test or run given here is taken from the SWEDA architecture,
@@ -111,7 +111,7 @@ sections Verification and Studies outside CI.
      - Serious
      - Each coherent 4096-point record gets a periodic Hann window, and the
        power spectra of eight consecutive records after start-up are
-       averaged. The tone is placed on an odd bin, the signal takes bins k-2
+       averaged (now 64 records, read in 127 half-overlapping ones). The tone is placed on an odd bin, the signal takes bins k-2
        to k+2, and the amplitude grid is fixed. The numpy checker is anchored
        on the ideal bitstream and flags a symmetric window.
      - Ten repeated tt runs of ``loop`` agreeing within 0.5 dB. The numpy
@@ -120,10 +120,17 @@ sections Verification and Studies outside CI.
      - Partly covered: every record is read to within 0.001 dB by
        ``tests/check/loop.py``, which rejects the symmetric window
        (``check-symmetric`` in ``tests/loop.test``), and the ideal loop in
-       the bench's deck reads 83.47 dB at -7 dBFS. Ten runs agreeing within
-       0.5 dB were not run: one level scatters by 0.41 dB (sigma) over 32
-       records, so ten runs would spread over 1 dB most of the time (see
-       DR-9).
+       the bench's deck reads 83.47 dB at -7 dBFS. The bench now reads one
+       fixed level, -6 dBFS, over 64 records in 127 half-overlapping ones,
+       instead of picking the best of five eight-record readings. Ten
+       runs at tt with ``make loop-repeat`` on main 3c698fa read 81.91 to
+       82.73 dB, a sigma of 0.25 dB and a spread of 0.82 dB, and ten at
+       sf_hot read 82.16 to 82.79 dB (0.20 dB, 0.63 dB). That meets 0.3 dB
+       of sigma and 1 dB under the mean, but not this row's 0.5 dB of
+       spread, which would need a sigma of about 0.16 dB, about 160
+       records. Ten runs of the old method on the same netlist spread
+       1.09 dB (tt) and 2.02 dB (sf_hot). The miss is listed in
+       ``tests/misses``; ``doc/loop.md`` has both tables.
    * - DR-5, CI time on two cores
      - A model load takes 3.2 s and a transient behavioural loop of 4608
        cycles takes 19 s. With nine corners, two variants and nine amplitude
@@ -133,7 +140,8 @@ sections Verification and Studies outside CI.
      - Serious
      - The behavioural loop is sampled-data. It evaluates settling, slew and
        clipping in closed form once per phase with a coarse time step. The
-       amplitude sweep is coarse-to-fine with five levels. Every bench is
+       amplitude sweep was coarse-to-fine with five levels; since main
+       3c698fa one fixed level is read over 64 records. Every bench is
        timed once at tt and its time is kept in the user guide.
      - ``make test`` under ``taskset -c 0,1`` ending within 60 minutes, with
        its time recorded.
@@ -200,19 +208,24 @@ sections Verification and Studies outside CI.
        at nine corners, a row once met could fail CI on an unchanged
        commit.
      - Serious
-     - trnoise stays, as the specification names it. The level that the
-       five-level sweep picks is run again over 32 records, and that figure
-       is ``sndr_db``, printed with its record count.
+     - trnoise stays, as the specification names it. ``sndr_db`` is read
+       at a fixed level on the plateau, -6 dBFS, over 64 records in
+       half-overlapping ones, and printed with its level and record count.
+       (At first the level that a five-level sweep picked was run again
+       over 32 records; that pick could land on a level 1 dB under the
+       plateau.)
      - The loop bench run three times at tt on one commit, agreeing within
        1 dB.
-     - Met on main fb713d5 (81.71, 82.46 and 81.95 dB, 0.75 dB apart),
-       missed on main 585ca56 (83.09, 81.78 and 82.11 dB, 1.31 dB), and
-       listed in ``tests/misses``. The numpy model gives a sigma of
-       0.41 dB for 32 records at tt, so three runs exceed 1 dB about one
-       time in five. ``noise_v2`` repeats within 0.009%. The row's worst
-       corner read 81.69 dB, about four sigma over the row. ``make
-       loop-repeat`` is not part of CI, because its two runs took CI on
-       two cores to 59 min 48 s.
+     - Met on main 3c698fa: ten runs at tt with ``make loop-repeat``
+       spread 0.82 dB, so any three of them agree within 1 dB, and ten at
+       sf_hot spread 0.63 dB. The level is fixed at -6 dBFS and read over
+       64 records, so the figure's spread is set by its record count; the
+       runs' sigma is 1.01 and 0.95 times the numpy model's over 24 seeds
+       (0.252 and 0.212 dB). ``noise_v2`` repeats to the
+       last digit. Before, on main fb713d5, three runs read 81.71, 82.46
+       and 81.95 dB, and on main 585ca56 83.09, 81.78 and 82.11 dB (1.31 dB
+       apart). ``make loop-repeat`` is not part of CI, because ten runs at
+       one corner take about 12 CPU-minutes.
    * - DR-10, exact density count
      - In the ideal loop the second integrator sits on the threshold at 16
        of 512 decisions, so input errors of a few microvolts per volt move

@@ -16,16 +16,16 @@ namespace eval ::sweda::loop {
     # The highest level of the budget's plateau (make budget prints -5
     # dBFS: the ideal loop's plateau edge, where the budget sets VREF and
     # the OTA's swing), and the fixed candidate levels of the peak under
-    # it. With the corner's circuit noise the loop's SNDR is flat within
-    # 0.05 dB from -6.5 to -5.5 dBFS at all nine corners and 0.2 dB lower
-    # at -5 dBFS (the numpy model, 100 seeds of 64 records a corner, in
-    # doc/loop.md), so one level 1 dB under the edge reads the peak.
+    # it. With the corner's circuit noise the loop's SNDR is flat around
+    # 1 dB under the edge at all nine corners (the numpy loop's curve in
+    # doc/loop.md), so that one level reads the peak.
     variable edge -5
     variable candidates {-6}
 
     # Records a candidate is read over, and the fewest that a reading of
-    # the peak may have: 32 records read one level within a sigma of
-    # 0.3 dB, 64 within 0.21 dB (half-overlapping records, numpy model)
+    # the peak may have: in half-overlapping records, 32 records read one
+    # level at tt with a sigma of 0.29 dB and 64 with 0.25 dB (the numpy
+    # loop, 24 seeds; doc/loop.md)
     variable records 64
     variable least_records 32
 
@@ -526,8 +526,8 @@ proc ::sweda::loop::bitstreams {path names count} {
 # bins 0 to record/2, periodic Hann window
 #
 # With hop = record/2 the records overlap by half: n records of samples
-# give 2n - 1 of them, and the averaged in-band noise scatters about 1.3
-# times less than over the n whole records (numpy model at tt).
+# give 2n - 1 of them, and the SNDR read over them scatters 1.3 to 1.8
+# times less than over the n whole records (numpy loop at tt, doc/loop.md).
 proc ::sweda::loop::spectrum {samples record hop} {
     if {![string is integer -strict $record] || $record < 4 || ($record & ($record - 1))} {
         error "loop: record '$record' is not a power of two"

@@ -61,7 +61,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make rc-compare` | the specification rows at nine corners on the own extraction, on signoff's full RC netlist and on its C-only netlist, into `build/rc-compare/VARIANT/`, and `compare.md`, each figure against the full RC one; not part of `make test` |
 | `make mc` | `signoff sim signoff/ota.toml offset --samples 200` on the extracted block at tt, into `build/signoff/ota-VARIANT.mc/`, then `bin/sweda mc`, which prints the mean, the sigma (n - 1) and the sample farthest from zero; `MC_SAMPLES=N` changes the count |
 | `make loop-check` | `tests/check/loop.py` on every loop and idle record of the last `signoff run`, with its own loop model at tt |
-| `make loop-repeat` | two more runs of the `loop` bench at tt, into `build/signoff/loop-repeat-2` and `-3`, then `bin/sweda repeat`, which holds the three `sndr_db` within 1 dB and the three `noise_v2` within 0.1% and prints a spread over a bar as a miss (`tests/misses`); it is not part of `make test`, because its two runs took the two-core CI to 59 min 48 s |
+| `make loop-repeat` | `REPEAT` runs (10 unless given) of the `loop` bench at `CORNER` (tt unless given), `JOBS` at a time (2 unless given), into `build/loop-repeat/VARIANT/CORNER/run-N`; the numpy loop's scatter over 24 seeds at the first run's figures (`tests/check/loop.py --scatter`); then `bin/sweda repeat`, which prints each run's `sndr_db`, level and `noise_v2` with their mean, spread and sigma, and prints a miss when the sigma of `sndr_db` is over 0.3 dB, a run lies more than 1 dB under the mean, `noise_v2` spreads over 0.1%, or the sigma lies outside 1/1.5 to 1.5 times the model's; it is not part of `make test`, because ten runs at one corner take about 12 CPU-minutes |
 | `make loop-plot` | draws `doc/loop_spectrum.png` from the last `signoff run`'s tt record with `bin/sweda spectrum` |
 | `make unit` | the tcltest files under `tests/`, as many files at once as `nproc` allows |
 
@@ -81,7 +81,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `slew` | slew_vus | the first integrator's stage: 1 pF from each input plate to a summing node, 2 pF from each output back to the opposite summing node, CL per side, the CMFB clocked; the input plates step by 4.4 V differential, 1 ns after phase 2 closes, so the output steps from -1.1 V to +1.1 V and back; the differential output's 20% to 80% rate, the slower of the rising and the falling edge |
 | `offset` | offset_mv | one mismatch sample: the DC point with a controlled source that sets the input difference to -1000 times the output difference, so the input that nulls the output is minus the offset; the ideal CMFB holds VCM |
 | `startup` | startup_bias_err_pct, startup_cm_err_mv | VDD and IBIAS ramped from zero in 1 us and in ten time constants of the CMFB (17.6 us for c2p) with the clocks running, each ramp followed by 64 clock cycles, every node starting at 0 V (`uic`, no hint); the tail current at the end against the DC point, and the clocked output common mode against VCM, the worse of the two ramps |
-| `loop` | sndr_db, peak_dbfs, records, ktc_ratio, noise_v2 | the OTA measured in each integrator phase (loop gain, slew, swing at the clocked common mode, `.noise`), the kT/C of the sampling network against 4kT/C1, and the sampled-data Boser-Wooley loop in ngspice with trnoise sources; a five-level amplitude sweep up to -5 dBFS, eight records a level, then the best level over 32 records (`doc/loop.md`) |
+| `loop` | sndr_db, peak_dbfs, records, segments, candidates, ktc_ratio, noise_v2 | the OTA measured in each integrator phase (loop gain, slew, swing at the clocked common mode, `.noise`), the kT/C of the sampling network against 4kT/C1, and the sampled-data Boser-Wooley loop in ngspice with trnoise sources; the SNDR at a fixed plateau level, -6 dBFS, 1 dB under the budget's plateau edge, over 64 records read in 127 half-overlapping ones (`doc/loop.md`) |
 | `idle` | tone_dbfs | the same loop at a DC input of VREF/512, with no dither or with VREF/16 rms at the comparator, as the row's `dither` selects; the largest in-band bin over 32 records against full scale |
 
 The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
@@ -178,6 +178,7 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `.ci/run` from a clean clone of main cd915f7 under `taskset -c 0,1` | 49 min 16 s |
 | `.ci/run` from a clean clone of main e0f9203 under `taskset -c 0,1` | 46 min 49 s |
 | `.ci/run` from a clean clone of main 7259816, own extraction, under `taskset -c 0,1` | 33 min 50 s (spec rows 1,381 s, faults 376 s) |
+| `.ci/run` from a clean clone of main ffedabd, the peak at one level over 64 records, under `taskset -c 0,1` | 34 min 20 s (spec rows 1,343 s, faults 400 s) |
 | spec rows of main 7259816 on the own extraction, on six cores beside a two-core CI run (`make rc-compare`) | 458 s |
 
 Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The C-only and RC columns are the benches of the release before, with KLU throughout. The last column is main 7259816 on the own extraction, with KLU for DC and AC, Sparse for transients and the slow start-up ramp of 17.6 us, taken from the file times of the run folders of `make rc-compare`'s own run, on six cores beside a two-core CI run.
@@ -195,7 +196,7 @@ Each bench time below is one run at tt, on one core, with other runs on the othe
 | `loop` | | | | | 99 s | 74.7 s |
 | `idle`, one dither setting | | | | | 92 s | 66.5 s |
 
-The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples. The `loop` and `idle` times are bench times at tt on main fb713d5, each pinned to one core while other runs used the rest of the machine, without the 12 to 14 s that `signoff sim` spends before the bench. The `loop` bench spends 44 s on its ngspice loop decks, 22 s on the clocked common mode, 11 s on the swing walk and 7 s on the slew stage. `doc/loop.md` gives the loop's figures.
+The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples. The `loop` and `idle` times are bench times at tt on main fb713d5, each pinned to one core while other runs used the rest of the machine, without the 12 to 14 s that `signoff sim` spends before the bench. The `loop` bench spent 44 s on its ngspice loop decks there, 22 s on the clocked common mode, 11 s on the swing walk and 7 s on the slew stage. Since main 3c698fa the `loop` bench reads its peak at one fixed level over 64 records. On main ffedabd it took 69.4 s at tt (32.0 s of it in the loop deck) and `idle` took 56.9 s with dither, each pinned to one core of an otherwise idle machine. The old method on main ad7cd29 took 74.9 s and 63.4 s in the same conditions. `doc/loop.md` gives the loop's figures and times.
 
 ## Open items
 

@@ -61,3 +61,7 @@ The stage budget on two cores, with main 7259816 measured:
 | whole `.ci/run` | 54 min | 33 min 50 s |
 
 The c2p sign-off is still 14.5 minutes over its budget, so c5p and the modulator do not fit yet. The faults alone take 6.3 minutes: each of the seven copies is rebuilt, extracted and checked, and three of them simulate a row at nine corners.
+
+## With the fixed peak level
+
+Since main 3c698fa the `loop` bench reads its peak at one fixed level over 64 records in one leaner deck, instead of three decks of 72 records between them (`doc/loop.md`). A clean-clone `.ci/run` of main ffedabd under `taskset -c 0,1` ended green with SIGNOFF OPEN in 34 min 20 s: spec rows 1,343 s, faults 400 s, and 1,116 unit tests passed. Beside it, two timing runs of one bench each were pinned to core 7. The two-core run of main ad7cd29, the last before the change, took 36 min 27 s (spec rows 1,454 s, faults 391 s) with `make rc-compare` beside it, so the loads differ; the change did not lengthen CI, and the c2p sign-off stays about 29 minutes against its 15-minute budget.
