@@ -154,8 +154,9 @@ misses:
 	@cat tests/misses
 
 # Whole test: tables, build, unit tests, layout check, sign-off, the loop's
-# numpy check, open items. loop-repeat stays out: its ten runs would take CI
-# on two cores over 60 minutes.
+# numpy check, open items. loop-repeat stays out: ten runs at one corner
+# add about six minutes on two cores, and the c2p sign-off is already over
+# its stage budget (doc/ci_two_cores.md).
 test:
 	$(MAKE) tables charts budget size
 	$(MAKE) netlist layout VARIANT=c2p

@@ -738,8 +738,9 @@ proc ::sweda::loop::printed {path} {
 # bars: sndr_db within a sigma of 0.3 dB and no run more than 1 dB under
 # the mean, noise_v2 within 0.1%, and the sigma within a factor of 1.5 of
 # the model's either way. Returns {figures {name {mean spread sigma}
-# ...} under_db ratio misses {text ...}}; a bar missed is a miss, not an
-# error, and a missing or garbled figure is an error.
+# ...} under_db dB noise_share share ratio ratio misses {text ...}}; a bar
+# missed is a miss, not an error, and a missing or garbled figure is an
+# error.
 proc ::sweda::loop::repeat_stats {runs model_sigma} {
     variable repeat_bars
     if {[llength $runs] < 3} {
