@@ -214,4 +214,20 @@ Both methods were timed at tt on the own extraction, each pinned to one core of 
 
 The new deck holds five registers a loop where the old one held eight: the second integrator samples the held u1 when phase 1 settles, the input of cycle n is written into u1's update, and the previous bit is kept only for the kick. Its phase-2 window is wider and its maximum step 0.95T rather than 0.45T, so ngspice takes 4.3 time points a cycle rather than 5.0. In a comparison run from scratch decks at tt's figures, with the white noise cut to 1 pV rms and no flicker noise, the old and the new deck gave the same bits at two levels over eight records, both for the settled loop and for one that does not settle in either phase. The spectra put two records into one complex transform, which took the 127 records' spectra from 6.6 s to 2.3 s. The OTA steps' 3.1 s difference between the two runs was not traced; they run the same code.
 
+In the two-core clean-clone CI runs, where the sign-off runs two benches at a time on the two cores, the `loop` bench took per corner, from its run folder's file times:
+
+| corner | old method, main ad7cd29 | new method, main ffedabd (OTA steps, loop deck) |
+|---|---|---|
+| tt | 89.7 s | 74.7 s (39.9 s, 30.9 s) |
+| ss_hot | 91.0 s | 71.6 s (34.2 s, 33.1 s) |
+| ss_cold | 98.2 s | 67.7 s (29.0 s, 34.5 s) |
+| ff_hot | 94.0 s | 65.2 s (28.8 s, 32.3 s) |
+| ff_cold | 96.3 s | 70.6 s (35.4 s, 31.0 s) |
+| sf_hot | 91.3 s | 74.6 s (35.5 s, 35.0 s) |
+| sf_cold | 89.3 s | 72.1 s (31.7 s, 36.3 s) |
+| fs_hot | 89.2 s | 72.0 s (32.9 s, 33.9 s) |
+| fs_cold | 86.4 s | 72.1 s (35.0 s, 32.3 s) |
+
+The run of ad7cd29 had `make rc-compare` beside it on the other cores, so its times are a little longer for that reason too.
+
 The `idle` bench, on the same deck, took 56.9 s at tt with dither against 63.4 s on main ad7cd29, both as `signoff sim` wall time on one core. The sign-off runs the `loop` bench at nine corners and the `idle` bench twice at tt. On main fb713d5, on the full RC netlist with other runs beside it, the `loop` bench took 99 s. On main 585ca56 it took 142 s, with a 2 ns step in the slew stage and the swing bracket cut in twelve.
