@@ -196,7 +196,7 @@ Each bench time below is one run at tt, on one core, with other runs on the othe
 | `loop` | | | | | 99 s | 74.7 s |
 | `idle`, one dither setting | | | | | 92 s | 66.5 s |
 
-The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples. The `loop` and `idle` times are bench times at tt on main fb713d5, each pinned to one core while other runs used the rest of the machine, without the 12 to 14 s that `signoff sim` spends before the bench. The `loop` bench spent 44 s on its ngspice loop decks there, 22 s on the clocked common mode, 11 s on the swing walk and 7 s on the slew stage. Since main 3c698fa the `loop` bench reads its peak at one fixed level over 64 records. On main ffedabd it took 69.4 s at tt (32.0 s of it in the loop deck) and `idle` took 56.9 s with dither, each pinned to one core of an otherwise idle machine. The old method on main ad7cd29 took 74.9 s and 63.4 s in the same conditions. `doc/loop.md` gives the loop's figures and times.
+The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples. The `loop` and `idle` times are bench times at tt on main fb713d5, each pinned to one core while other runs used the rest of the machine, without the 12 to 14 s that `signoff sim` spends before the bench. The `loop` bench spent 44 s on its ngspice loop decks there, 22 s on the clocked common mode, 11 s on the swing walk and 7 s on the slew stage. Since main 3c698fa the `loop` bench reads its peak at one fixed level over 64 records. On main ffedabd it took 69.4 s at tt (32.0 s of it in the loop deck), pinned to one core of an otherwise idle machine, against 74.9 s for the old method on main ad7cd29. `idle` took 56.9 s with dither against 63.4 s, each pinned to one core while a two-core CI run used two others. `doc/loop.md` gives the loop's figures and times.
 
 ## Open items
 

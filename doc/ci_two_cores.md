@@ -64,4 +64,4 @@ The c2p sign-off is still 14.5 minutes over its budget, so c5p and the modulator
 
 ## With the fixed peak level
 
-Since main 3c698fa the `loop` bench reads its peak at one fixed level over 64 records in one leaner deck, instead of three decks of 72 records between them (`doc/loop.md`). A clean-clone `.ci/run` of main ffedabd under `taskset -c 0,1` ended green with SIGNOFF OPEN in 34 min 20 s: spec rows 1,343 s, faults 400 s, and 1,116 unit tests passed. Beside it, two timing runs of one bench each were pinned to core 7. The two-core run of main ad7cd29, the last before the change, took 36 min 27 s (spec rows 1,454 s, faults 391 s) with `make rc-compare` beside it, so the loads differ; the change did not lengthen CI, and the c2p sign-off stays about 29 minutes against its 15-minute budget.
+Since main 3c698fa the `loop` bench reads its peak at one fixed level over 64 records in one leaner deck, instead of three decks of 72 records between them (`doc/loop.md`). A clean-clone `.ci/run` of main ffedabd under `taskset -c 0,1` ended green with SIGNOFF OPEN in 34 min 20 s: spec rows 1,343 s, faults 400 s, and 1,117 unit tests passed. Beside it, two timing runs of the `idle` bench were pinned to core 7, and three numpy runs of a minute each used three other cores at its start. The clean-clone run of main 6b46a80, which changed only comments, ended green in 35 min 43 s (spec rows 1,393 s, faults 400 s) with nothing else running. The two-core run of main ad7cd29, the last before the change, took 36 min 27 s (spec rows 1,454 s, faults 391 s) with `make rc-compare` beside it, so the loads differ; the change did not lengthen CI, and the c2p sign-off stays about 29 minutes against its 15-minute budget.

@@ -230,4 +230,4 @@ In the two-core clean-clone CI runs, where the sign-off runs two benches at a ti
 
 The run of ad7cd29 had `make rc-compare` beside it on the other cores, so its times are a little longer for that reason too.
 
-The `idle` bench, on the same deck, took 56.9 s at tt with dither against 63.4 s on main ad7cd29, both as `signoff sim` wall time on one core. The sign-off runs the `loop` bench at nine corners and the `idle` bench twice at tt. On main fb713d5, on the full RC netlist with other runs beside it, the `loop` bench took 99 s. On main 585ca56 it took 142 s, with a 2 ns step in the slew stage and the swing bracket cut in twelve.
+The `idle` bench, on the same deck, took 56.9 s at tt with dither against 63.4 s on main ad7cd29, both as `signoff sim` wall time pinned to one core while a two-core CI run used two others. The sign-off runs the `loop` bench at nine corners and the `idle` bench twice at tt. On main fb713d5, on the full RC netlist with other runs beside it, the `loop` bench took 99 s. On main 585ca56 it took 142 s, with a 2 ns step in the slew stage and the swing bracket cut in twelve.
