@@ -312,9 +312,9 @@ proc ::sweda::loop::figures {values} {
 # cuts the first step after a breakpoint to a tenth and at most doubles
 # it. Each integrator moves toward p u + g (v - y VREF), with v the input
 # or the held first state, slews and settles for the phase's time, and
-# clips at the swing. Every value a register takes depends only on the
-# held registers and on n, so a second time point in a window gives the
-# same value. A counter register checks that every cycle had both phases.
+# clips at the swing. Every value a register takes depends only on n and
+# on registers that its window leaves unchanged, so a second time point in
+# a window gives the same value. A counter register checks that every cycle had both phases.
 #
 # loops: {name dbfs dc ...}, the tone amplitude in dBFS and a DC input as
 # a fraction of VREF; the tone sits on tone_bin of a record.

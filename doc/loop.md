@@ -44,7 +44,7 @@ The loop runs in ngspice as a transient with at least one time point per phase. 
 | 1 | nT, where the white noise source puts a breakpoint | the held states h1 and h2, the comparator's bit y = sign(u2 + dither), and the sample of the input noise; where phase 1 does not settle, also the second integrator's sample of u1 with the kick's residual and the previous bit |
 | 2 | every point from (n + 0.05)T to (n + 0.95)T; ngspice cuts the first step after a breakpoint to a tenth and at most doubles the next ones, so it puts three or four there | u1 from h1 and the input of cycle n with its noise, u2 from h2 and the held u1 (or its kicked sample) |
 
-Every value that a register takes depends only on the held registers and on n, so a second time point in its window gives the same value. A counter register, set in both phases, checks that every cycle had both.
+Every value that a register takes depends only on n and on registers that its window leaves unchanged, so a second time point in its window gives the same value. A counter register, set in both phases, checks that every cycle had both.
 
 Each register closes its phase with a closed form:
 
@@ -192,7 +192,7 @@ In the CI run of main ffedabd, the check read every corner's SNDR and both idle 
 - the kT/C check at ratios 0.899 and 1.101 (fail) and 0.901 and 1.099 (pass), a 1 kOhm, 1 pF, 1 kOhm network in ngspice (64.4 uV, so 4kT/C1 over both phases and sides), the same network at 2 pF against 1 pF (fails), and a `.noise` run that printed nothing (fails);
 - the leak, fold, noise sum, white floor, band power and settling residual against hand values;
 - the pick of the peak level with unequal readings in both orders (the higher level winning, then the lower one) and a tie, a reading over 31 records that is refused in either order while 32 are taken, and the candidates against the budget's plateau;
-- a level whose first eight records (the ideal loop's) read over 3 dB higher than all 32 (the slow loop's after them), which the estimate takes at its 32-record reading;
+- a level whose first eight records (the ideal loop's) read over 3 dB higher than all 32 together (the slow loop's 24 after them), which the estimate takes at its 32-record reading;
 - the spectrum of whole records against the budget's, for odd and even record counts, half-overlapping records against the mean of five records' spectra, and a hop that does not divide the record, is 0, passes the record or is not a number (fails);
 - the repeat statistics against hand values, a sigma of 0.303 dB (miss, in both orders) and 0.297 dB (met), a run 1.01 dB under the mean (miss, first and last) and 0.99 dB (met), a `noise_v2` spread of 0.101% (miss, in both orders) and 0.099% (met), a sigma 1.51 times and 1/1.51 of the model's (miss) and 1.49 and 1/1.49 (met), and two runs, a missing figure or a garbled model sigma (fail);
 - the deck's registers: eight B sources when phase 1 settles, eleven with the kick when it does not;
