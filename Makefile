@@ -15,7 +15,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff mc rc-compare loop-repeat loop-plot loop-check report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare loop-repeat loop-plot loop-check report unit test pending misses clean
 
 all: netlist layout
 
@@ -92,6 +92,11 @@ views: layout
 signoff: netlist layout
 	signoff run signoff/ota.toml -D variant=$(VARIANT)
 
+# Modulator cells and the c2p OTA they use
+modulator:
+	$(MAKE) netlist layout VARIANT=c2p
+	signoff run signoff/modulator.toml -v
+
 # Offset over 200 mismatch samples at tt, extracted, more than CI's 40
 MC_SAMPLES ?= 200
 MC_OUT := build/signoff/ota-$(VARIANT).mc
@@ -153,8 +158,8 @@ misses:
 	@echo "== tests/misses"
 	@cat tests/misses
 
-# Whole test: tables, build, unit tests, layout check, sign-off, the loop's
-# numpy check, open items. loop-repeat stays out: ten runs at one corner
+# Whole test: tables, build, unit tests, layout check, the OTA's sign-off,
+# the loop's numpy check, the modulator's sign-off, open items. loop-repeat stays out: ten runs at one corner
 # add about six minutes on two cores, and the c2p sign-off is already over
 # its stage budget (doc/ci_two_cores.md).
 test:
@@ -164,6 +169,7 @@ test:
 	$(MAKE) layout-check VARIANT=c2p
 	signoff run signoff/ota.toml -D variant=c2p -v; status=$$?; \
 		if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory loop-check VARIANT=c2p || status=$$?; fi; \
+		signoff run signoff/modulator.toml -v || status=$$?; \
 		$(MAKE) --no-print-directory pending misses; exit $$status
 
 clean:

@@ -318,8 +318,13 @@ sections Verification and Studies outside CI.
      - Minor
      - None, because both cases hold.
      - The OTA sign-off benches and ``density`` at ss_cold, and the crossings
-       study at slow and cold.
-     - not run yet
+       study at slow and cold. The switch is held by the ``tgate`` bench of
+       ``signoff/modulator.toml`` at the five modulator corners.
+     - Switch: run. The gate's resistance peaks at 2.0 to 2.2 V, where the
+       nfet is near cut-off, not at mid-supply. The spec dict's 6/12 um gate
+       read 1369 Ohm at ss_hot and 1328 Ohm at ss_cold over 0.9 to 2.4 V,
+       over the budget's 1314 Ohm, so the pfet became 18 um, which reads
+       934 Ohm at ss_hot (``doc/modulator.md``). Tail headroom: not run yet.
 
 Cases from the second review
 ============================

@@ -7,9 +7,12 @@
 # C1 is drawn as one kit MIM capacitor of c1_w_um by c1_l_um, 1.00 pF at
 # tt (2.0 fF/um2 and 0.16 fF/um of edge from the kit's model), and C2 as
 # two of the same, so the ratio holds whatever the cap corner. The switch
-# is a transmission gate of one nfet and one pfet of the thick-oxide kind;
-# the loop bench takes its on-resistance for the kT/C run, and the
-# modulator cells size it against ron_ohm_max.
+# is a transmission gate of one nfet and one pfet of the thick-oxide kind,
+# drawn at these sizes by cells/sweda_tgate.spice; the loop bench takes
+# its on-resistance for the kT/C run. The pfet is three times the nfet
+# because the gate's resistance peaks where the nfet is near cut-off, at
+# 2.0 to 2.2 V, and at twice the nfet it read 1369 Ohm at ss_hot, over
+# ron_ohm_max (doc/modulator.md).
 dict create \
     fs_hz 2.56e6 \
     band_hz 10e3 \
@@ -40,5 +43,5 @@ dict create \
     c1_l_um 22.2 \
     c2_units 2 \
     switch_wn_um 6 \
-    switch_wp_um 12 \
+    switch_wp_um 18 \
     switch_l_um 0.5

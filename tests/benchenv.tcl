@@ -6,8 +6,29 @@ set ::bench_root [file dirname [file dirname [file normalize [info script]]]]
 #
 # A seed turns the kit's mismatch on for one sample at that seed.
 proc bench_env {name sizes_path {corner tt} {temp 27} {seed ""}} {
-    set root $::bench_root
-    set folder [file join $root build tests $name]
+    set folder [EnvFolder $name $corner $temp $seed]
+
+    # Netlist from the sizes
+    source [file join $::bench_root lib sweda netlist.tcl]
+    set netlist [file join $folder cells.spice]
+    ::sweda::netlist::write_file [uplevel #0 [list source $sizes_path]] c2p $netlist
+    set ::env(SIGNOFF_NETLIST) $netlist
+    return $folder
+}
+
+# Run folder as bench_env makes it, for a cell's own netlist file
+proc cell_env {name netlist {corner tt} {temp 27} {seed ""}} {
+    if {![file exists $netlist]} {
+        error "cell_env: no netlist $netlist"
+    }
+    set folder [EnvFolder $name $corner $temp $seed]
+    set ::env(SIGNOFF_NETLIST) [file normalize $netlist]
+    return $folder
+}
+
+# Empty run folder with the header and ngspice mode of a sign-off run
+proc EnvFolder {name corner temp seed} {
+    set folder [file join $::bench_root build tests $name]
     file delete -force $folder
     file mkdir $folder
 
@@ -32,13 +53,7 @@ proc bench_env {name sizes_path {corner tt} {temp 27} {seed ""}} {
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
     close $channel
 
-    # Netlist from the sizes
-    source [file join $root lib sweda netlist.tcl]
-    set netlist [file join $folder cells.spice]
-    ::sweda::netlist::write_file [uplevel #0 [list source $sizes_path]] c2p $netlist
-
     set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) $netlist
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_VDD) 3.3
     set ::env(SIGNOFF_CORNER) $corner

@@ -296,7 +296,8 @@ proc ::sweda::bench::errors {output} {
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y} $line]
                 || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|meas.*failed} $line]
-                || [regexp -nocase {could not find|unknown subckt|ignored!|not a valid .* line} $line]} {
+                || [regexp -nocase {could not find|unknown subckt|ignored!|not a valid .* line} $line]
+                || [regexp -nocase {mif-error|model issue|unrecognized parameter} $line]} {
             lappend found [string trim $line]
         }
     }

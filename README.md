@@ -10,6 +10,8 @@ The loop budget simulates the ideal second-order modulator and turns its specifi
 
 The behavioural loop measures the extracted OTA in each integrator phase at every corner, sizes its noise sources from `.noise` runs, and runs the modulator in ngspice for the SNDR row and the idle tones. `doc/loop.md` is its user guide.
 
+The modulator's own cells are a transmission gate, a StrongARM comparator and an XSPICE cell that makes the two-phase clock and latches the comparator's decision, each held to its rows at the five modulator corners by `signoff/modulator.toml`. `doc/modulator.md` is their user guide.
+
 ## Tools you need
 
 | tool | use |
@@ -35,10 +37,11 @@ The behavioural loop measures the extracted OTA in each integrator phase at ever
     make size     # sizes, netlist and predictions under build/ota/c2p/
     make report   # build/ota/c2p/report.md, predicted beside simulated, after a sign-off run
     make mc       # the offset bench over 200 mismatch samples at tt, with mean, sigma and worst sample
-    make test     # tables, charts, budget, sizes, layout, unit tests, the layout check, a whole signoff run,
-                  # the loop's numpy check, then the open items
+    make modulator  # the c2p OTA's layout, then signoff run signoff/modulator.toml
+    make test     # tables, charts, budget, sizes, layout, unit tests, the layout check, a whole signoff run
+                  # of the OTA, the loop's numpy check, the modulator's signoff run, then the open items
 
-`make test` fails when `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
+`make test` fails when either `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`, so the run passes CI but the block is not signed off.
 
@@ -58,6 +61,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make layout-check` | runs the project's own layout check, `layout/check.drc`, on that GDS: guard rings, common centroid, end dummies |
 | `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
+| `make modulator` | builds the c2p OTA's netlist and layout, then `signoff run signoff/modulator.toml -v`: the transmission gate, comparator and clock benches at the five modulator corners, the comparator's offset over 40 mismatch samples, and the modulator's faults |
 | `make rc-compare` | the specification rows at nine corners on the own extraction, on signoff's full RC netlist and on its C-only netlist, into `build/rc-compare/VARIANT/`, and `compare.md`, each figure against the full RC one; not part of `make test` |
 | `make mc` | `signoff sim signoff/ota.toml offset --samples 200` on the extracted block at tt, into `build/signoff/ota-VARIANT.mc/`, then `bin/sweda mc`, which prints the mean, the sigma (n - 1) and the sample farthest from zero; `MC_SAMPLES=N` changes the count |
 | `make loop-check` | `tests/check/loop.py` on every loop and idle record of the last `signoff run`, with its own loop model at tt |
@@ -102,7 +106,9 @@ Without the hint, ngspice's Sparse solver found a starved DC point at ss_cold on
 
 The cell is signed off on the project's own extraction (`extracted` in `signoff/ota.toml`): signoff's RC netlist with the VDD and VSS pieces merged, which keeps the wiring resistance of every signal net, 1,376 resistors of the full netlist's 7,157. `doc/extraction.md` says how it is made and checked, and compares its figures with the full RC and the C-only netlist. The DC and AC analyses use the KLU solver (`.options klu`), which took a third of Sparse's time on the full RC netlist, and the transients switch to Sparse (`option sparse`), because on the own extraction KLU stalled the loop bench's slew stage at ff_hot and ff_cold, and Sparse found no DC point for one offset sample (`doc/extraction.md`). At the default `reltol` of 1e-3 the operating point of the RC netlist stopped 1.25 mV off on TAIL, with either solver, and the UGF at tt read 40.95 or 40.39 MHz depending on the path that Newton's method took. The operating points and AC runs therefore use `reltol=1e-4`, which agrees with 1e-5, and the transients keep 1e-3, which the tighter value made 60% slower for 0.2 mV on the settled common mode. The same change moved the schematic's UGF at tt from 42.48 to 41.94 MHz. Every clocked transient has a 10 ns maximum step, because the pulse corners set breakpoints at every clock edge. The `ac` bench settles its clocked common mode over 96 cycles (128 before), `supply` averages cycles 16 to 48 (32 to 64 before), and `cmfb` still steps VCM at cycle 96 of 160. With 64 cycles the `ac` bench stopped on a common mode still moving 0.6 mV at sf_cold under the `tail_half` fault, so it keeps 96.
 
-The project's own rows are `cm_error` (at most 30 mV), `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench), `startup_bias` (at most 2%), `startup_cm` (at most 30 mV) and `vgs_prediction` (at most 75 mV). The VGS bar was set from the clean design's worst error at the nine corners, 68.1 mV at ss_hot on the VCN net (`signoff sim signoff/ota.toml predict` on the C-only extraction), with 10% over it. On the RC extraction the same error is 72.0 mV (`signoff run signoff/ota.toml` on main 6c662a3).
+`signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml` and holds the modulator's cells to the project's own rows with three benches, `tgate`, `comparator` and `clock`. `doc/modulator.md` describes them, with the rows, their limits and their figures per corner.
+
+The project's own rows of the OTA are `cm_error` (at most 30 mV), `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench), `startup_bias` (at most 2%), `startup_cm` (at most 30 mV) and `vgs_prediction` (at most 75 mV). The VGS bar was set from the clean design's worst error at the nine corners, 68.1 mV at ss_hot on the VCN net (`signoff sim signoff/ota.toml predict` on the C-only extraction), with 10% over it. On the RC extraction the same error is 72.0 mV (`signoff run signoff/ota.toml` on main 6c662a3).
 
 ## Layout
 
@@ -154,6 +160,8 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | spacing_cut | one gate bar of the VCN diode under metal 1 spacing | drc |
 | guard_ring_deleted | the pair's guard ring | the layout check: `make layout-check` prints `n-tap ring missing` and `FAIL (guard ring)` |
 | swap_ss_ff | ss and ff table lookups of the sizer swapped | spec:vgs_prediction |
+| comparator_swapped | the comparator's input pair swapped (`signoff/modulator.toml`) | spec:comparator_sense |
+| clock_overlap | the clock's feedback delay cut from 5 to 4.2 ns, 4.9 ns between the phases (`signoff/modulator.toml`) | spec:nonoverlap |
 
 Every fault copy that remakes the layout remakes the own extraction with it, so the `tail_half` copy is simulated with half the tail (`tests/extract.test` counts it). A copy whose layout no longer matches its schematic, as under the two LVS faults, gets no extracted netlist, and signoff's `lvs` check fails on it. The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their build reruns the sizer. The sizer picks each worst corner over the process tables apart from the MIM corner, so the swapped lookups leave `sizes.tcl` as it was and move only the predictions.
 
@@ -209,8 +217,9 @@ The `swing`, `slew` and `offset` benches were timed on the RC extraction only; t
 | `bin/` | `sweda`, the command-line entry |
 | `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, mismatch statistics, the own extraction and its comparison |
 | `specs/` | spec dicts of the OTA and the modulator |
+| `cells/` | the modulator's own cells in SPICE: transmission gate, comparator, clock and latch |
 | `layout/` | the Magic Tcl layout script, the layout check in KLayout's DRC language, and the list of nets merged in the own extraction |
 | `benches/` | sign-off benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | device tables, loop budget, behavioural loop, hand sizing, design review table, the `make mc` record, the extraction guide, the two-core CI study |
+| `doc/` | device tables, loop budget, behavioural loop, modulator cells, hand sizing, design review table, the `make mc` record, the extraction guide, the two-core CI study |
 | `tests/` | tcltest files, `check/` (the numpy checkers of the budget and of the loop), `cases/` (the table slice, budget, loop and extraction cases, test bugs and the Magic scripts of the planted pair layouts), `misses` |
