@@ -326,4 +326,64 @@ test clock-no-trace {traces without BIT fail} -body {
     clock_timing [dict remove [ClockTraces] bit] 3.3 390.625e-9
 } -returnCodes error -match glob -result {*have no bit*}
 
+# Synthetic comparator traces
+#
+# PHI1D rises 15 ns into each cycle and falls 186.9 ns later; the output
+# of the decision's sign rises the given delay after PHI1D crosses half the
+# supply and falls when PHI1D does; BIT takes the decision at 200 ns.
+proc ComparatorTraces {levels delays {flip -1}} {
+    set period 390.625e-9
+    set stop [expr {[llength $levels] * $period}]
+    foreach name {phi1d outp outn bit} {
+        set ramps($name) {}
+    }
+    set bit 0
+    set cycle 0
+    foreach level $levels delay $delays {
+        set start [expr {$cycle * $period}]
+        lappend ramps(phi1d) [expr {$start + 15e-9}] [expr {$start + 201.9e-9}]
+        set decided [expr {$level > 0}]
+        if {$cycle == $flip} {
+            set decided [expr {!$decided}]
+        }
+        set output [expr {$level > 0 ? "outp" : "outn"}]
+        lappend ramps($output) [expr {$start + 15.5e-9 + $delay * 1e-9 - 0.5e-9}] [expr {$start + 201.9e-9}]
+        if {$decided != $bit} {
+            lappend ramps(bit) [expr {$start + 200e-9}]
+            set bit $decided
+        }
+        incr cycle
+    }
+    set traces {}
+    foreach name {phi1d outp outn bit} {
+        dict set traces $name [Trapezoid 0 $ramps($name) $stop]
+    }
+    return $traces
+}
+
+# Levels of a short bench and delays with one slow alternating decision
+proc ComparatorCase {slow {flip -1}} {
+    lassign [comparator_input 390.625 1e-3 2e-3 1e-3] points levels
+    set delays [lrepeat [llength $levels] 0.4]
+    lset delays $slow 0.9
+    comparator_figures [ComparatorTraces $levels $delays $flip] $levels 3.3 390.625e-9
+}
+
+test comparator-slow-early {the slowest decision is found early among the alternating ones} -body {
+    set figures [ComparatorCase 2]
+    list [format %.3f [dict get $figures decision_ns]] [dict get $figures wrong_bits] [dict get $figures offset_mv]
+} -result {0.900 0 0.0}
+
+test comparator-slow-late {and late} -body {
+    format %.3f [dict get [ComparatorCase 9] decision_ns]
+} -result 0.900
+
+test comparator-latch {a latch that holds the other bit fails} -body {
+    ComparatorCase 2 4
+} -returnCodes error -match glob -result {*latch holds*}
+
+test comparator-no-bit {traces without BIT fail} -body {
+    comparator_figures [dict remove [ComparatorTraces {1e-3} {0.4}] bit] {1e-3} 3.3 390.625e-9
+} -returnCodes error -match glob -result {*have no bit*}
+
 cleanupTests
