@@ -30,7 +30,7 @@ The gate's resistance does not peak at mid-supply. With both bodies on the rails
 | 6 / 24 | 852 Ohm | 1.37 V | 772 Ohm |
 | 8 / 24 | 699 Ohm | 2.04 V | 681 Ohm |
 
-The spec dict had 6/12 um, which misses the limit at both ss corners. At 6/18 um the peak is 29% under the limit at ss_hot, which leaves room for the wiring of the next release's layout. A wider pfet moves the peak to where the nfet is the weaker device (6/24 um) and adds charge, and a wider nfet adds charge on every switch, so 6/18 um was kept. These rows came from the `tgate` bench run at ss with one model section for both devices; the bench itself sweeps in 5 mV steps from 0.3 V to VDD - 0.3 V with 1 mV across the gate.
+The spec dict had 6/12 um, which misses the limit at both ss corners. At 6/18 um the peak is 29% under the limit at ss_hot, which leaves room for the wiring of the next release's layout. A wider pfet moves the peak to where the nfet is the weaker device (6/24 um) and adds charge, and a wider nfet adds charge on every switch, so 6/18 um was kept. The rows other than 6/18 um came from the `tgate` bench run on copies of the cell. The bench sweeps the closed gate in 5 mV steps from 0.3 V to VDD - 0.3 V with 1 mV across it.
 
 At each rail only one device conducts, and there the tables give a hand value. In triode the square law makes I/VDS a straight line in VDS, so the chords of the tables at VDS of 0.2 and 0.3 V reach the conductance at zero as 3 c(0.2) - 2 c(0.3). At tt and 27 C the gate reads 352.9 Ohm at 0 V against 356.2 Ohm from the nfet table, and 371.2 Ohm at 3.3 V against 385.9 Ohm from the pfet table (`tests/modulator_sim.test`, which allows 30%).
 
@@ -46,7 +46,7 @@ The bench holds the pedestal on a kit MIM capacitor of C1's drawn size after the
 | 0.9 V | 1.08 mV | 0.77 mV | 0.94 mV | 1.25 mV | 1.45 mV |
 | 2.4 V | 17.05 mV | 15.48 mV | 14.52 mV | 20.26 mV | 19.11 mV |
 
-At 1.2 V the nfet's and pfet's charges nearly cancel, and the 2 mV common-mode step is well within the OTA's input range. The 17 mV at 2.4 V, where the nfet is off and the pfet's whole channel charge and overlap feed through, is what a top-plate sampler would add to the signal. These figures are printed by every run of the bench and are not rows.
+At 1.2 V both devices conduct and their charges, of opposite sign, partly cancel: the 6/12 um gate read -1.8 mV at tt, the 6/18 um gate +2.4 mV. The 2 mV common-mode step is well within the OTA's input range. The 17 mV at 2.4 V, where the nfet is off and the pfet's whole channel charge and overlap feed through, is what a top-plate sampler would add to the signal. These figures are printed by every run of the bench and are not rows.
 
 ## Comparator
 
@@ -162,4 +162,4 @@ The two faults of `signoff/modulator.toml` are caught: `comparator_swapped` (the
 
 ### Times
 
-The whole `signoff run signoff/modulator.toml` on main e037ceb took 38 s on eight cores, 4.0 CPU-minutes, most of it the 45 runs of the comparator bench. Each bench run takes, at tt on one core with the kit's model load of about 3 s: `tgate` 5 s, `comparator` 7 s (132 cycles), `clock` 9 s, of which about 1 s is reading the 8 MB of traces at a 0.1 ns step. That step keeps the interpolation error on the 1 ns edges under 0.05 ns; at a 2 ns step the non-overlap read 5.6 ns instead of 5.7 ns.
+The whole `signoff run signoff/modulator.toml` on main e037ceb took 38 s on eight cores, 4.0 CPU-minutes, most of it the 45 runs of the comparator bench. Each bench run takes, at tt on one core with the kit's model load of about 3 s: `tgate` 5 s, `comparator` 7 s (130 cycles), `clock` 9 s, of which about 1 s is reading the 8 MB of traces at a 0.1 ns step. That step keeps the interpolation error on the 1 ns edges under 0.05 ns; at a 2 ns step the non-overlap read 5.6 ns instead of 5.7 ns.
