@@ -187,6 +187,7 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `.ci/run` from a clean clone of main e0f9203 under `taskset -c 0,1` | 46 min 49 s |
 | `.ci/run` from a clean clone of main 7259816, own extraction, under `taskset -c 0,1` | 33 min 50 s (spec rows 1,381 s, faults 376 s) |
 | `.ci/run` from a clean clone of main ffedabd, the peak at one level over 64 records, under `taskset -c 0,1` | 34 min 20 s (spec rows 1,343 s, faults 400 s) |
+| `.ci/run` from a clean clone of main 3974a62, with the modulator cells, under `taskset -c 0,1` | 33 min 55 s (c2p spec rows 1,241 s, faults 345 s; modulator sign-off 114 s) |
 | spec rows of main 7259816 on the own extraction, on six cores beside a two-core CI run (`make rc-compare`) | 458 s |
 
 Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The C-only and RC columns are the benches of the release before, with KLU throughout. The last column is main 7259816 on the own extraction, with KLU for DC and AC, Sparse for transients and the slow start-up ramp of 17.6 us, taken from the file times of the run folders of `make rc-compare`'s own run, on six cores beside a two-core CI run.

@@ -65,3 +65,18 @@ The c2p sign-off is still 14.5 minutes over its budget, so c5p and the modulator
 ## With the fixed peak level
 
 Since main 3c698fa the `loop` bench reads its peak at one fixed level over 64 records in one leaner deck, instead of three decks of 72 records between them (`doc/loop.md`). A clean-clone `.ci/run` of main ffedabd under `taskset -c 0,1` ended green with SIGNOFF OPEN in 34 min 20 s: spec rows 1,343 s, faults 400 s, and 1,117 unit tests passed. Beside it, two timing runs of the `idle` bench were pinned to core 7, and three numpy runs of a minute each used three other cores at its start. The clean-clone run of main 6b46a80, which changed only comments, ended green in 35 min 43 s (spec rows 1,393 s, faults 400 s) with nothing else running. The two-core run of main ad7cd29, the last before the change, took 36 min 27 s (spec rows 1,454 s, faults 391 s) with `make rc-compare` beside it, so the loads differ; the change did not lengthen CI, and the c2p sign-off stays about 29 minutes against its 15-minute budget.
+
+## With the modulator cells
+
+The modulator cells of issue 17 add `signoff run signoff/modulator.toml` to `make test`, after the OTA's sign-off and the loop check, with its `tgate`, `comparator` and `clock` benches at five corners and its two faults. A clean clone of main 3974a62 ran `.ci/run` under `taskset -c 0,1` with nothing else running and ended green in 33 min 55 s (2,035 s), with 1,175 unit tests passed, `SIGNOFF OPEN ota-c2p` and `SIGNOFF OPEN modulator`. The stage times are the differences between the file times of the run folders and, in brackets, the checks' own times, which overlap:
+
+| stage | budget | main 3974a62 |
+|---|---|---|
+| tables, budget, sizes, layouts, unit tests, layout check | 6 min | 5.5 min (330 s) |
+| `signoff run` of c2p, spec rows and faults | 15 min | 26.4 min, 1,585 s (spec 1,241 s, faults 345 s) |
+| `signoff run` of c5p, spec rows and faults | 15 min | not built |
+| `signoff run` of the modulator: cells, density at five corners, decimator | 15 min | 1.9 min, 114 s, the cells only (spec 91 s, faults 23 s) |
+| loop check, views, datasheet | 3 min | 6 s |
+| whole `.ci/run` | 54 min | 33 min 55 s |
+
+The cells take about 2 minutes of the modulator's 15. The density bench of the next issue runs 576 cycles of two OTAs at five corners and will take most of what is left. The c2p sign-off is still 11.4 minutes over its budget, so the c5p sign-off does not fit yet.

@@ -162,4 +162,4 @@ The two faults of `signoff/modulator.toml` are caught: `comparator_swapped` (the
 
 ### Times
 
-The whole `signoff run signoff/modulator.toml` on main e037ceb took 38 s on eight cores, 4.0 CPU-minutes, most of it the 45 runs of the comparator bench. Each bench run takes, at tt on one core with the kit's model load of about 3 s: `tgate` 5 s, `comparator` 7 s (130 cycles), `clock` 9 s, of which about 1 s is reading the 8 MB of traces at a 0.1 ns step. That step keeps the interpolation error on the 1 ns edges under 0.05 ns; at a 2 ns step the non-overlap read 5.6 ns instead of 5.7 ns.
+The whole `signoff run signoff/modulator.toml` on main e037ceb took 38 s on eight cores, 4.0 CPU-minutes, most of it the 45 runs of the comparator bench. In a clean-clone `.ci/run` of main 3974a62 under `taskset -c 0,1` it took 114 s (`doc/ci_two_cores.md`). Each bench run takes, at tt on one core with the kit's model load of about 3 s: `tgate` 5 s, `comparator` 7 s (130 cycles), `clock` 9 s, of which about 1 s is reading the 8 MB of traces at a 0.1 ns step. That step keeps the interpolation error on the 1 ns edges under 0.05 ns; at a 2 ns step the non-overlap read 5.6 ns instead of 5.7 ns.
