@@ -159,9 +159,10 @@ misses:
 	@cat tests/misses
 
 # Whole test: tables, build, unit tests, layout check, the OTA's sign-off,
-# the loop's numpy check, the modulator's sign-off, open items. loop-repeat stays out: ten runs at one corner
-# add about six minutes on two cores, and the c2p sign-off is already over
-# its stage budget (doc/ci_two_cores.md).
+# the loop's numpy check, the modulator's sign-off, open items.
+# loop-repeat stays out: ten runs at one corner add about six minutes on
+# two cores, and the c2p sign-off is already over its stage budget
+# (doc/ci_two_cores.md).
 test:
 	$(MAKE) tables charts budget size
 	$(MAKE) netlist layout VARIANT=c2p

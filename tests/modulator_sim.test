@@ -39,6 +39,16 @@ proc Planted {name from to} {
     return $path
 }
 
+# Copy of a cell with one of signoff's fault patches applied
+proc Faulted {name patch} {
+    set folder [file join $::bench_root build tests faulted]
+    file mkdir $folder
+    set path [file join $folder $name.spice]
+    file delete -force $path
+    exec patch -s -o $path [cell_path $name] -i [file join $::root tests faults $patch]
+    return $path
+}
+
 # On-resistance of one device alone from the tables at VDS near zero
 #
 # In triode the square law gives I/VDS = k (VOV - VDS/2), a straight line
@@ -91,7 +101,7 @@ test clock-hand {the gap at the off levels is the feedback path less 0.8 of an e
 } -result 1
 
 test clock-just-past {a feedback delay cut to 4.2 ns reads under the 5 ns limit} -body {
-    cell_env clock_past [Planted sweda_clock { tf=5n } { tf=4.2n }]
+    cell_env clock_past [Faulted sweda_clock clock_overlap.patch]
     set gap [dict get [bench_figures benches/clock.tcl] nonoverlap_ns]
     puts "modulator_sim: gap with tf = 4.2 ns: $gap ns"
     expr {$gap < 5.0 && $gap > 4.8}
@@ -110,11 +120,7 @@ test comparator-sense {plus and minus 1 mV give opposite bits in the right sense
 } -result {0 1}
 
 test comparator-swapped {a swapped input pair decides every time in the wrong sense} -body {
-    cell_env comparator_swapped [Planted sweda_comparator "XM1 DP INP TAIL" "XM1 DP INN TAIL"]
-    set text [Slurp $::env(SIGNOFF_NETLIST)]
-    set channel [open $::env(SIGNOFF_NETLIST) w]
-    puts -nonewline $channel [string map {"XM2 DN INN TAIL" "XM2 DN INP TAIL"} $text]
-    close $channel
+    cell_env comparator_swapped [Faulted sweda_comparator comparator_swapped.patch]
     dict get [bench_figures benches/comparator.tcl] wrong_bits
 } -result 8
 
@@ -123,7 +129,8 @@ test comparator-10uv {at 10 uV each decision comes before the phase ends} -body 
     cell_env comparator_10uv [cell_path sweda_comparator]
     set period 390.625
     lassign [comparator_input $period 10e-6 2e-3 1e-3] points levels
-    run comparator [comparator_deck $period 1.65 $points [llength $levels] [cell_path sweda_clock]] {}
+    set vcm [dict get [uplevel #0 [list source [file join $root specs ota_c2p.tcl]]] vcm]
+    run comparator [comparator_deck $period $vcm $points [llength $levels] [cell_path sweda_clock]] {}
     set traces [traces [file join $::env(SIGNOFF_DIR) comparator.txt] {phi1d outp outn bit vin}]
     set figures [comparator_figures $traces $levels 3.3 [expr {$period * 1e-9}]]
     puts "modulator_sim: decision at 10 uV in [format %.3f [dict get $figures decision_ns]] ns"
