@@ -15,7 +15,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare loop-repeat loop-plot loop-check report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare cut-compare loop-repeat loop-plot loop-check report unit test pending misses clean
 
 all: netlist layout
 
@@ -112,6 +112,20 @@ rc-compare: netlist layout
 	signoff run signoff/ota.toml -D variant=$(VARIANT) -D netlist= --only spec --out $(RC_COMPARE)/full
 	signoff run signoff/ota.toml -D variant=$(VARIANT) -D netlist= -D parasitics=c --only spec --out $(RC_COMPARE)/conly
 	bin/sweda rc-compare $(RC_COMPARE) "$$(git rev-parse --short HEAD)"
+
+# Spec rows at nine corners of two commits on this tree's layout, both at
+# transient reltol 1e-5, each figure's change against its bar in
+# build/cut-compare/VARIANT/compare.md; BEFORE is a commit, AFTER a commit
+# or, unless given, this tree; not part of make test
+CUT_COMPARE := build/cut-compare/$(VARIANT)
+AFTER ?= tree
+cut-compare: netlist layout
+	@test -n "$(BEFORE)" || { echo "cut-compare: give BEFORE=COMMIT"; exit 1; }
+	rm -rf $(CUT_COMPARE)
+	bin/sweda cut-side $(BEFORE) $(VARIANT) $(CUT_COMPARE)/before
+	bin/sweda cut-side $(AFTER) $(VARIANT) $(CUT_COMPARE)/after
+	bin/sweda cut-compare $(CUT_COMPARE) $(BEFORE) \
+		"$$(if [ $(AFTER) = tree ]; then echo "the tree at $$(git rev-parse --short HEAD)"; else echo $(AFTER); fi)"
 
 # REPEAT runs of the loop bench at one corner (CORNER, tt unless given),
 # JOBS at a time, each in its own folder; the numpy loop over 24 seeds at

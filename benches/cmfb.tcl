@@ -34,24 +34,15 @@ set points [samples [file join [setting DIR] cmstep.txt]]
 set before [settled_cm $points $period $settled]
 set error_mv [expr {abs($before - $vcm) * 1e3}]
 
-# Cycles to settle within 1% of the step and stay there
+# Cycles to settle within 1% of the step and stay there, whole and
+# interpolated
 set after [settled_cm $points $period $cycles]
 if {abs(($after - $before) - $step) > 0.2 * $step} {
     error "cmfb: the output common mode moved [format %.1f [expr {($after - $before) * 1e3}]] mV for a [expr {$step * 1e3}] mV step"
 }
-set band [expr {0.01 * $step}]
-set settle_cycles -1
-for {set cycle [expr {$cycles - 1}]} {$cycle >= $settled} {incr cycle -1} {
-    set value [at $points [expr {($cycle + 0.5) * $period * 1e-9}]]
-    if {abs($value - $after) > $band} {
-        set settle_cycles [expr {$cycle + 1 - $settled}]
-        break
-    }
-}
-if {$settle_cycles < 0} {
-    error "cmfb: no cycle before the settled level lay outside the band, so the step was not seen"
-}
+lassign [step_settling $points $period $settled $cycles $after [expr {0.01 * $step}]] settle_cycles crossing
 
 figure cm_error_mv $error_mv
 figure cm_settle_cycles $settle_cycles
+figure cm_settle_crossing_cycles $crossing
 figure cm_settled_v $before

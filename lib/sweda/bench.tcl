@@ -1,7 +1,11 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm biased figure devices clocked_cm switched_load open_loop swing_walk swing_edge swing_of slew_stage slew_edge slew_of
+    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm step_settling biased figure devices clocked_cm switched_load open_loop swing_walk swing_edge swing_of slew_stage slew_edge slew_of
+
+    # Largest change between the last two 16-cycle means of a clocked level
+    # that counts as settled, in V
+    variable settle_band 0.5e-3
 }
 
 # Sign-off setting from the environment
@@ -413,16 +417,49 @@ proc ::sweda::bench::phase_mean {points period_ns first last} {
 
 # Settled output common mode of a clocked run, or an error if still moving
 proc ::sweda::bench::settled_cm {points period_ns cycles} {
+    variable settle_band
     if {$cycles < 32} {
         error "bench: $cycles cycles are too few to judge settling, 32 at least"
     }
     set early [phase_mean $points $period_ns [expr {$cycles - 32}] [expr {$cycles - 16}]]
     set late [phase_mean $points $period_ns [expr {$cycles - 16}] $cycles]
-    if {abs($late - $early) > 0.5e-3} {
-        error "bench: the clocked output common mode has not settled:\
+    if {abs($late - $early) > $settle_band} {
+        error "bench: the clocked output common mode has not settled in $cycles cycles:\
             [format %.4f $early] V, then [format %.4f $late] V"
     }
     return $late
+}
+
+# Settling of a stepped level to within a band of its final level
+#
+# Each cycle is sampled half a period in, as phase_mean samples it, from
+# the step's cycle to the last. Returns {cycles crossing}: the cycles from
+# the step to the end of the last cycle whose sample lies outside the band,
+# and the time in cycles from the step to where the distance from the
+# final level, interpolated between that sample and the next, enters the
+# band. A level still outside in the last cycle gives the run's end for
+# both. A level never outside the band fails.
+proc ::sweda::bench::step_settling {points period_ns step last final band} {
+    if {![finite $band] || $band <= 0} {
+        error "bench: the settling band is not a positive number: '$band'"
+    }
+    if {$last <= $step} {
+        error "bench: cycles $step to $last hold no settling"
+    }
+    set inside {}
+    for {set cycle [expr {$last - 1}]} {$cycle >= $step} {incr cycle -1} {
+        set distance [expr {abs([at $points [expr {($cycle + 0.5) * $period_ns * 1e-9}]] - $final)}]
+        if {$distance > $band} {
+            set cycles [expr {$cycle + 1 - $step}]
+            if {$inside eq {}} {
+                return [list $cycles $cycles]
+            }
+            set fraction [expr {($distance - $band) / ($distance - $inside)}]
+            return [list $cycles [expr {$cycle + 0.5 + $fraction - $step}]]
+        }
+        set inside $distance
+    }
+    error "bench: no cycle after the step lay outside the band, so the step was not seen"
 }
 
 # Guard against a starved bias

@@ -237,9 +237,13 @@ proc ::sweda::extract::write_file {full_path list_path output} {
 # Figures of a sign-off run folder: a dict of bench, corner and figure
 #
 # Each bench's corner folder under spec/ holds its command.log. Sample and
-# swept folders (offset, idle) are not corners and are left out. A log
-# without a figure line, or a figure that is not a number, fails.
-proc ::sweda::extract::run_figures {folder benches} {
+# swept folders (offset, idle) are not corners and are left out, unless
+# the folders asked for are all. A log without a figure line, or a figure
+# that is not a number, fails.
+proc ::sweda::extract::run_figures {folder benches {folders corners}} {
+    if {$folders ni {corners all}} {
+        error "extract: no folders '$folders' (corners or all)"
+    }
     set spec [file join $folder spec]
     if {![file isdirectory $spec]} {
         error "extract: no sign-off run in $folder (no spec folder)"
@@ -247,7 +251,9 @@ proc ::sweda::extract::run_figures {folder benches} {
     set figures {}
     foreach bench $benches {
         set corners [glob -nocomplain -tails -type d -directory [file join $spec $bench] *]
-        set corners [lsearch -all -inline -not -regexp $corners {_sample_|=}]
+        if {$folders eq "corners"} {
+            set corners [lsearch -all -inline -not -regexp $corners {_sample_|=}]
+        }
         if {![llength $corners]} {
             error "extract: $folder has no corner of the $bench bench"
         }

@@ -63,6 +63,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
 | `make modulator` | builds the c2p OTA's netlist and layout, then `signoff run signoff/modulator.toml -v`: the transmission gate, comparator and clock benches at the five modulator corners, the comparator's offset over 40 mismatch samples, and the modulator's faults |
 | `make rc-compare` | the specification rows at nine corners on the own extraction, on signoff's full RC netlist and on its C-only netlist, into `build/rc-compare/VARIANT/`, and `compare.md`, each figure against the full RC one; not part of `make test` |
+| `make cut-compare` | the spec rows at nine corners of two commits on this tree's layout and own extraction, both with transient reltol 1e-5, into `build/cut-compare/VARIANT/`: `BEFORE=COMMIT` is run from a copy of its files, `AFTER` likewise, or this tree unless given; then `compare.md`, each figure's change against its bar (0.1 dB for a figure in dB, 0.5% for any other, and 0.82 dB, the ten-run spread of `make loop-repeat`, for the SNDR), with a miss printed for each figure over its bar; not part of `make test` |
 | `make mc` | `signoff sim signoff/ota.toml offset --samples 200` on the extracted block at tt, into `build/signoff/ota-VARIANT.mc/`, then `bin/sweda mc`, which prints the mean, the sigma (n - 1) and the sample farthest from zero; `MC_SAMPLES=N` changes the count |
 | `make loop-check` | `tests/check/loop.py` on every loop and idle record of the last `signoff run`, with its own loop model at tt |
 | `make loop-repeat` | `REPEAT` runs (10 unless given) of the `loop` bench at `CORNER` (tt unless given), `JOBS` at a time (2 unless given), into `build/loop-repeat/VARIANT/CORNER/run-N`; the numpy loop's scatter over 24 seeds at the first run's figures (`tests/check/loop.py --scatter`); then `bin/sweda repeat`, which prints each run's `sndr_db`, level and `noise_v2` with their mean, spread and sigma, and prints a miss when the sigma of `sndr_db` is over 0.3 dB, a run lies more than 1 dB under the mean, `noise_v2` spreads over 0.1%, or the sigma lies outside 1/1.5 to 1.5 times the model's; it is not part of `make test`, because ten runs at one corner take about 12 CPU-minutes |
@@ -79,7 +80,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 |---|---|---|
 | `ac` | gain_db, ugf_mhz, pm_deg | open loop, CL per side from the spec dict, phase-2 switches closed, a continuous-time CMFB reaching the CMFB port through 1 MH for the DC point only, and a resistor 1/(fs Cs) from each output to VCM for the clocked switched capacitor |
 | `supply` | current_ua | clocked at 2.56 MHz, average over 32 cycles, IBIAS drawn from VDD |
-| `cmfb` | cm_error_mv, cm_settle_cycles | clocked, the settled output common mode against VCM, then a 100 mV step on VCM |
+| `cmfb` | cm_error_mv, cm_settle_cycles, cm_settle_crossing_cycles | clocked, the settled output common mode against VCM, then a 100 mV step on VCM; the settling in whole cycles and, interpolated between the samples, in fractional ones |
 | `predict` | gm_err_pct, ugf_err_pct, vgs_err_mv | the sizer's predictions at the corner against the extracted block: the transconductance into outputs held at VCM at 1 kHz, the open-loop UGF, and the gate voltages of the IBIAS, VBP, CMFB, VCN and VCP nets at the DC point, the ideal CMFB holding VCM |
 | `swing` | swing_vpp | open loop with the `ac` bench's load and clocked common mode; twice the largest differential output Vd at which the incremental gain is still 60 dB or more, the worse of +Vd and -Vd |
 | `slew` | slew_vus | the first integrator's stage: 1 pF from each input plate to a summing node, 2 pF from each output back to the opposite summing node, CL per side, the CMFB clocked; the input plates step by 4.4 V differential, 1 ns after phase 2 closes, so the output steps from -1.1 V to +1.1 V and back; the differential output's 20% to 80% rate, the slower of the rising and the falling edge |
