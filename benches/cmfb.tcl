@@ -10,12 +10,22 @@ set period [period $spec]
 set vicm [dict get $spec vicm]
 set vcm [dict get $spec vcm]
 set step 0.1
-set settled 96
-set cycles 160
+
+# Cycles before the step and in all
+#
+# The clocked level settles with a time constant of tau cycles from an
+# error e0, and the settled check compares two 16-cycle means whose
+# difference is e0 (tau/16) (1 - exp(-16/tau))^2 exp(-(n - 32)/tau) after
+# n cycles. A block at both own rows' limits, 30 mV from VCM and 32 cycles
+# to 1% (tau 6.95 cycles), passes the 0.5 mV check 54 cycles after the
+# ideal CMFB lets it go 30 mV off, and 62 cycles after the 100 mV step.
+# The c2p block (tau 4.48, at most 14.5 mV) needs 42 and 50.
+set settled 64
+set cycles 128
 
 # Clocked run with a step on VCM after the settling block
 #
-# The step moves the target of the CMFB by 100 mV at the start of cycle 96.
+# The step moves the target of the CMFB by 100 mV at the start of cycle 64.
 puts "cmfb: clocked run with a VCM step"
 set at [expr {$settled * $period}]
 set body [join [list [dut $variant] \

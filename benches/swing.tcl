@@ -10,7 +10,7 @@ set row [dict get $spec gain_db]
 
 # Clocked output common mode and switched-capacitor load, as in ac
 puts "swing: settling the clocked CMFB"
-set vocm [clocked_cm swing $variant $spec 96]
+lassign [clocked_cm swing $variant $spec 96] vocm cycles
 puts "swing: measuring the switched-capacitor load"
 lassign [switched_load swing $variant $spec $vocm] switched resistance
 
@@ -21,3 +21,4 @@ figure swing_vpp [swing_of $plus $minus]
 figure edge_plus_v $plus
 figure edge_minus_v $minus
 figure cm_clocked_v $vocm
+figure cm_cycles $cycles

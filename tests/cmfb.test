@@ -159,4 +159,49 @@ test cmfb-error-signed {settled error within 30% of the switch-charge balance, s
     expr {$ratio > 0.7 && $ratio < 1.3}
 } -result 1
 
+# Settling counts of the cmfb bench by hand and in its run
+#
+# The hand count is the first n from 32 at which a level that settles with
+# the charge-sharing time constant tau from an error e0 passes the settled
+# check: the two 16-cycle means differ by
+# e0 (tau/16) (1 - exp(-16/tau))^2 exp(-(n - 32)/tau), against 0.5 mV.
+# The run's count is the first n at which its own data pass settled_cm.
+proc HandCycles {e0 tau} {
+    set first [expr {$e0 * $tau / 16.0 * pow(1.0 - exp(-16.0 / $tau), 2)}]
+    return [expr {32.0 + max(0.0, $tau * log($first / 0.5e-3))}]
+}
+
+proc RunCycles {points period from to} {
+    for {set cycles [expr {$from + 32}]} {$cycles <= $to} {incr cycles} {
+        if {![catch {::sweda::bench::settled_cm $points $period $cycles}]} {
+            return [expr {$cycles - $from}]
+        }
+    }
+    error "cmfb.test: the level did not settle between cycles $from and $to"
+}
+
+set tau [expr {-1.0 / log(1.0 - $share)}]
+set period [::sweda::bench::period $spec]
+set points [::sweda::bench::samples [file join $root build tests cmfb_bench cmstep.txt]]
+set before_hand [HandCycles [expr {abs($measured) * 1e-3}] $tau]
+set before_run [RunCycles $points $period 0 64]
+set after_hand [HandCycles 0.1 $tau]
+set after_run [RunCycles $points $period 64 128]
+puts "cmfb.test: tau [format %.2f $tau] cycles; before the step [format %.1f $before_hand] cycles by hand,\
+    $before_run in the run; after it [format %.1f $after_hand] by hand, $after_run in the run"
+
+test cmfb-count-before {the settling before the step within 1.5 times its hand count, either way} -body {
+    set ratio [expr {$before_run / $before_hand}]
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5}
+} -result 1
+
+test cmfb-count-after {the settling after the step within 1.5 times its hand count, either way} -body {
+    set ratio [expr {$after_run / $after_hand}]
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5}
+} -result 1
+
+test cmfb-counts-hold {the bench's 64 cycles before the step and 64 after hold both hand counts at the rows' limits} -body {
+    list [expr {[HandCycles 0.030 [expr {32.0 / log(100.0)}]] <= 64}] [expr {[HandCycles 0.1 [expr {32.0 / log(100.0)}]] <= 64}]
+} -result {1 1}
+
 cleanupTests

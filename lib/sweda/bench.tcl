@@ -1,11 +1,21 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient precise deck run samples at phase_mean settled_cm step_settling biased figure devices clocked_cm switched_load open_loop swing_walk swing_edge swing_of slew_stage slew_edge slew_of
+    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient settling_run precise deck run samples at phase_mean settled_cm cycles_run step_settling biased figure devices clocked_cm switched_load open_loop swing_walk swing_edge swing_of slew_stage slew_edge slew_of
 
     # Largest change between the last two 16-cycle means of a clocked level
     # that counts as settled, in V
     variable settle_band 0.5e-3
+
+    # Time points of a clean clocked transient per ns at a 10 ns maximum
+    # step: 82 to 83 a cycle of 390.625 ns, at every corner, in the settle
+    # and supply decks of main 7fb3c14. A KLU transient stops at klu_bound
+    # times that count and runs again on Sparse.
+    variable clean_points_per_ns 0.212
+    variable klu_bound 3
+
+    # Sparse form of each KLU transient that this process wrote
+    variable sparse_forms {}
 }
 
 # Sign-off setting from the environment
@@ -258,15 +268,130 @@ proc ::sweda::bench::offset_of {point bound_mv} {
 # 1 ns one. At 20 ns the trapezoidal rule rang by 0.3 mV on the settled
 # output common mode of the C-only extraction at sf and 0 C.
 #
-# Transients run with the Sparse solver. On the own extraction KLU took
-# minutes on a slew transient at ff_hot that Sparse runs in 12 s.
-proc ::sweda::bench::transient {stop {extra ""} {step 10}} {
+# KLU runs the extracted transients about 1.7 times faster than Sparse,
+# but on one extraction it took 6,767 time points where Sparse took about
+# 1,260, so a KLU run stops at a few times a clean run's time points and
+# run takes the Sparse form instead. The solver is sparse for a deck where
+# KLU has stalled before.
+proc ::sweda::bench::transient {stop {extra ""} {step 10} {solver klu}} {
+    variable sparse_forms
     foreach {name value} [list "stop time" $stop "maximum step" $step] {
         if {![finite $value] || $value <= 0} {
             error "bench: transient $name is not a positive number: '$value'"
         }
     }
-    return [string trimright "option sparse\ntran 1n ${stop}n 0 ${step}n $extra"]
+    set line [string trimright "tran 1n ${stop}n 0 ${step}n $extra"]
+    set sparse "option sparse\n$line"
+    switch -- $solver {
+        sparse {
+            return $sparse
+        }
+        klu {
+            set limit [PointLimit $stop]
+            set klu [join [list "option klu" "stop after $limit" $line \
+                "if length(time) >= $limit" [Stalled $limit] "end"] \n]
+            dict set sparse_forms $klu $sparse
+            return $klu
+        }
+        default {
+            error "bench: no solver '$solver' (klu or sparse)"
+        }
+    }
+}
+
+# Time points at which a KLU transient of this length is stopped
+proc ::sweda::bench::PointLimit {stop} {
+    variable clean_points_per_ns
+    variable klu_bound
+    return [expr {int(ceil($klu_bound * $clean_points_per_ns * $stop))}]
+}
+
+# Note that run looks for in the output of a stopped KLU transient
+proc ::sweda::bench::Stalled {limit} {
+    return "echo \"transient: KLU stopped at $limit time points\""
+}
+
+# Clocked transient that ends once an expression has settled
+#
+# The run goes up to the ceiling in cycles and pauses at 32 cycles and at
+# every 16 after. At each pause the last two 16-cycle means of the
+# expression, sampled half a period into each cycle as settled_cm samples
+# them, are compared, and the run ends at the first pause where they agree
+# within the settle band. The caller reads the cycles run from its data
+# (cycles_run) and judges the settling again with settled_cm. Breakpoints
+# are numbered from 1 in the order they are set, and each pause deletes
+# its own before it sets the next.
+proc ::sweda::bench::settling_run {period ceiling expression {step 10}} {
+    variable sparse_forms
+    if {![finite $period] || $period <= 0} {
+        error "bench: the clock period is not a positive number: '$period'"
+    }
+    if {![string is integer -strict $ceiling] || $ceiling < 32} {
+        error "bench: a clocked level cannot be judged settled in '$ceiling' cycles, 32 at least"
+    }
+    if {![finite $step] || $step <= 0} {
+        error "bench: transient maximum step is not a positive number: '$step'"
+    }
+    set klu [SettlingLines $period $ceiling $expression $step klu]
+    dict set sparse_forms $klu [SettlingLines $period $ceiling $expression $step sparse]
+    return $klu
+}
+
+proc ::sweda::bench::SettlingLines {period ceiling expression step solver} {
+    variable settle_band
+    set stop [expr {$ceiling * $period}]
+    set pauses {}
+    for {set cycles 32} {$cycles < $ceiling} {incr cycles 16} {
+        lappend pauses $cycles
+    }
+    set lines [list "option $solver" "let going = 1"]
+    set breakpoint 1
+    set limit {}
+    if {$solver eq "klu"} {
+        set limit [PointLimit $stop]
+        lappend lines "stop after $limit"
+        incr breakpoint
+    }
+    if {[llength $pauses]} {
+        lappend lines "stop when time > [expr {[lindex $pauses 0] * $period}]n"
+    }
+    lappend lines "tran 1n ${stop}n 0 ${step}n"
+
+    # Each pause: stalled, settled, or on to the next
+    foreach cycles $pauses next [lrange $pauses 1 end] {
+        lappend lines "if going = 1"
+        if {$limit ne ""} {
+            lappend lines "if length(time) >= $limit" "let going = 0" [Stalled $limit] "else"
+        }
+        lappend lines "let settling = $expression"
+        set early {}
+        set late {}
+        for {set cycle [expr {$cycles - 32}]} {$cycle < $cycles} {incr cycle} {
+            lappend lines "meas tran sample_$cycle find settling at=[expr {($cycle + 0.5) * $period}]n"
+            if {$cycle < $cycles - 16} {
+                lappend early sample_$cycle
+            } else {
+                lappend late sample_$cycle
+            }
+        }
+        lappend lines "let drift = abs(([join $late { + }]) - ([join $early { + }])) / 16" \
+            "if drift <= $settle_band" "let going = 0" "else" "delete $breakpoint"
+        incr breakpoint
+        if {$next ne ""} {
+            lappend lines "stop when time > [expr {$next * $period}]n"
+        }
+        lappend lines "resume" "end"
+        if {$limit ne ""} {
+            lappend lines "end"
+        }
+        lappend lines "end"
+    }
+
+    # The last stretch runs to the ceiling
+    if {$limit ne ""} {
+        lappend lines "if going = 1" "if length(time) >= $limit" [Stalled $limit] "end" "end"
+    }
+    return [join $lines \n]
 }
 
 # Control line ahead of an operating point and its small-signal runs
@@ -331,6 +456,22 @@ proc ::sweda::bench::run {name text expected} {
         close $channel
     }
     lassign $output output stderr
+
+    # A KLU transient that reached its time-point limit runs again on
+    # Sparse; its own files are kept beside, as NAME.klu.*
+    if {[regexp -line {^transient: KLU stopped at (\d+) time points} $output -> limit]} {
+        variable sparse_forms
+        variable klu_bound
+        set sparse [string map $sparse_forms $text]
+        if {$sparse eq $text} {
+            error "bench: $name: KLU stopped at $limit time points, and the deck has no Sparse form"
+        }
+        foreach file [list $path $log $notes] {
+            file rename -force $file [file rootname $file].klu[file extension $file]
+        }
+        puts "bench: $name: KLU stopped at $limit time points, $klu_bound times a clean run's; running it again on Sparse"
+        return [run $name $sparse $expected]
+    }
     if {$failed} {
         error "bench: ngspice failed on $name: [string range $message 0 400]"
     }
@@ -428,6 +569,19 @@ proc ::sweda::bench::settled_cm {points period_ns cycles} {
             [format %.4f $early] V, then [format %.4f $late] V"
     }
     return $late
+}
+
+# Whole cycles that a clocked run's data span
+#
+# A run that paused at a cycle's end holds one time point past it.
+proc ::sweda::bench::cycles_run {points period_ns} {
+    if {![llength $points]} {
+        error "bench: no data to count cycles in"
+    }
+    if {![finite $period_ns] || $period_ns <= 0} {
+        error "bench: the clock period is not a positive number: '$period_ns'"
+    }
+    return [expr {int(floor([lindex $points end-1] / ($period_ns * 1e-9) + 1e-6))}]
 }
 
 # Settling of a stepped level to within a band of its final level
@@ -562,24 +716,30 @@ proc ::sweda::bench::open_loop {bench name variant spec vocm resistance phase be
     return $figures
 }
 
-# Settled output common mode with the CMFB clocked
+# Settled output common mode with the CMFB clocked, and the cycles run
 #
 # The run starts from the ideal CMFB's point and is released at 1 ns, so
-# only the drift to the clocked CMFB's own level has to settle.
-proc ::sweda::bench::clocked_cm {bench variant spec cycles} {
+# only the drift to the clocked CMFB's own level has to settle. It ends at
+# the first 16-cycle block that passes the settled check, at the ceiling
+# at the latest (settling_run). Returns {level cycles}.
+proc ::sweda::bench::clocked_cm {bench variant spec ceiling} {
     set period [period $spec]
     set vicm [dict get $spec vicm]
     set body [join [list [dut $variant] [sources $spec] [clocks $spec] \
         "Vinp inp 0 dc $vicm\nVinn inn 0 dc $vicm" \
         [ideal_cmfb [dict get $spec vcm] release]] \n]
-    set stop [expr {$cycles * $period}]
     set control [join [list \
-        [transient $stop] \
-        "meas tran bias_v find v(ibias) at=${stop}n" \
+        [settling_run $period $ceiling "(v(outp) + v(outn)) / 2"] \
+        "let bias_v = v(ibias)\[length(time) - 1\]" \
+        "print bias_v" \
         "let vocm = (v(outp) + v(outn)) / 2" \
         "wrdata cm.txt vocm"] \n]
     biased $bench [run settle [deck "$bench: clocked common mode" $body $control] {bias_v}]
-    return [settled_cm [samples [file join [setting DIR] cm.txt]] $period $cycles]
+    set points [samples [file join [setting DIR] cm.txt]]
+    set cycles [cycles_run $points $period]
+    set level [settled_cm $points $period $cycles]
+    puts "$bench: the clocked common mode settled at [format %.5f $level] V in $cycles cycles"
+    return [list $level $cycles]
 }
 
 # Switched-capacitor load on each output, as {capacitance resistance}
@@ -835,7 +995,8 @@ proc ::sweda::bench::swing_of {plus minus} {
 # ideal CMFB; then the clocked CMFB holds the output common mode. Plain
 # sources drive the plates: a behavioural source behind Cin stalled the RC
 # netlist at its first time step. Each output carries load_pf besides.
-# The maximum step is 2 ns unless given.
+# The maximum step is 2 ns unless given. The stage runs on Sparse, because
+# KLU stalled it at ff_hot and ff_cold on one own extraction.
 proc ::sweda::bench::slew_stage {bench variant spec cin_pf cf_pf drive load_pf {step 2}} {
     foreach {name value} [list Cin $cin_pf Cf $cf_pf drive $drive] {
         if {![finite $value] || $value <= 0} {
@@ -878,7 +1039,7 @@ proc ::sweda::bench::slew_stage {bench variant spec cin_pf cf_pf drive load_pf {
         ".model reset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)" \
         [ideal_cmfb $vcm release]] \n]
     set control [join [list \
-        [transient $stop "" $step] \
+        [transient $stop "" $step sparse] \
         "meas tran bias_v find v(ibias) at=${stop}n" \
         "let vd = v(outp) - v(outn)" \
         "wrdata vd.txt vd"] \n]

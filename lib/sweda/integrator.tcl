@@ -218,7 +218,7 @@ proc ::sweda::integrator::measure {bench variant} {
 
     # Clocked common mode and switched-capacitor load, as in ac
     puts "$bench: settling the clocked CMFB"
-    set vocm [clocked_cm $bench $variant $spec 64]
+    lassign [clocked_cm $bench $variant $spec 96] vocm cycles
     puts "$bench: measuring the switched-capacitor load"
     lassign [switched_load $bench $variant $spec $vocm] switched resistance
 
@@ -289,7 +289,7 @@ proc ::sweda::integrator::measure {bench variant} {
         ron_left1_ohm [dict get $sampling ron_left1] \
         ron_left2_ohm [dict get $sampling ron_left2] \
         ron_right_ohm [dict get $sampling ron_right] \
-        cm_clocked_v $vocm]
+        cm_clocked_v $vocm cm_cycles $cycles]
     return [dict create values $values printed $printed modulator $modulator]
 }
 

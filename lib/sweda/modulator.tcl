@@ -667,8 +667,10 @@ proc ::sweda::modulator::comparator_deck {period_ns vcm points cycles clock_path
         "Xcomparator inp inn phi1d outp outn vdd 0 sweda_comparator" \
         "Xclock clk outp phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db up upb dn dnb bit bitb sweda_clock"] \n]
     set stop [expr {$cycles * $period_ns}]
+
+    # Sparse, as when the cells' figures were taken
     set control [join [list \
-        [transient $stop "" 20] \
+        [transient $stop "" 20 sparse] \
         "wrdata comparator.txt v(phi1d) v(outp) v(outn) v(bit) v(inp,inn)"] \n]
     return [deck "comparator: decisions and ramps" $body $control]
 }
