@@ -9,10 +9,11 @@ set spec [spec $variant]
 set row [dict get $spec gain_db]
 
 # Clocked output common mode and switched-capacitor load, as in ac
-puts "swing: settling the clocked CMFB"
-lassign [clocked_cm swing $variant $spec 96] vocm cycles
-puts "swing: measuring the switched-capacitor load"
-lassign [switched_load swing $variant $spec $vocm] switched resistance
+puts "swing: clocked CMFB and switched-capacitor load"
+set point [operating swing $variant $spec 96 {}]
+set vocm [dict get $point level]
+set cycles [dict get $point cycles]
+set resistance [dict get $point resistance]
 
 # Edges of each polarity, within 25 mV of Vd, so within 0.05 Vpp
 lassign [swing_walk swing $variant $spec $vocm $resistance $row 0.025] plus minus

@@ -1,11 +1,13 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient settling_run precise deck run samples at phase_mean settled_cm cycles_run step_settling biased figure devices clocked_cm switched_load open_loop swing_walk swing_edge swing_of slew_stage slew_edge slew_of
+    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient settling_run precise deck run samples at phase_mean settled_cm cycles_run step_settling biased figure devices operating swing_walk swing_edge swing_of slew_stage slew_edge slew_of
 
     # Largest change between the last two 16-cycle means of a clocked level
-    # that counts as settled, in V
+    # that counts as settled, in V, and the cycles between two checks of a
+    # settling run
     variable settle_band 0.5e-3
+    variable settle_step 4
 
     # Time points of a clean clocked transient per ns at a 10 ns maximum
     # step: 82 to 83 a cycle of 390.625 ns, at every corner, in the settle
@@ -289,7 +291,7 @@ proc ::sweda::bench::transient {stop {extra ""} {step 10} {solver klu}} {
         klu {
             set limit [PointLimit $stop]
             set klu [join [list "option klu" "stop after $limit" $line \
-                "if length(time) >= $limit" [Stalled $limit] "end"] \n]
+                "if length(time) >= $limit" [Stalled $limit] "end" "delete all"] \n]
             dict set sparse_forms $klu $sparse
             return $klu
         }
@@ -314,13 +316,18 @@ proc ::sweda::bench::Stalled {limit} {
 # Clocked transient that ends once an expression has settled
 #
 # The run goes up to the ceiling in cycles and pauses at 32 cycles and at
-# every 16 after. At each pause the last two 16-cycle means of the
+# every settle_step after. At each pause the last two 16-cycle means of the
 # expression, sampled half a period into each cycle as settled_cm samples
 # them, are compared, and the run ends at the first pause where they agree
-# within the settle band. The caller reads the cycles run from its data
-# (cycles_run) and judges the settling again with settled_cm. Breakpoints
-# are numbered from 1 in the order they are set, and each pause deletes
-# its own before it sets the next.
+# within the settle band. A step of 4 cycles, not 16, stops the c2p block
+# at 44 cycles, not 48, where the two means differ by 0.29 to 0.42 mV. The
+# vector settled_level holds the later mean of the last check, the
+# ceiling's where no pause passed. The caller reads the cycles run from the
+# data (cycles_run) and judges the settling again with settled_cm.
+# Breakpoints are numbered from 1 in the order they are set, and each pause
+# deletes its own before it sets the next. Where the operating point took
+# gmin stepping, ngspice reports the first pause as too many iterations
+# without convergence; the run goes on from it as from any pause.
 proc ::sweda::bench::settling_run {period ceiling expression {step 10}} {
     variable sparse_forms
     if {![finite $period] || $period <= 0} {
@@ -339,9 +346,10 @@ proc ::sweda::bench::settling_run {period ceiling expression {step 10}} {
 
 proc ::sweda::bench::SettlingLines {period ceiling expression step solver} {
     variable settle_band
+    variable settle_step
     set stop [expr {$ceiling * $period}]
     set pauses {}
-    for {set cycles 32} {$cycles < $ceiling} {incr cycles 16} {
+    for {set cycles 32} {$cycles < $ceiling} {incr cycles $settle_step} {
         lappend pauses $cycles
     }
     set lines [list "option $solver" "let going = 1"]
@@ -363,18 +371,7 @@ proc ::sweda::bench::SettlingLines {period ceiling expression step solver} {
         if {$limit ne ""} {
             lappend lines "if length(time) >= $limit" "let going = 0" [Stalled $limit] "else"
         }
-        lappend lines "let settling = $expression"
-        set early {}
-        set late {}
-        for {set cycle [expr {$cycles - 32}]} {$cycle < $cycles} {incr cycle} {
-            lappend lines "meas tran sample_$cycle find settling at=[expr {($cycle + 0.5) * $period}]n"
-            if {$cycle < $cycles - 16} {
-                lappend early sample_$cycle
-            } else {
-                lappend late sample_$cycle
-            }
-        }
-        lappend lines "let drift = abs(([join $late { + }]) - ([join $early { + }])) / 16" \
+        lappend lines {*}[SettlingCheck $period $cycles $expression] \
             "if drift <= $settle_band" "let going = 0" "else" "delete $breakpoint"
         incr breakpoint
         if {$next ne ""} {
@@ -387,11 +384,33 @@ proc ::sweda::bench::SettlingLines {period ceiling expression step solver} {
         lappend lines "end"
     }
 
-    # The last stretch runs to the ceiling
+    # The last stretch runs to the ceiling. Breakpoints left set would be
+    # tested at every point of any later analysis of the deck.
+    lappend lines "if going = 1"
     if {$limit ne ""} {
-        lappend lines "if going = 1" "if length(time) >= $limit" [Stalled $limit] "end" "end"
+        lappend lines "if length(time) >= $limit" [Stalled $limit] "end"
     }
+    lappend lines {*}[SettlingCheck $period $ceiling $expression] "end" "delete all"
     return [join $lines \n]
+}
+
+# Lines of one check of a settling run after the given cycles: the drift
+# between the last two 16-cycle means, and the later mean
+proc ::sweda::bench::SettlingCheck {period cycles expression} {
+    set lines [list "let settling = $expression"]
+    set early {}
+    set late {}
+    for {set cycle [expr {$cycles - 32}]} {$cycle < $cycles} {incr cycle} {
+        lappend lines "meas tran sample_$cycle find settling at=[expr {($cycle + 0.5) * $period}]n"
+        if {$cycle < $cycles - 16} {
+            lappend early sample_$cycle
+        } else {
+            lappend late sample_$cycle
+        }
+    }
+    lappend lines "let settled_level = ([join $late { + }]) / 16" \
+        "let drift = abs(settled_level - ([join $early { + }]) / 16)"
+    return $lines
 }
 
 # Control line ahead of an operating point and its small-signal runs
@@ -681,94 +700,142 @@ proc ::sweda::bench::devices {path cell kind gate terminals} {
     return $found
 }
 
-# Open-loop response of the OTA in AC, times a feedback factor
+# Operating point of the OTA with its CMFB clocked, and its open loop
 #
-# The outputs carry load_pf each and 1/(fs Cs) to VCM, the CMFB switches
-# of the phase given are closed, and the ideal CMFB holds the clocked
-# level through 1 MH. Returns the DC gain, the frequency where the gain
-# times beta crosses 0 dB, and the phase margin there.
-proc ::sweda::bench::open_loop {bench name variant spec vocm resistance phase beta load_pf} {
-    if {![finite $beta] || $beta <= 0 || $beta > 1} {
-        error "bench: feedback factor '$beta' is not in (0, 1]"
+# One deck does all that the ac, swing and loop benches need before their
+# own runs, so that the extracted block is read once:
+# - a clocked run from the ideal CMFB's point, released at 1 ns, that
+#   ends once the output common mode has settled (settling_run), within
+#   the ceiling in cycles given;
+# - the switched-capacitor load on each output: with the phase-1 switches
+#   closed, the VCM source charges the left plates of both switched
+#   capacitors, and their capacitance less what VCM sees in phase 2 is the
+#   charge moved to an output each cycle, which loads it with 1/(fs C);
+# - for each response {name phase beta load_pf}, the open loop with the
+#   CMFB switches of that phase closed, load_pf and 1/(fs C) on each
+#   output: the DC gain, the frequency where the gain times beta crosses
+#   0 dB, and the phase margin there.
+# For the load and the responses the ideal CMFB holds the clocked level
+# through 1 MH, open at every frequency of interest, and the phases are
+# static. Each 1/(fs C) is 1e15 Ohm until the load is known. Returns a dict
+# of level and cycles of the clocked common mode, switched (F), resistance
+# (Ohm) and responses, a dict by name of {bias_v gain_db crossover pm_deg}.
+proc ::sweda::bench::operating {bench variant spec ceiling responses} {
+    if {[llength $responses] % 4} {
+        error "bench: responses must be name, phase, feedback factor and load quadruples"
     }
-    set vicm [dict get $spec vicm]
-    set body [join [list [dut $variant] [sources $spec 0 $load_pf] [phases $phase] \
-        "Vinp inp 0 dc $vicm ac 0.5\nVinn inn 0 dc $vicm ac -0.5" \
-        [ideal_cmfb $vocm inductor] \
-        "Rscp outp vcm $resistance" "Rscn outn vcm $resistance"] \n]
-    set control [join [list \
-        [precise] \
-        "op" \
-        "let bias_v = v(ibias)" \
-        "print bias_v" \
-        "ac dec 20 0.1 1e9" \
-        "let gain = db(v(outp) - v(outn))" \
-        "let looped = gain + [format %.10g [expr {20.0 * log10($beta)}]]" \
-        "let phase = 180 / pi * cph(v(outp) - v(outn))" \
-        "meas ac gain_db find gain at=0.1" \
-        "meas ac crossover when looped=0" \
-        "meas ac phase_at find phase when looped=0" \
-        "let pm_deg = 180 + phase_at" \
-        "print pm_deg"] \n]
-    set figures [run $name [deck "$bench: open loop, $phase closed, beta [format %.4g $beta]" $body $control] \
-        {bias_v gain_db crossover pm_deg}]
-    biased $bench $figures
-    return $figures
-}
-
-# Settled output common mode with the CMFB clocked, and the cycles run
-#
-# The run starts from the ideal CMFB's point and is released at 1 ns, so
-# only the drift to the clocked CMFB's own level has to settle. It ends at
-# the first 16-cycle block that passes the settled check, at the ceiling
-# at the latest (settling_run). Returns {level cycles}.
-proc ::sweda::bench::clocked_cm {bench variant spec ceiling} {
+    foreach {name phase beta load_pf} $responses {
+        if {![regexp {^[a-z][a-z0-9]*$} $name]} {
+            error "bench: response name '$name' is not a lower-case word"
+        }
+        if {$phase ni {phi1 phi2}} {
+            error "bench: response $name has no phase '$phase' (phi1 or phi2)"
+        }
+        if {![finite $beta] || $beta <= 0 || $beta > 1} {
+            error "bench: feedback factor '$beta' is not in (0, 1]"
+        }
+        if {![finite $load_pf] || $load_pf <= 0} {
+            error "bench: response $name has a load '$load_pf' pF that is not a positive number"
+        }
+    }
     set period [period $spec]
+    set vdd [setting VDD]
     set vicm [dict get $spec vicm]
+    set fs [expr {[dict get $spec fs_mhz] * 1e6}]
     set body [join [list [dut $variant] [sources $spec] [clocks $spec] \
-        "Vinp inp 0 dc $vicm\nVinn inn 0 dc $vicm" \
-        [ideal_cmfb [dict get $spec vcm] release]] \n]
-    set control [join [list \
+        "Vinp inp 0 dc $vicm ac 0\nVinn inn 0 dc $vicm ac 0" \
+        "Ecmfb cmfb_ideal 0 vol={v(ibias) + 100 * ((v(outp) + v(outn)) / 2 - v(target))}" \
+        "Vtarget target 0 dc [dict get $spec vcm]" \
+        "Vrelease release 0 pwl(0 1 1n 1 2n 0)" \
+        "Srelease cmfb_ideal cmfb release 0 ideal_switch" \
+        "Lcmfb cmfb_ideal held 1e6" \
+        "Vhold hold 0 dc 0" \
+        "Shold held cmfb hold 0 ideal_switch" \
+        ".model ideal_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)" \
+        "Rscp outp vcm 1e15" "Rscn outn vcm 1e15"] \n]
+
+    # Clocked run, then static phases with the ideal CMFB through 1 MH at
+    # the clocked level; vectors of earlier runs are read from their plots
+    set control [list \
         [settling_run $period $ceiling "(v(outp) + v(outn)) / 2"] \
-        "let bias_v = v(ibias)\[length(time) - 1\]" \
-        "print bias_v" \
+        "let settle_bias_v = v(ibias)\[length(time) - 1\]" \
+        "print settle_bias_v" \
         "let vocm = (v(outp) + v(outn)) / 2" \
-        "wrdata cm.txt vocm"] \n]
-    biased $bench [run settle [deck "$bench: clocked common mode" $body $control] {bias_v}]
+        "wrdata cm.txt vocm" \
+        "option klu" \
+        [precise] \
+        "alter vrelease dc = 0" \
+        "alter vhold dc = 1" \
+        "alter vtarget dc = tran1.settled_level" \
+        "alter vcm acmag = 1" \
+        {*}[StaticPhases phi1 $vdd] \
+        "ac lin 1 1e6 1e6" \
+        "let c1 = -imag(i(vcm)) / (2 * pi * 1e6)" \
+        "print c1" \
+        {*}[StaticPhases phi2 $vdd] \
+        "ac lin 1 1e6 1e6" \
+        "let c2 = -imag(i(vcm)) / (2 * pi * 1e6)" \
+        "print c2" \
+        "let resistance = 2 / ($fs * (ac1.c1 - c2))" \
+        "alter rscp = resistance" \
+        "alter rscn = resistance" \
+        "alter vcm acmag = 0" \
+        "alter vinp acmag = 0.5" \
+        "alter vinn acmag = -0.5"]
+    set expected {settle_bias_v c1 c2}
+    foreach {name phase beta load_pf} $responses {
+        lappend control {*}[StaticPhases $phase $vdd] \
+            "alter cloadp = [format %.6g $load_pf]e-12" \
+            "alter cloadn = [format %.6g $load_pf]e-12" \
+            "op" \
+            "let bias_v_$name = v(ibias)" \
+            "print bias_v_$name" \
+            "ac dec 20 0.1 1e9" \
+            "let gain = db(v(outp) - v(outn))" \
+            "let looped = gain + [format %.10g [expr {20.0 * log10($beta)}]]" \
+            "let phase = 180 / pi * cph(v(outp) - v(outn))" \
+            "meas ac gain_db_$name find gain at=0.1" \
+            "meas ac crossover_$name when looped=0" \
+            "meas ac phase_at_$name find phase when looped=0" \
+            "let pm_deg_$name = 180 + phase_at_$name" \
+            "print pm_deg_$name"
+        lappend expected bias_v_$name gain_db_$name crossover_$name pm_deg_$name
+    }
+    set figures [run point [deck "$bench: clocked operating point and open loop" $body [join $control \n]] $expected]
+    biased $bench [dict create bias_v [dict get $figures settle_bias_v]]
+
+    # Clocked common mode, judged on the run's own data
     set points [samples [file join [setting DIR] cm.txt]]
     set cycles [cycles_run $points $period]
     set level [settled_cm $points $period $cycles]
     puts "$bench: the clocked common mode settled at [format %.5f $level] V in $cycles cycles"
-    return [list $level $cycles]
+
+    # Switched capacitance and the responses
+    set switched [expr {([dict get $figures c1] - [dict get $figures c2]) / 2.0}]
+    if {$switched <= 0} {
+        error "$bench: no switched capacitance found ([dict get $figures c1] F in phase 1, [dict get $figures c2] F in phase 2)"
+    }
+    set result [dict create level $level cycles $cycles switched $switched \
+        resistance [expr {1.0 / ($fs * $switched)}] responses {}]
+    foreach {name phase beta load_pf} $responses {
+        set response {}
+        foreach key {bias_v gain_db crossover pm_deg} {
+            dict set response $key [dict get $figures ${key}_$name]
+        }
+        biased $bench $response
+        dict set result responses $name $response
+    }
+    return $result
 }
 
-# Switched-capacitor load on each output, as {capacitance resistance}
-#
-# In phase 1 the VCM source charges the left plates of both switched
-# capacitors. Their capacitance, less what VCM sees in phase 2, is the
-# charge moved to an output each cycle, which loads it with 1/(fs C).
-proc ::sweda::bench::switched_load {bench variant spec vocm} {
-    set frequency 1e6
-    set vdd [setting VDD]
-    set vicm [dict get $spec vicm]
-    set body [join [list [dut $variant] [sources $spec 1] [phases phi1] \
-        "Vinp inp 0 dc $vicm\nVinn inn 0 dc $vicm" \
-        [ideal_cmfb $vocm inductor]] \n]
-    set control [join [list \
-        [precise] \
-        "ac lin 1 $frequency $frequency" \
-        "let c1 = -imag(i(vcm)) / (2 * pi * $frequency)" \
-        "print c1" \
-        "alter vphi1 dc = 0" "alter vphi1b dc = $vdd" "alter vphi2 dc = $vdd" "alter vphi2b dc = 0" \
-        "ac lin 1 $frequency $frequency" \
-        "let c2 = -imag(i(vcm)) / (2 * pi * $frequency)" \
-        "print c2"] \n]
-    set load [run load [deck "$bench: switched-capacitor load" $body $control] {c1 c2}]
-    set switched [expr {([dict get $load c1] - [dict get $load c2]) / 2.0}]
-    if {$switched <= 0} {
-        error "$bench: no switched capacitance found ([dict get $load c1] F in phase 1, [dict get $load c2] F in phase 2)"
+# Alter lines that set static phases: the one named closed, the other open
+proc ::sweda::bench::StaticPhases {closed vdd} {
+    set lines {}
+    foreach phase {phi1 phi2} {
+        set on [expr {$phase eq $closed}]
+        lappend lines "alter v$phase dc = [expr {$on ? $vdd : 0}]" "alter v${phase}b dc = [expr {$on ? 0 : $vdd}]"
     }
-    return [list $switched [expr {1.0 / ([dict get $spec fs_mhz] * 1e6 * $switched)}]]
+    return $lines
 }
 
 # Swing edge of one polarity from {vd gain_db ...} walked out from zero

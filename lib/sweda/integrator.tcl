@@ -4,7 +4,7 @@
 
 namespace eval ::sweda::integrator {
     namespace import ::sweda::bench::*
-    namespace export modulator_spec vref phase_network loop_gain sampling_noise ota_noise measure
+    namespace export modulator_spec vref phase_network sampling_noise ota_noise measure
 
     variable pi [expr {acos(-1.0)}]
 }
@@ -57,14 +57,6 @@ proc ::sweda::integrator::phase_network {c1 c2 cp cnext} {
         load2 [expr {$c2 * ($c1 + $cp) / ($c1 + $c2 + $cp)}] \
         beta1 [expr {$c2 / ($c2 + $cp)}] \
         load1 [expr {$cnext + $c2 * $cp / ($c2 + $cp)}]]
-}
-
-# Loop gain of the OTA in one phase: open-loop response with the phase's
-# load on each output and the CMFB switches of that phase closed, times
-# the feedback factor. Returns {gain_db crossover_hz pm_deg}.
-proc ::sweda::integrator::loop_gain {bench variant spec vocm resistance phase beta load} {
-    set figures [open_loop $bench phase$phase $variant $spec $vocm $resistance phi$phase $beta [expr {$load * 1e12}]]
-    return [list [dict get $figures gain_db] [dict get $figures crossover] [dict get $figures pm_deg]]
 }
 
 # Sampled kT/C noise of the first integrator's switches and C1
@@ -216,22 +208,26 @@ proc ::sweda::integrator::measure {bench variant} {
     set c2 [dict get $sampling c2_f]
     set ratio [::sweda::loop::ktc_check [::sweda::loop::ktc_ratio [dict get $sampling ktc_v2] $c1 $temp]]
 
-    # Clocked common mode and switched-capacitor load, as in ac
-    puts "$bench: settling the clocked CMFB"
-    lassign [clocked_cm $bench $variant $spec 96] vocm cycles
-    puts "$bench: measuring the switched-capacitor load"
-    lassign [switched_load $bench $variant $spec $vocm] switched resistance
-
-    # Each phase's loop gain
+    # Clocked common mode and switched-capacitor load, as in ac, and the
+    # loop gain in each phase: the open loop with the phase's load on each
+    # output and the CMFB switches of that phase closed, times the
+    # feedback factor
+    puts "$bench: clocked CMFB, switched-capacitor load and the loop gain in each phase"
     set network [phase_network $c1 $c2 $cp $c1]
-    set phases {}
+    set responses {}
     foreach phase {1 2} {
-        puts "$bench: loop gain in phase $phase"
-        dict set phases $phase [loop_gain $bench $variant $spec $vocm $resistance $phase \
-            [dict get $network beta$phase] [dict get $network load$phase]]
+        lappend responses phase$phase phi$phase [dict get $network beta$phase] \
+            [expr {[dict get $network load$phase] * 1e12}]
     }
-    lassign [dict get $phases 2] gain_db crossover2 pm2
-    lassign [dict get $phases 1] - crossover1 pm1
+    set point [operating $bench $variant $spec 96 $responses]
+    set vocm [dict get $point level]
+    set cycles [dict get $point cycles]
+    set resistance [dict get $point resistance]
+    set gain_db [dict get $point responses phase2 gain_db]
+    foreach phase {1 2} {
+        set crossover$phase [dict get $point responses phase$phase crossover]
+        set pm$phase [dict get $point responses phase$phase pm_deg]
+    }
 
     # Slew in the first integrator's stage, phase 2, rising and falling;
     # phase 1 scaled by the loads with the budget's OTA output capacitance.
