@@ -8,15 +8,16 @@ set variant [variant swing $argv]
 set spec [spec $variant]
 set row [dict get $spec gain_db]
 
-# Clocked output common mode and switched-capacitor load, as in ac
-puts "swing: clocked CMFB and switched-capacitor load"
-set point [operating swing $variant $spec 96 {}]
+# Clocked output common mode and switched-capacitor load, as in ac, and
+# the coarse walk of the swing
+puts "swing: clocked CMFB, switched-capacitor load and the coarse walk"
+set point [operating swing $variant $spec 96 {} 1]
 set vocm [dict get $point level]
 set cycles [dict get $point cycles]
 set resistance [dict get $point resistance]
 
 # Edges of each polarity, within 25 mV of Vd, so within 0.05 Vpp
-lassign [swing_walk swing $variant $spec $vocm $resistance $row 0.025] plus minus
+lassign [swing_walk swing $variant $spec $vocm $resistance $row 0.025 12 [dict get $point coarse]] plus minus
 
 figure swing_vpp [swing_of $plus $minus]
 figure edge_plus_v $plus

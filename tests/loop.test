@@ -401,6 +401,17 @@ test bitstreams-garbled {a short file, a garbled line and a bit that is not +-1 
     list $short $garbled $bit $missing
 } -result {1 1 1 1}
 
+test bitstreams-garbled-fields {a brace, nan, inf, an extra or a missing field on a line fails} -body {
+    set path [file join $scratch data.txt]
+    set outcomes {}
+    foreach second [list "1 \{0.2 -1" "1 nan -1" "1 0.2 inf" "1 0.2 -1 1" "1 0.2"] {
+        Write $path " 0 0.1 1\n $second\n"
+        set failed [catch {::sweda::loop::bitstreams $path {a} 2} message]
+        lappend outcomes [expr {$failed && [string match "*garbled line*" $message]}]
+    }
+    set outcomes
+} -result {1 1 1 1 1}
+
 test bitstreams-read {bits and noise come back per cycle} -body {
     set path [file join $scratch data.txt]
     Write $path " 0 0.1 1 -1\n 1 0.2 -0.9999999999 1\n 2 0.3 1 1\n"

@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient settling_run precise deck run samples at phase_mean settled_cm cycles_run step_settling biased figure devices operating swing_walk swing_edge swing_of slew_stage slew_edge slew_of
+    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient settling_run precise deck run samples at phase_mean settled_cm cycles_run step_settling biased figure devices operating coarse_walk swing_walk swing_edge swing_of slew_stage slew_edge slew_of
 
     # Largest change between the last two 16-cycle means of a clocked level
     # that counts as settled, in V, and the cycles between two checks of a
@@ -715,12 +715,15 @@ proc ::sweda::bench::devices {path cell kind gate terminals} {
 #   CMFB switches of that phase closed, load_pf and 1/(fs C) on each
 #   output: the DC gain, the frequency where the gain times beta crosses
 #   0 dB, and the phase margin there.
+# - with walk set, the swing's coarse walk (coarse_walk), phase 2 closed
+#   and CL on each output, as swing_walk runs it.
 # For the load and the responses the ideal CMFB holds the clocked level
 # through 1 MH, open at every frequency of interest, and the phases are
 # static. Each 1/(fs C) is 1e15 Ohm until the load is known. Returns a dict
 # of level and cycles of the clocked common mode, switched (F), resistance
-# (Ohm) and responses, a dict by name of {bias_v gain_db crossover pm_deg}.
-proc ::sweda::bench::operating {bench variant spec ceiling responses} {
+# (Ohm), responses, a dict by name of {bias_v gain_db crossover pm_deg},
+# and coarse, the walk's {vid vd gain ...}.
+proc ::sweda::bench::operating {bench variant spec ceiling responses {walk 0}} {
     if {[llength $responses] % 4} {
         error "bench: responses must be name, phase, feedback factor and load quadruples"
     }
@@ -752,7 +755,8 @@ proc ::sweda::bench::operating {bench variant spec ceiling responses} {
         "Vhold hold 0 dc 0" \
         "Shold held cmfb hold 0 ideal_switch" \
         ".model ideal_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)" \
-        "Rscp outp vcm 1e15" "Rscn outn vcm 1e15"] \n]
+        "Rscp outp vcm 1e15" "Rscn outn vcm 1e15" \
+        {*}[expr {$walk ? [list [WalkProbes]] : {}}]] \n]
 
     # Clocked run, then static phases with the ideal CMFB through 1 MH at
     # the clocked level; vectors of earlier runs are read from their plots
@@ -801,6 +805,12 @@ proc ::sweda::bench::operating {bench variant spec ceiling responses} {
             "print pm_deg_$name"
         lappend expected bias_v_$name gain_db_$name crossover_$name pm_deg_$name
     }
+    if {$walk} {
+        set load [format %.6g [dict get $spec cl_pf]]
+        lassign [WalkLines $vicm [coarse_walk]] lines walked
+        lappend control {*}[StaticPhases phi2 $vdd] "alter cloadp = ${load}e-12" "alter cloadn = ${load}e-12" {*}$lines
+        lappend expected {*}$walked
+    }
     set figures [run point [deck "$bench: clocked operating point and open loop" $body [join $control \n]] $expected]
     biased $bench [dict create bias_v [dict get $figures settle_bias_v]]
 
@@ -825,6 +835,7 @@ proc ::sweda::bench::operating {bench variant spec ceiling responses} {
         biased $bench $response
         dict set result responses $name $response
     }
+    dict set result coarse [expr {$walk ? [WalkTriples $bench [coarse_walk] $figures] : {}}]
     return $result
 }
 
@@ -890,14 +901,26 @@ proc ::sweda::bench::SwingPoints {bench name variant spec vocm resistance vids} 
         "Vinp inp 0 dc $vicm ac 0.5\nVinn inn 0 dc $vicm ac -0.5" \
         [ideal_cmfb $vocm inductor] \
         "Rscp outp vcm $resistance" "Rscn outn vcm $resistance" \
-        "Vunit unit 0 dc 0 ac 1" \
+        [WalkProbes]] \n]
+    lassign [WalkLines $vicm $vids] lines expected
+    set figures [run $name [deck "$bench: gain against output" $body [join [concat [list [precise]] $lines] \n]] $expected]
+    return [WalkTriples $bench $vids $figures]
+}
+
+# Probe sources of the swing walk: Vd and IBIAS as AC values
+proc ::sweda::bench::WalkProbes {} {
+    return [join [list "Vunit unit 0 dc 0 ac 1" \
         "Bvd probe_vd 0 v={(v(outp) - v(outn)) * v(unit)}" \
         "Bbias probe_bias 0 v={v(ibias) * v(unit)}"] \n]
-    set control [list [precise]]
+}
+
+# Control lines of the walk's points, and the figures they print
+proc ::sweda::bench::WalkLines {vicm vids} {
+    set lines {}
     set expected {}
     set index 0
     foreach vid $vids {
-        lappend control \
+        lappend lines \
             "alter vinp dc = [expr {$vicm + $vid / 2.0}]" \
             "alter vinn dc = [expr {$vicm - $vid / 2.0}]" \
             "ac lin 1 10 10" \
@@ -908,7 +931,11 @@ proc ::sweda::bench::SwingPoints {bench name variant spec vocm resistance vids} 
         lappend expected vd_$index bias_$index gain_$index
         incr index
     }
-    set figures [run $name [deck "$bench: gain against output" $body [join $control \n]] $expected]
+    return [list $lines $expected]
+}
+
+# {vid vd gain ...} of the walk's points from the figures printed
+proc ::sweda::bench::WalkTriples {bench vids figures} {
     set triples {}
     set index 0
     foreach vid $vids {
@@ -917,6 +944,11 @@ proc ::sweda::bench::SwingPoints {bench name variant spec vocm resistance vids} 
         incr index
     }
     return $triples
+}
+
+# Input differences of the first walk, -1.25 to +1.25 mV
+proc ::sweda::bench::coarse_walk {} {
+    return [SwingSteps -5 5]
 }
 
 # Points of one polarity, {vd gain ...} from zero outward, and {vid vd ...}
@@ -964,13 +996,17 @@ proc ::sweda::bench::SwingSteps {first last} {
 # until it misses the row, three times at most. DC points far past the
 # edge, with the outputs near the rails, failed to converge at fs_hot and
 # ff_hot. A bracket is then cut in pieces (twelve unless given) until it
-# spans at most the resolution in V of Vd; three cuts at most.
-proc ::sweda::bench::swing_walk {bench variant spec vocm resistance row resolution {pieces 12}} {
+# spans at most the resolution in V of Vd; three cuts at most. The coarse
+# walk's {vid vd gain ...} may be given, as operating runs it.
+proc ::sweda::bench::swing_walk {bench variant spec vocm resistance row resolution {pieces 12} {coarse {}}} {
     if {![string is integer -strict $pieces] || $pieces < 2} {
         error "bench: a swing bracket must be cut in 2 or more pieces, not '$pieces'"
     }
-    puts "$bench: coarse walk of the swing"
-    set triples [SwingPoints $bench coarse $variant $spec $vocm $resistance [SwingSteps -5 5]]
+    set triples $coarse
+    if {![llength $triples]} {
+        puts "$bench: coarse walk of the swing"
+        set triples [SwingPoints $bench coarse $variant $spec $vocm $resistance [coarse_walk]]
+    }
     set reach {plus 5 minus 5}
     foreach extension {1 2 3 4} {
         set short {}

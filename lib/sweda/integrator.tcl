@@ -212,14 +212,14 @@ proc ::sweda::integrator::measure {bench variant} {
     # loop gain in each phase: the open loop with the phase's load on each
     # output and the CMFB switches of that phase closed, times the
     # feedback factor
-    puts "$bench: clocked CMFB, switched-capacitor load and the loop gain in each phase"
+    puts "$bench: clocked CMFB, switched-capacitor load, the loop gain in each phase and the coarse walk of the swing"
     set network [phase_network $c1 $c2 $cp $c1]
     set responses {}
     foreach phase {1 2} {
         lappend responses phase$phase phi$phase [dict get $network beta$phase] \
             [expr {[dict get $network load$phase] * 1e12}]
     }
-    set point [operating $bench $variant $spec 96 $responses]
+    set point [operating $bench $variant $spec 96 $responses 1]
     set vocm [dict get $point level]
     set cycles [dict get $point cycles]
     set resistance [dict get $point resistance]
@@ -241,7 +241,7 @@ proc ::sweda::integrator::measure {bench variant} {
     # Clipping at the swing, walked as the swing bench walks it, within
     # 50 mV of Vd, so the clip level is known within 25 mV
     puts "$bench: swing at the clocked common mode"
-    lassign [swing_walk $bench $variant $spec $vocm $resistance [dict get $spec gain_db] 0.05 6] plus minus
+    lassign [swing_walk $bench $variant $spec $vocm $resistance [dict get $spec gain_db] 0.05 6 [dict get $point coarse]] plus minus
     set swing [swing_of $plus $minus]
 
     # OTA noise

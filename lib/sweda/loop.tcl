@@ -491,13 +491,15 @@ proc ::sweda::loop::bitstreams {path names count} {
         dict set columns $name {}
     }
     set rows 0
+
+    # Each line is read as a list of numbers: some 260,000 lines a run
     foreach line [split [string trim $text] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
+        if {[catch {llength $line} length] || $length != $width} {
             error "loop: garbled line in $path: $line"
         }
+        set fields $line
         foreach field $fields {
-            if {![Finite $field]} {
+            if {![string is double -strict $field] || $field != $field || abs($field) == Inf} {
                 error "loop: garbled line in $path: $line"
             }
         }
