@@ -452,3 +452,84 @@ files named.
      - ``tests/supply.test`` and ``tests/cmfb.test``.
      - passed at tt: 229.4 against 220.0 uA, 20 against 20.1 cycles,
        +22.39 against +24.75 mV
+
+Findings of the review of the CI cuts
+=====================================
+
+The third review read the plan, the built project and the sign-off
+command's help before the sign-off was made cheaper. Its findings DR-18 to
+DR-20 are entered here with the runs of issue 34 that cover them. DR-21
+and DR-22 belong to the stretch rows and to the modulator cells' layouts,
+which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 28 18 6
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR-18, cycle counts from the clean block
+     - ``settled_cm`` stops a bench when its last two 16-cycle means differ
+       by more than 0.5 mV. With 64 cycles the ``ac`` bench stopped in the
+       ``tail_half`` copy at sf_cold, still moving 0.6 mV, and a count from
+       the clean CMFB's 4.48-cycle constant gives about 40 cycles.
+     - Serious
+     - The clocked common mode of ``ac``, ``swing``, ``loop`` and ``idle``
+       settles for as long as it takes: the run pauses at 32 cycles and
+       every 4 after, up to a ceiling of 96, and ends at the first pause
+       that passes the same check; the bench then judges the run's data
+       with ``settled_cm`` and fails with a message when the ceiling is
+       reached unsettled. ``cmfb`` steps VCM at cycle 64 of 128, from a
+       hand calculation for a block at both own rows' limits.
+     - The fault stage printing ``tail_half``'s UGF at every corner within
+       0.5% of its 96-cycle figure. ``tests/bench.test`` runs a settling
+       RC node in ngspice (it stops at the first pause past the hand count,
+       and runs to a ceiling it cannot settle within and fails) and a test
+       bug that gives the ``ac`` bench 4 cycles. ``tests/cmfb.test`` holds
+       the counts before and after the step at tt within 1.5 times their
+       hand calculation.
+     - passed; on main 09c2850 the clean block stops at 44 cycles at every
+       corner and ``tail_half`` at 52 to 56, whose UGF lies within 0.17% of
+       the 96-cycle figure (ff_hot); at tt on the schematic the settling
+       took 44 cycles before the step against 42.7 by hand, and 50 after
+       it against 49.2
+   * - DR-19, a solver choice carried to the next extraction
+     - KLU ran every bench at nine corners on main 66b84cc, and on dc64060
+       the ``loop`` bench's slew stage took 554 s at ff_hot (6,767 time
+       points against about 1,260) and was stopped at ff_cold.
+     - Serious
+     - Every transient but the slew stage runs on KLU and is stopped at
+       three times the time points of a clean run (0.212 a ns at a 10 ns
+       maximum step); it then runs again on Sparse, and the bench's log
+       says so. The slew stage stays on Sparse.
+     - ``tests/bench.test`` runs a small RC deck whose bound is set below
+       what it needs: it runs again on Sparse, says so, keeps the KLU run's
+       files, and reads the same level as a Sparse run, 0.0965 V, which is
+       the hand value. The same holds for a settling run. The timed
+       clean-clone ``.ci/run`` with its fault stage.
+     - passed; no transient reached its bound in the two-core runs of main
+       711e243, 64a4443 and 09c2850, spec rows and faults; at reltol 1e-5 in
+       the cut comparison, 7 of 18 start-up ramps did and ran again on
+       Sparse
+   * - DR-20, a before-and-after bar under solver tolerance
+     - When the lean benches came in, ``cm_error_mv`` moved from 14.49 to
+       14.79 mV at fs_hot with every other figure in place, and
+       ``cm_settle_cycles`` is an integer near 20, where one cycle is 5%.
+     - Serious
+     - ``make cut-compare`` runs both sides with transient reltol 1e-5 on
+       one layout, the ``cmfb`` bench also reads its settling in
+       fractional cycles, and the comparison is first run twice on one
+       unchanged commit. CI keeps its own tolerance.
+     - The null comparison and then the comparison of the cuts, in
+       ``doc/ci_two_cores.md``. ``tests/compare.test`` holds each bar just
+       inside and just past in both orders, and fails a missing corner, a
+       missing figure and a garbled table.
+     - null comparison of main b4abde1 passed (296 rows, none over); the
+       cut comparison against main 09c2850 moved every figure within its
+       bar but the interpolated settling at sf_cold (-0.76%) and sf_hot
+       (+0.59%), which is the tolerance of the transient at 1e-5 and is
+       listed in ``tests/misses``

@@ -89,7 +89,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `loop` | sndr_db, peak_dbfs, records, segments, candidates, ktc_ratio, noise_v2 | the OTA measured in each integrator phase (loop gain, slew, swing at the clocked common mode, `.noise`), the kT/C of the sampling network against 4kT/C1, and the sampled-data Boser-Wooley loop in ngspice with trnoise sources; the SNDR at a fixed plateau level, -6 dBFS, 1 dB under the budget's plateau edge, over 64 records read in 127 half-overlapping ones (`doc/loop.md`) |
 | `idle` | tone_dbfs | the same loop at a DC input of VREF/512, with no dither or with VREF/16 rms at the comparator, as the row's `dither` selects; the largest in-band bin over 32 records against full scale |
 
-The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2.
+The `ac` bench first runs the clocked CMFB to its settled output common mode and holds the ideal CMFB to that level, not to VCM, so the operating point is the one the block really has. It measures the switched capacitance on each output at the same corner from the VCM current in phase 1, less that in phase 2. The clocked run, the load and the open loop are one ngspice deck, because reading the extracted block takes about 0.85 s of every run. The `swing` bench and the `loop` bench's phases use the same deck.
 
 The `swing` bench sets Vd through the input difference VID, which it steps on the two input sources with the block in open loop. At each VID one AC run at 10 Hz, under the dominant pole, gives the incremental gain around the DC point, and the same run gives that point's Vd and IBIAS: a probe source multiplies each by a source that is 0 V at DC and 1 V in AC, so its AC value is the DC value. The first walk steps VID by 0.25 mV from -1.25 mV to +1.25 mV, which moves Vd by about 0.6 V a step near the centre at tt; the gain misses 60 dB near 1 mV at every corner. A polarity whose walk has not yet missed 60 dB is extended by five more steps, three times at most. The walk stays short because DC points far past the edge, with the outputs near the rails, failed to converge at fs_hot and ff_hot when it reached 2 mV. Walking out from zero on each polarity, the bench takes the last point that holds 60 dB and the first that misses it. It then cuts that bracket of VID in twelve and walks again, until the bracket spans at most 25 mV of Vd, so the swing is known within 0.05 Vpp. One cut was enough at every corner of `signoff sim signoff/ota.toml swing` on the RC extraction, where the last bracket spans 20.2 to 21.6 mV of Vd. The edge is the amplitude where the gain in dB, interpolated between the bracket's two points, crosses 60 dB. An edge that is not reached after three extensions fails the bench.
 
@@ -105,7 +105,7 @@ In the `startup` bench the references VCM and the input common mode are fixed fr
 
 Without the hint, ngspice's Sparse solver found a starved DC point at ss_cold on the C-only extraction (IBIAS at 0.1 mV), at the first point of a clocked bench, where both phases are open and the ideal CMFB is still connected. That point holds the CMFB port at -23.7 V, which only the bench's unbounded ideal CMFB can drive. With the ideal CMFB kept connected, a 10 us transient from that point stays starved. Released to the clocked CMFB, as every clocked bench does at 1 ns, the block recovers to IBIAS = 1.2464 V within 10 us. The starved point is therefore a second DC solution of the bench, not of the block.
 
-The cell is signed off on the project's own extraction (`extracted` in `signoff/ota.toml`): signoff's RC netlist with the VDD and VSS pieces merged, which keeps the wiring resistance of every signal net, 1,376 resistors of the full netlist's 7,157. `doc/extraction.md` says how it is made and checked, and compares its figures with the full RC and the C-only netlist. The DC and AC analyses use the KLU solver (`.options klu`), which took a third of Sparse's time on the full RC netlist, and the transients switch to Sparse (`option sparse`), because on the own extraction KLU stalled the loop bench's slew stage at ff_hot and ff_cold, and Sparse found no DC point for one offset sample (`doc/extraction.md`). At the default `reltol` of 1e-3 the operating point of the RC netlist stopped 1.25 mV off on TAIL, with either solver, and the UGF at tt read 40.95 or 40.39 MHz depending on the path that Newton's method took. The operating points and AC runs therefore use `reltol=1e-4`, which agrees with 1e-5, and the transients keep 1e-3, which the tighter value made 60% slower for 0.2 mV on the settled common mode. The same change moved the schematic's UGF at tt from 42.48 to 41.94 MHz. Every clocked transient has a 10 ns maximum step, because the pulse corners set breakpoints at every clock edge. The `ac` bench settles its clocked common mode over 96 cycles (128 before), `supply` averages cycles 16 to 48 (32 to 64 before), and `cmfb` still steps VCM at cycle 96 of 160. With 64 cycles the `ac` bench stopped on a common mode still moving 0.6 mV at sf_cold under the `tail_half` fault, so it keeps 96.
+The cell is signed off on the project's own extraction (`extracted` in `signoff/ota.toml`): signoff's RC netlist with the VDD and VSS pieces merged, which keeps the wiring resistance of every signal net, 1,376 resistors of the full netlist's 7,157. `doc/extraction.md` says how it is made and checked, and compares its figures with the full RC and the C-only netlist. The DC and AC analyses use the KLU solver (`.options klu`), which took a third of Sparse's time on the full RC netlist, because Sparse found no DC point for one offset sample on the own extraction (`doc/extraction.md`). The transients also run on KLU, about 1.7 times faster than Sparse on the own extraction, but each is stopped at three times the time points of a clean run (82 to 83 a clock cycle at a 10 ns maximum step) and then runs again on Sparse, which its log says (`KLU stopped at N time points`), because KLU once took 6,767 time points where Sparse took about 1,260. The slew stage of the `slew` and `loop` benches, where KLU stalled at ff_hot and ff_cold on one own extraction, runs on Sparse from the start. At the default `reltol` of 1e-3 the operating point of the RC netlist stopped 1.25 mV off on TAIL, with either solver, and the UGF at tt read 40.95 or 40.39 MHz depending on the path that Newton's method took. The operating points and AC runs therefore use `reltol=1e-4`, which agrees with 1e-5, and the transients keep 1e-3, which the tighter value made 60% slower for 0.2 mV on the settled common mode. The same change moved the schematic's UGF at tt from 42.48 to 41.94 MHz. Every clocked transient has a 10 ns maximum step, because the pulse corners set breakpoints at every clock edge. The clocked common mode of `ac`, `swing` and `loop` settles for as long as it takes, 96 cycles at most: the run pauses at 32 cycles and every 4 after, and ends at the first pause where the last two 16-cycle means agree within 0.5 mV, the same check that then judges its data. In the two-core CI of main 09c2850 the clean block stopped at 44 cycles at every corner and the `tail_half` copy, whose clocked level lies 190 mV under VCM, at 52 to 56. `supply` averages cycles 16 to 48, and `cmfb` steps VCM at cycle 64 and ends at 128: a block at both own rows' limits, 30 mV from VCM and 32 cycles to 1%, passes the settled check 54 cycles after the release and 62 after the step, by the hand calculation in `benches/cmfb.tcl`. `doc/ci_two_cores.md` gives what each cut saved.
 
 `signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml` and holds the modulator's cells to the project's own rows with three benches, `tgate`, `comparator` and `clock`. `doc/modulator.md` describes them, with the rows, their limits and their figures per corner.
 

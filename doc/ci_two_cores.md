@@ -80,3 +80,105 @@ The modulator cells of issue 17 add `signoff run signoff/modulator.toml` to `mak
 | whole `.ci/run` | 54 min | 33 min 55 s |
 
 The cells take about 2 minutes of the modulator's 15. The density bench of the next issue runs 576 cycles of two OTAs at five corners and will take most of what is left. The c2p sign-off is still 11.4 minutes over its budget, so the c5p sign-off does not fit yet.
+
+## The sign-off within its share
+
+The plan gives each OTA sign-off 16 minutes on two cores, so that c5p and the modulator's density bench fit into the hour. Issue 34 cut the c2p sign-off from 28.3 to under 16 minutes without removing a row, a corner, a bench, a sample or a fault. The `startup` bench still starts every ramp from 0 V with no hint.
+
+### Where the time went
+
+A clean clone of main 7fb3c14 ran `.ci/run` under `taskset -c 0,1` with nothing else running in 35 min 26 s. Its c2p sign-off took 1,697 s (spec rows 1,334 s, faults 364 s). The table gives each bench's core-seconds per corner, from the file times of its run folders (a run's `command.log.cmd` to its `command.log`), which add up to 2,643 core-seconds for the spec stage.
+
+| bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | sf_cold | fs_hot | fs_cold | total | share |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `loop` | 77 | 77 | 75 | 71 | 74 | 79 | 80 | 84 | 76 | 692 | 26% |
+| `startup` | 56 | 60 | 54 | 66 | 60 | 62 | 65 | 70 | 69 | 563 | 21% |
+| `cmfb` | 46 | 46 | 42 | 48 | 48 | 48 | 50 | 50 | 43 | 420 | 16% |
+| `swing` | 35 | 31 | 29 | 27 | 40 | 40 | 35 | 38 | 42 | 316 | 12% |
+| `ac` | 33 | 32 | 29 | 26 | 29 | 27 | 27 | 27 | 25 | 256 | 10% |
+| `supply` | 13 | 18 | 16 | 15 | 16 | 14 | 17 | 12 | 17 | 139 | 5% |
+| `idle` | 2 runs at tt | | | | | | | | | 115 | 4% |
+| `slew` | 7 | 8 | 8 | 9 | 9 | 11 | 10 | 9 | 10 | 80 | 3% |
+| `offset` | 40 runs at tt | | | | | | | | | 48 | 2% |
+| `predict` | 2 | 2 | 1 | 1 | 2 | 1 | 2 | 2 | 2 | 15 | 1% |
+
+By deck, the largest items were these (core-seconds over the whole stage):
+
+| deck | benches | core-s | what it is |
+|---|---|---|---|
+| clocked common mode, 96 cycles (64 in `loop` and `idle`) on Sparse | `ac`, `swing`, `loop`, `idle` | 658 | the same settling run four times a corner |
+| start-up ramps, 67 and 109 cycles on Sparse | `startup` | 553 | |
+| VCM step, 160 cycles on Sparse | `cmfb` | 417 | |
+| behavioural loop, 263,168 cycles | `loop`, `idle` | 360 | holds no OTA, 4.3 time points a cycle |
+| swing walks | `swing`, `loop`, `idle` | 156 | |
+| slew stage on Sparse | `slew`, `loop`, `idle` | 141 | |
+| 48 cycles on Sparse | `supply` | 138 | |
+
+Every deck that holds the block also spends about 0.85 s reading it: a deck with the models and one device takes 0.2 s, and one with the extracted OTA and no analysis 1.05 s. The spec stage ran about 300 such decks.
+
+The faults took 364 s. `tail_half` (build 33 s, nine `ac` runs 273 s) and `cascode_min_l` (36 s and 246 s) ran side by side on the two cores, then `swap_ss_ff` (44 s), `spacing_cut` (22 s), `guard_ring_deleted` (7 s) and the two LVS faults (5 s each).
+
+### The cuts
+
+| cut | what it saves |
+|---|---|
+| Transients on KLU, about 1.7 times faster than Sparse on the own extraction: 17.1 s against 29.7 s for the same 96-cycle settling deck at sf_cold. Each is stopped at three times a clean run's time points and then runs again on Sparse (`doc/extraction.md`). The slew stage stays on Sparse. | about 40% of every transient but the slew stage |
+| The clocked common mode settles for as long as it takes: the run pauses at 32 cycles and every 4 after, up to 96, and ends at the first pause where its last two 16-cycle means agree within 0.5 mV. The clean block stops at 44 cycles at all nine corners, `cascode_min_l` at 40 to 44 and `tail_half`, whose level lies 190 mV under VCM, at 52 to 56. | 52 of 96 cycles in `ac` and `swing`, 20 of 64 in `loop` and `idle` |
+| `cmfb` steps VCM at cycle 64 of 128, not 96 of 160, from the hand calculation in `benches/cmfb.tcl` for a block at both own rows' limits. | 20% of the bench |
+| One deck for the clocked common mode, the switched-capacitor load, the open loop of `ac` or the loop gains of `loop`, and the swing's first walk in `swing` and `loop` (`operating` in `lib/sweda/bench.tcl`). | two deck reads a run of `ac` and `swing`, four of `loop` and `idle`, 1.7 to 3.4 s |
+| The loop bench reads its 263,169-line data file as Tcl lists, not with a pattern per line. | 1.0 s a run |
+| `signoff/ota.toml` lists the start-up rows before the CMFB rows and the faults longest first, because signoff starts them in that order. | the idle tail of each stage |
+
+The deck-level totals of the two runs, the one before the cuts and the one after them (main 09c2850, whose spec stage ran beside the cut comparison below):
+
+| deck | main 7fb3c14 | main 09c2850 |
+|---|---|---|
+| clocked common mode, load, open loop or loop gains, and the first swing walk (`ac`, `swing`, `loop`, `idle`) | 790 | 312 |
+| start-up ramps | 553 | 295 |
+| `cmfb` | 417 | 168 |
+| `supply` | 138 | 66 |
+| behavioural loop decks | 360 | 354 |
+| spec stage, all decks | 2,578 | 1,489 |
+
+The behavioural loop deck is now the largest item. Its cost is 2 Newton iterations at each of 4.3 time points a cycle, 61% of it in the eight B sources, and the breakpoint that the trnoise source sets every cycle fixes the time points: ngspice cuts the first step after a breakpoint to a tenth of the gap and at most doubles it after that.
+
+### Runs after each cut
+
+Each run is a clean clone under `taskset -c 0,1`. The c2p time is the span of its sign-off folder.
+
+| main | change | spec rows | faults | c2p sign-off | whole `.ci/run` |
+|---|---|---|---|---|---|
+| 7fb3c14 | before | 1,334 s | 364 s | 1,697 s, 28.3 min | 35 min 26 s |
+| 711e243 | KLU with its bound, 16-cycle settling blocks, `cmfb` 64 + 64 cycles | 825 s | 182 s | 1,007 s, 16.8 min | 24 min 19 s |
+| 64a4443 | one deck for settling, load and open loop, a check every 4 cycles | 791 s | 172 s | 962 s, 16.0 min | 23 min 36 s |
+| 09c2850 | the first swing walk in that deck, the loop's file read as lists, rows and faults reordered | 778 s | 167 s | 945 s, 15.8 min | 22 min 57 s |
+
+The runs of 711e243 and 64a4443 had short single-bench runs of work in progress beside them on other cores. The spec stage of 09c2850 ran beside the after side of the cut comparison, a spec stage at transient reltol 1e-5 on cores 2 to 7.
+
+In the fault stage of 09c2850, `tail_half` printed a UGF within 0.17% of the 96-cycle figure of 7fb3c14 at every corner (23.6847 against 23.6983 MHz at tt, 21.6953 against 21.7324 at ff_hot, the same to the printed digit at ff_cold, sf_cold and fs_cold). No KLU transient of the runs of 711e243, 64a4443 and 09c2850 reached its bound, in the spec rows or in the faults.
+
+### The nine-corner comparison
+
+`make cut-compare` runs the spec stage of two commits on one layout and one own extraction, both with `reltol=1e-5` for the transients (signoff's `[spice] options`), and judges each figure's change: 0.1 dB for a figure in dB, 0.5% for any other, and for `sndr_db` the 0.82 dB spread of ten `loop` runs at tt (`doc/loop.md`). The `cmfb` bench prints its settling interpolated between the cycle samples, `cm_settle_crossing_cycles`, for this comparison. The idle tone is shown and not judged, because trnoise does not repeat and its spread was never measured.
+
+The null comparison ran main b4abde1 against itself (`make cut-compare BEFORE=b4abde1 AFTER=b4abde1` on cores 2 to 7, 1,178 s and 1,082 s). Of its 296 rows none lay over its bar: every deterministic figure repeated to the last printed digit, `sndr_db` moved by up to 0.52 dB (ff_hot), and the dithered idle tone by 1.20 dB.
+
+The cut comparison ran main 09c2850 from the tree against the first side of the null comparison, on the same layout. Two rows lay over their bars, both `cm_settle_crossing_cycles`:
+
+| figure | bar | largest change | at |
+|---|---|---|---|
+| `ac.gain_db` | 0.1 dB | -0.005 dB | ff_hot |
+| `ac.ugf_mhz` | 0.5% | -0.068% | ff_hot |
+| `ac.pm_deg` | 0.5% | +0.003% | ff_hot |
+| `swing.swing_vpp` | 0.5% | +0.002% | sf_cold |
+| `slew.slew_vus`, `supply.current_ua`, the `predict` and `offset` figures | 0.5% | 0 | |
+| `cmfb.cm_error_mv` | 0.5% | +0.343% | sf_cold |
+| `cmfb.cm_settle_crossing_cycles` | 0.5% | -0.758% | sf_cold (and +0.589% at sf_hot) |
+| `startup.startup_bias_err_pct` | 0.5% | +0.300% | tt |
+| `startup.startup_cm_err_mv` | 0.5% | -0.012% | ss_hot |
+| `loop.noise_v2` | 0.5% | -0.040% | fs_hot |
+| `loop.ugf2_mhz` | 0.5% | -0.066% | ff_hot |
+| `loop.sndr_db` | 0.82 dB | -0.705 dB | sf_hot |
+| `idle.tone_dbfs` | shown | -1.72 dB | dither 1 |
+
+The settling that moved is the time at which the level enters the 1 mV band, where it closes by about 0.2 mV a cycle, so 0.03 mV of settled level moves it by 0.15 cycles. The same `cmfb` deck at sf_cold, with the step at cycle 64 and at cycle 96, both on Sparse and at reltol 1e-6, reads 20.2223 and 20.2130 cycles and 8.6387 and 8.6384 mV. The cut therefore moves the figure by 0.05%, and the rest is the tolerance of the transient at 1e-5, whose settled level moves by up to 0.03 mV with the time of the step (8.5988 mV with the step at 96, 8.6188 mV at 64, both on Sparse). The cuts are kept and the miss is listed in `tests/misses`. At reltol 1e-5, 7 of the 18 start-up ramps of the after side reached the KLU bound, which is set from runs at the default tolerance, and ran again on Sparse.

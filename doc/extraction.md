@@ -52,7 +52,7 @@ The DC run in `tests/extract.test` takes the benches' DC point at tt on the full
 
 ## Solver
 
-The DC and AC analyses run with KLU and the transients with ngspice's Sparse solver. Neither solver alone ran every bench at every corner on the own extraction. Each attempt below is a clean build, so its extraction names and orders its pieces anew.
+The DC and AC analyses run with KLU. The transients run with KLU too, each stopped at three times the time points of a clean run and then run again on ngspice's Sparse solver, except the slew stage of the `slew` and `loop` benches, which runs on Sparse from the start (`transient` in `lib/sweda/bench.tcl`). Neither solver alone ran every bench at every corner on the own extraction, and the table below is why. Each attempt is a clean build, so its extraction names and orders its pieces anew.
 
 | main | supplies | solver | what failed |
 |---|---|---|---|
@@ -62,7 +62,7 @@ The DC and AC analyses run with KLU and the transients with ngspice's Sparse sol
 | c86332a | behind one resistor | Sparse | the swing row at fs_cold (0 Vpp), the `loop` bench at three corners (ngspice errors, not read further), two offset samples whose bias did not start (`make rc-compare`) |
 | 3cdf3ef | merged into the pin | Sparse | one offset sample, for which no DC method converged and the transient start found the bias dead (`make rc-compare`) |
 
-The stalled slew deck of dc64060 ran normally with only VDD or only VSS merged, on the full RC netlist, and with Sparse (12 s). In the swing walk of 25b0b3f at ff_cold, KLU found a DC point at +0.25 mV of input with 5 mV of output and 4.5 dB of gain, where Sparse finds 0.69 V and 68.7 dB. The resistor was tried because it ran the stalled deck in 3.1 s with KLU, and it was dropped because both solvers then failed on DC points. KLU converged at every DC point of the two runs that merged into the pin, and Sparse ran every transient of the `ac`, `supply`, `cmfb`, `startup`, `swing`, `slew` and `loop` benches at all nine corners in the 3cdf3ef run (its `idle` runs were not read before the run was stopped), so each analysis takes the solver that held there. Sparse is about 1.6 times slower than KLU on the own extraction's transients, and still faster than KLU on the full RC netlist.
+The stalled slew deck of dc64060 ran normally with only VDD or only VSS merged, on the full RC netlist, and with Sparse (12 s). In the swing walk of 25b0b3f at ff_cold, KLU found a DC point at +0.25 mV of input with 5 mV of output and 4.5 dB of gain, where Sparse finds 0.69 V and 68.7 dB. The resistor was tried because it ran the stalled deck in 3.1 s with KLU, and it was dropped because both solvers then failed on DC points. KLU converged at every DC point of the two runs that merged into the pin, and Sparse ran every transient of the `ac`, `supply`, `cmfb`, `startup`, `swing`, `slew` and `loop` benches at all nine corners in the 3cdf3ef run (its `idle` runs were not read before the run was stopped), so each analysis takes the solver that held there. Sparse is about 1.6 times slower than KLU on the own extraction's transients, and still faster than KLU on the full RC netlist, so the full RC run of `make rc-compare` takes longer than before the transients moved to KLU. A clean transient takes 82 to 83 time points a clock cycle at every corner, and a stalled one took 5.4 times as many, so the bound of three times the clean count stops a stall before it costs more than three clean runs, and the log of the deck says when it did (`doc/ci_two_cores.md`).
 
 ## Slow start-up ramp
 

@@ -12,9 +12,9 @@ Both benches are command benches of `signoff/ota.toml`. You can run one corner w
 | step | deck | gives |
 |---|---|---|
 | sampling network | kit transmission gates (nfet 6 um, pfet 12 um, L 0.5 um) at their signal levels, kit MIM capacitors of C1's drawn size (22.2 x 22.2 um) and of C2 (two of them) | C1, C2, the on-resistances, the kT/C noise |
-| clocked common mode | the `ac` bench's transient, 64 cycles | the output common mode the CMFB settles to |
-| switched load | the `ac` bench's AC run | 1/(fs Cs) on each output |
-| loop gain, phase 1 and phase 2 | open loop with the phase's load on each output and that phase's CMFB switches closed, times the feedback factor | DC gain, crossover, phase margin |
+| clocked common mode | the `ac` bench's clocked run, which ends once settled, 96 cycles at most | the output common mode the CMFB settles to |
+| switched load | the `ac` bench's AC runs, in the same deck | 1/(fs Cs) on each output |
+| loop gain, phase 1 and phase 2 | open loop with the phase's load on each output and that phase's CMFB switches closed, times the feedback factor, in the same deck | DC gain, crossover, phase margin |
 | slew | the `slew` bench's stage with C1 and C2 and no other load, at a 5 ns maximum step | the slower edge's 20% to 80% rate |
 | swing | the `swing` bench's walk at the clocked common mode, its bracket cut in six to 50 mV | the clipping level, half the swing |
 | OTA noise | `.noise` with the CMFB switches open, the ideal CMFB holding the clocked level through 1 MH | input-referred density from 10 Hz to 100 MHz |
