@@ -189,22 +189,25 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `.ci/run` from a clean clone of main 7259816, own extraction, under `taskset -c 0,1` | 33 min 50 s (spec rows 1,381 s, faults 376 s) |
 | `.ci/run` from a clean clone of main ffedabd, the peak at one level over 64 records, under `taskset -c 0,1` | 34 min 20 s (spec rows 1,343 s, faults 400 s) |
 | `.ci/run` from a clean clone of main 3974a62, with the modulator cells, under `taskset -c 0,1` | 33 min 55 s (c2p spec rows 1,241 s, faults 345 s; modulator sign-off 114 s) |
+| `.ci/run` from a clean clone of main 7fb3c14 under `taskset -c 0,1` | 35 min 26 s (c2p spec rows 1,334 s, faults 364 s) |
+| `.ci/run` from a clean clone of main 6043ae3, the sign-off cuts of `doc/ci_two_cores.md`, under `taskset -c 0,1` | 21 min 60 s (c2p spec rows 758 s, faults 161 s, 919 s in all; modulator sign-off 95 s) |
 | spec rows of main 7259816 on the own extraction, on six cores beside a two-core CI run (`make rc-compare`) | 458 s |
+| spec rows at transient reltol 1e-5 (`make cut-compare`, one side), on six cores | 1,082 to 1,178 s |
 
-Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The C-only and RC columns are the benches of the release before, with KLU throughout. The last column is main 7259816 on the own extraction, with KLU for DC and AC, Sparse for transients and the slow start-up ramp of 17.6 us, taken from the file times of the run folders of `make rc-compare`'s own run, on six cores beside a two-core CI run.
+Each bench time below is one run at tt, on one core, with other runs on the other cores. The first-bench columns are the benches of main fa6f573 (Sparse, 1 ns steps, `ac` over 128 cycles, `supply` over 64). Their RC times were taken while other simulations ran on the same machine. The C-only and RC columns are the benches of the release before, with KLU throughout. The own column is main 7259816 on the own extraction, with KLU for DC and AC, Sparse for transients and the slow start-up ramp of 17.6 us, taken from the file times of the run folders of `make rc-compare`'s own run, on six cores beside a two-core CI run. The last column is the two-core clean-clone CI run of main 6043ae3 at tt, from the file times of its run folders, with the sign-off cuts: KLU transients, the clocked common mode settled in 44 cycles, one deck for it and the open loop, and `cmfb` over 128 cycles.
 
-| bench | schematic | C only, first benches | RC, first benches | C only | RC | own |
-|---|---|---|---|---|---|---|
-| `ac` | 4.7 s | 56 s | 936 s | 12.2 s | 50 s | 28.9 s |
-| `supply` | 2.1 s | 28 s | 449 s | 4.2 s | 18 s | 11.1 s |
-| `cmfb` | 6.0 s | 61 s | 1,189 s | 13.4 s | 63 s | 46.7 s |
-| `predict` | 0.9 s | 1.9 s | 6.7 s | 1.4 s | 5.3 s | 2.2 s |
-| `startup` | 16.7 s | | | 40 s | 176 s | 67.3 s |
-| `swing` | 5.0 s | | | | 76 s | 31.3 s |
-| `slew` | 1.2 s | | | | 8.8 s | 7.6 s |
-| `offset`, one sample | 0.4 s | | | | 2.5 s | 1.0 s |
-| `loop` | | | | | 99 s | 74.7 s |
-| `idle`, one dither setting | | | | | 92 s | 66.5 s |
+| bench | schematic | C only, first benches | RC, first benches | C only | RC | own | own, two-core CI of 6043ae3 |
+|---|---|---|---|---|---|---|---|
+| `ac` | 4.7 s | 56 s | 936 s | 12.2 s | 50 s | 28.9 s | 12 s |
+| `supply` | 2.1 s | 28 s | 449 s | 4.2 s | 18 s | 11.1 s | 7 s |
+| `cmfb` | 6.0 s | 61 s | 1,189 s | 13.4 s | 63 s | 46.7 s | 17 s |
+| `predict` | 0.9 s | 1.9 s | 6.7 s | 1.4 s | 5.3 s | 2.2 s | 2 s |
+| `startup` | 16.7 s | | | 40 s | 176 s | 67.3 s | 31 s |
+| `swing` | 5.0 s | | | | 76 s | 31.3 s | 13 s |
+| `slew` | 1.2 s | | | | 8.8 s | 7.6 s | 8 s |
+| `offset`, one sample | 0.4 s | | | | 2.5 s | 1.0 s | 1.6 s |
+| `loop` | | | | | 99 s | 74.7 s | 59 s |
+| `idle`, one dither setting | | | | | 92 s | 66.5 s | 38 s |
 
 The `swing`, `slew` and `offset` benches were timed on the RC extraction only; their C-only column was not run. `make mc` took 109 s on six cores for 200 samples. The `loop` and `idle` times are bench times at tt on main fb713d5, each pinned to one core while other runs used the rest of the machine, without the 12 to 14 s that `signoff sim` spends before the bench. The `loop` bench spent 44 s on its ngspice loop decks there, 22 s on the clocked common mode, 11 s on the swing walk and 7 s on the slew stage. Since main 3c698fa the `loop` bench reads its peak at one fixed level over 64 records. On main ffedabd it took 69.4 s at tt (32.0 s of it in the loop deck), pinned to one core of an otherwise idle machine, against 74.9 s for the old method on main ad7cd29. `idle` took 56.9 s with dither against 63.4 s, each pinned to one core while a two-core CI run used two others. `doc/loop.md` gives the loop's figures and times.
 

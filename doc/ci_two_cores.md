@@ -152,8 +152,22 @@ Each run is a clean clone under `taskset -c 0,1`. The c2p time is the span of it
 | 711e243 | KLU with its bound, 16-cycle settling blocks, `cmfb` 64 + 64 cycles | 825 s | 182 s | 1,007 s, 16.8 min | 24 min 19 s |
 | 64a4443 | one deck for settling, load and open loop, a check every 4 cycles | 791 s | 172 s | 962 s, 16.0 min | 23 min 36 s |
 | 09c2850 | the first swing walk in that deck, the loop's file read as lists, rows and faults reordered | 778 s | 167 s | 945 s, 15.8 min | 22 min 57 s |
+| 6043ae3 | documents only, the code of 09c2850 | 758 s | 161 s | 919 s, 15.3 min | 21 min 60 s |
 
-The runs of 711e243 and 64a4443 had short single-bench runs of work in progress beside them on other cores. The spec stage of 09c2850 ran beside the after side of the cut comparison, a spec stage at transient reltol 1e-5 on cores 2 to 7.
+The runs of 711e243 and 64a4443 had short single-bench runs of work in progress beside them on other cores. The spec stage of 09c2850 ran beside the after side of the cut comparison, a spec stage at transient reltol 1e-5 on cores 2 to 7. The run of 6043ae3 had nothing else running. It passed 1,219 unit tests and ended green with `SIGNOFF OPEN ota-c2p` and `SIGNOFF OPEN modulator`, on the same open items as before. Its spec stage spent 1,495 core-seconds: `loop` 556 (37%), `startup` 277, `cmfb` 166, `swing` 130, `slew` 78, `ac` 76, `idle` 76, `offset` 62, `supply` 59 and `predict` 15. Its faults ran `tail_half` (build 36 s, runs 88 s) and `cascode_min_l` (31 s and 73 s) side by side, then `swap_ss_ff` (38 s), `spacing_cut` (25 s) and the three short ones.
+
+The plan's stage table, with this run:
+
+| stage | budget on 2 cores | main 3974a62 | main 6043ae3 |
+|---|---|---|---|
+| tables, budget, sizes, layouts, unit tests, layout check | 6 min | 5.5 min (330 s) | 5.0 min (298 s) |
+| `signoff run` of c2p, spec rows and faults | 16 min | 26.4 min (spec 1,241 s, faults 345 s) | 15.3 min, 919 s (spec 758 s, faults 161 s) |
+| `signoff run` of c5p, spec rows and faults | 16 min | not built | not built |
+| `signoff run` of the modulator: cells, density at five corners, decimator | 17 min | 1.9 min, the cells only | 1.6 min, 95 s, the cells only (spec 80 s, faults 15 s) |
+| loop check, views, datasheet | 1 min | 6 s | 7 s |
+| whole `.ci/run` | 56 min | 33 min 55 s | 21 min 60 s |
+
+A c5p sign-off about as costly as c2p's would take the whole run to about 37 minutes, which leaves about 23 minutes of the hour for the modulator's density bench and decimator. The plan gives the whole modulator sign-off 17.
 
 In the fault stage of 09c2850, `tail_half` printed a UGF within 0.17% of the 96-cycle figure of 7fb3c14 at every corner (23.6847 against 23.6983 MHz at tt, 21.6953 against 21.7324 at ff_hot, the same to the printed digit at ff_cold, sf_cold and fs_cold). No KLU transient of the runs of 711e243, 64a4443 and 09c2850 reached its bound, in the spec rows or in the faults.
 
