@@ -495,8 +495,8 @@ which are not built yet.
      - passed; on main 09c2850 the clean block stops at 44 cycles at every
        corner and ``tail_half`` at 52 to 56, whose UGF lies within 0.17% of
        the 96-cycle figure (ff_hot); at tt on the schematic the settling
-       took 44 cycles before the step against 42.7 by hand, and 50 after
-       it against 49.2
+       took 44 cycles before the step against the hand calculation's 42.7,
+       and 50 after it against 49.2
    * - DR-19, a solver choice carried to the next extraction
      - KLU ran every bench at nine corners on main 66b84cc, and on dc64060
        the ``loop`` bench's slew stage took 554 s at ff_hot (6,767 time

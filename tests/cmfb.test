@@ -159,7 +159,7 @@ test cmfb-error-signed {settled error within 30% of the switch-charge balance, s
     expr {$ratio > 0.7 && $ratio < 1.3}
 } -result 1
 
-# Settling counts of the cmfb bench by hand and in its run
+# Settling counts of the cmfb bench from a hand calculation and from its run
 #
 # The hand count is the first n from 32 at which a level that settles with
 # the charge-sharing time constant tau from an error e0 passes the settled
@@ -187,8 +187,8 @@ set before_hand [HandCycles [expr {abs($measured) * 1e-3}] $tau]
 set before_run [RunCycles $points $period 0 64]
 set after_hand [HandCycles 0.1 $tau]
 set after_run [RunCycles $points $period 64 128]
-puts "cmfb.test: tau [format %.2f $tau] cycles; before the step [format %.1f $before_hand] cycles by hand,\
-    $before_run in the run; after it [format %.1f $after_hand] by hand, $after_run in the run"
+puts "cmfb.test: tau [format %.2f $tau] cycles; before the step a hand count of [format %.1f $before_hand] cycles\
+    and $before_run in the run; after it [format %.1f $after_hand] and $after_run"
 
 test cmfb-count-before {the settling before the step within 1.5 times its hand count, either way} -body {
     set ratio [expr {$before_run / $before_hand}]
