@@ -196,7 +196,11 @@ proc ::sweda::bench::phases {closed} {
 # The controlled source holds the output common mode at the target. With
 # path "inductor" it reaches the CMFB port through 1 MH, open at every
 # frequency of interest; with path "release" a switch opens it at 1 ns, so
-# a transient starts from that point and the clocked CMFB takes over.
+# a transient starts from that point and the clocked CMFB takes over. Path
+# "both" has the release switch and, through a second switch that the
+# source Vhold closes when set to 1, the 1 MH path, for a deck that runs a
+# clocked transient and then small-signal analyses. The target may be a
+# node voltage, such as v(target).
 proc ::sweda::bench::ideal_cmfb {target path} {
     set lines {}
     lappend lines "Ecmfb cmfb_ideal 0 vol={v(ibias) + 100 * ((v(outp) + v(outn)) / 2 - $target)}"
@@ -207,6 +211,14 @@ proc ::sweda::bench::ideal_cmfb {target path} {
         release {
             lappend lines "Vrelease release 0 pwl(0 1 1n 1 2n 0)"
             lappend lines "Srelease cmfb_ideal cmfb release 0 release_switch"
+            lappend lines ".model release_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)"
+        }
+        both {
+            lappend lines "Vrelease release 0 pwl(0 1 1n 1 2n 0)"
+            lappend lines "Srelease cmfb_ideal cmfb release 0 release_switch"
+            lappend lines "Lcmfb cmfb_ideal held 1e6"
+            lappend lines "Vhold hold 0 dc 0"
+            lappend lines "Shold held cmfb hold 0 release_switch"
             lappend lines ".model release_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)"
         }
         default {
@@ -747,14 +759,8 @@ proc ::sweda::bench::operating {bench variant spec ceiling responses {walk 0}} {
     set fs [expr {[dict get $spec fs_mhz] * 1e6}]
     set body [join [list [dut $variant] [sources $spec] [clocks $spec] \
         "Vinp inp 0 dc $vicm ac 0\nVinn inn 0 dc $vicm ac 0" \
-        "Ecmfb cmfb_ideal 0 vol={v(ibias) + 100 * ((v(outp) + v(outn)) / 2 - v(target))}" \
+        [ideal_cmfb v(target) both] \
         "Vtarget target 0 dc [dict get $spec vcm]" \
-        "Vrelease release 0 pwl(0 1 1n 1 2n 0)" \
-        "Srelease cmfb_ideal cmfb release 0 ideal_switch" \
-        "Lcmfb cmfb_ideal held 1e6" \
-        "Vhold hold 0 dc 0" \
-        "Shold held cmfb hold 0 ideal_switch" \
-        ".model ideal_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)" \
         "Rscp outp vcm 1e15" "Rscn outn vcm 1e15" \
         {*}[expr {$walk ? [list [WalkProbes]] : {}}]] \n]
 
