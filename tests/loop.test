@@ -502,22 +502,35 @@ test clipped {states clipped at 0.5 VREF ruin the loop at -7 dBFS} -body {
     expr {[Sndr [dict get $columns a] 8] < 60}
 } -result 1
 
-test noise-injected {white noise of 1 mV rms per sample reads its power in the band} -body {
+# trnoise does not repeat from run to run, whatever the seed, so this
+# reading is a draw. The 15 bins of the band alone, averaged over 8
+# records, scatter with a sigma of 12.6%, and a 25% bar on them missed in
+# about 4.4% of 20,000 numpy draws (one miss on record in CI). The density
+# is therefore read over bins 2 to 2047, a sigma of 1.1% in 5,000 draws,
+# where a 5% bar misses about once in 200,000 runs and a factor of two
+# in power, or of the square root of two in amplitude, still fails it.
+test noise-injected {white noise of 1 mV rms per sample reads 1e-6 V2 spread evenly, 15/2048 of it in the band} -body {
     set columns [Loop noisy [dict replace [Ideal] white_rms_v 1e-3] {a -7 0} 8]
     set noise [lrange [dict get $columns noise] 1024 end]
     set power [::sweda::budget::spectrum $noise 4096]
-    set sum 0.0
-    for {set k 2} {$k <= 16} {incr k} {
-        set sum [expr {$sum + [lindex $power $k]}]
-    }
     set weights [::sweda::budget::window 4096]
     set norm 0.0
     foreach w $weights {
         set norm [expr {$norm + $w * $w}]
     }
-    set inband [expr {2.0 * $sum / (4096 * $norm)}]
-    # 15 of 2048 bins of a white 1e-6 V2
-    Near [expr {$inband / (1e-6 * 15 / 2048.0)}] 1.0 0.25
+    set band 0.0
+    for {set k 2} {$k <= 16} {incr k} {
+        set band [expr {$band + [lindex $power $k]}]
+    }
+    set whole 0.0
+    for {set k 2} {$k < 2048} {incr k} {
+        set whole [expr {$whole + [lindex $power $k]}]
+    }
+    set density [expr {2.0 * $whole / (4096 * $norm) / 2046.0}]
+    set inband [expr {2.0 * $band / (4096 * $norm)}]
+    puts "loop.test: injected noise [format %.4g [expr {$density * 2048}]] V2 over the spectrum,\
+        [format %.4g $inband] V2 in the band against [format %.4g [expr {1e-6 * 15 / 2048.0}]]"
+    Near [expr {$density / (1e-6 / 2048.0)}] 1.0 0.05
 } -result 1
 
 # The numpy check
