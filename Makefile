@@ -15,7 +15,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare cut-compare loop-repeat loop-plot loop-check report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare cut-compare loop-repeat loop-plot loop-check density-check study-phases report unit test pending misses clean
 
 all: netlist layout
 
@@ -160,6 +160,37 @@ loop-check:
 	for run in $(LOOP_RUNS)/loop/*/loop_record.txt $(LOOP_RUNS)/idle/*/idle_record.txt; do \
 		echo "loop-check: $$run"; $${PYTHON_EXE:-python3} tests/check/loop.py $$run || exit 1; done
 
+# Numpy check of the density bench's records from the last modulator
+# sign-off, each against the loop bench's record of its corner from the
+# last c2p sign-off. A record whose figures the bits do not bear out
+# fails; a delta outside the linear model's band alone (exit 3) is a
+# miss, which tests/misses lists, and does not fail.
+DENSITY_RUNS := build/signoff/modulator/spec/density
+DENSITY_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+density-check:
+	$${PYTHON_EXE:-python3} tests/check/density.py table
+	@status=0; for corner in $(DENSITY_CORNERS); do \
+		echo "density-check: $$corner"; \
+		$${PYTHON_EXE:-python3} tests/check/density.py $(DENSITY_RUNS)/$$corner/density_record.txt \
+			build/signoff/ota-c2p/spec/loop/$$corner/loop_record.txt; code=$$?; \
+		if [ $$code -eq 3 ]; then echo "density-check: MISS at $$corner (tests/misses)"; \
+		elif [ $$code -ne 0 ]; then status=1; fi; done; exit $$status
+
+# Study of the integrator phases at tt (review m-3), on the netlist and
+# the kit's set-up of the last modulator sign-off's density run at tt;
+# not part of make test
+PHASES_RUN := build/signoff/modulator/spec/density/tt
+PHASES_OUT := build/study/phases
+study-phases:
+	test -f $(PHASES_RUN)/cells.spice -a -f $(PHASES_RUN)/header.spice || \
+		{ echo "study-phases: no density run at tt; make modulator runs it"; exit 1; }
+	rm -rf $(PHASES_OUT) && mkdir -p $(PHASES_OUT)
+	SIGNOFF_HEADER=$(PHASES_RUN)/header.spice SIGNOFF_NETLIST=$(PHASES_RUN)/cells.spice \
+		SIGNOFF_DIR=$(PHASES_OUT) SIGNOFF_CORNER=tt SIGNOFF_VDD=3.3 \
+		SPICE_USERINIT_DIR=$(abspath build/signoff/modulator/spice) \
+		tclsh benches/phases.tcl > $(PHASES_OUT)/phases.log 2>&1 || { cat $(PHASES_OUT)/phases.log; exit 1; }
+	cat $(PHASES_OUT)/phases.log
+
 # Unit tests
 unit:
 	tclsh tests/all.tcl
@@ -173,7 +204,8 @@ misses:
 	@cat tests/misses
 
 # Whole test: tables, build, unit tests, layout check, the OTA's sign-off,
-# the loop's numpy check, the modulator's sign-off, open items.
+# the loop's numpy check, the modulator's sign-off, the density's numpy
+# check, open items.
 # loop-repeat stays out: ten runs at one corner add about six minutes on
 # two cores, and the c2p sign-off is already over its stage budget
 # (doc/ci_two_cores.md).
@@ -185,6 +217,7 @@ test:
 	signoff run signoff/ota.toml -D variant=c2p -v; status=$$?; \
 		if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory loop-check VARIANT=c2p || status=$$?; fi; \
 		signoff run signoff/modulator.toml -v || status=$$?; \
+		$(MAKE) --no-print-directory density-check || status=$$?; \
 		$(MAKE) --no-print-directory pending misses; exit $$status
 
 clean:

@@ -44,4 +44,8 @@ dict create \
     c2_units 2 \
     switch_wn_um 6 \
     switch_wp_um 18 \
-    switch_l_um 0.5
+    switch_l_um 0.5 \
+    density_input 0.375 \
+    density_reset 4 \
+    density_startup 64 \
+    density_counted 512
