@@ -15,7 +15,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare cut-compare loop-repeat loop-plot loop-check density-check study-phases report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare cut-compare loop-repeat loop-plot loop-check density-check study-phases density-extracted report unit test pending misses clean
 
 all: netlist layout
 
@@ -190,6 +190,28 @@ study-phases:
 		SPICE_USERINIT_DIR=$(abspath build/signoff/modulator/spice) \
 		tclsh benches/phases.tcl > $(PHASES_OUT)/phases.log 2>&1 || { cat $(PHASES_OUT)/phases.log; exit 1; }
 	cat $(PHASES_OUT)/phases.log
+
+# The density bench at the five corners with both OTAs as their C-only
+# extraction from the last modulator sign-off, in place of the schematics
+# that signoff gives a top without a layout; a study, not part of make test
+EXTRACTED_OUT := build/study/density_extracted
+density-extracted:
+	test -f build/signoff/modulator/netlists/sweda_ota_c2p.spice || \
+		{ echo "density-extracted: no extracted OTA; make modulator writes it"; exit 1; }
+	rm -rf $(EXTRACTED_OUT)
+	for corner in $(DENSITY_CORNERS); do \
+		run=$(DENSITY_RUNS)/$$corner; out=$(EXTRACTED_OUT)/$$corner; mkdir -p $$out; \
+		test -f $$run/cells.spice -a -f $$run/header.spice || \
+			{ echo "density-extracted: no density run at $$corner"; exit 1; }; \
+		sed '/^\.subckt sweda_ota_c2p /,/^\.ends/d' $$run/cells.spice > $$out/cells.spice; \
+		cat build/signoff/modulator/netlists/sweda_ota_c2p.spice >> $$out/cells.spice; \
+		cp $$run/header.spice $$out/header.spice; done
+	printf '%s\n' $(DENSITY_CORNERS) | xargs -P $(JOBS) -I {} sh -c \
+		'SIGNOFF_HEADER=$(EXTRACTED_OUT)/{}/header.spice SIGNOFF_NETLIST=$(EXTRACTED_OUT)/{}/cells.spice \
+		SIGNOFF_DIR=$(EXTRACTED_OUT)/{} SIGNOFF_CORNER={} SIGNOFF_VDD=3.3 \
+		SPICE_USERINIT_DIR=$(abspath build/signoff/modulator/spice) \
+		tclsh benches/density.tcl > $(EXTRACTED_OUT)/{}/command.log 2>&1 || { cat $(EXTRACTED_OUT)/{}/command.log; exit 1; }'
+	for corner in $(DENSITY_CORNERS); do echo "$$corner: `grep -h '^[a-z_0-9]* = ' $(EXTRACTED_OUT)/$$corner/command.log | tr '\n' ' '`"; done
 
 # Unit tests
 unit:

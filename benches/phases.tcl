@@ -39,8 +39,9 @@ foreach stage {1 2} {
 # Settling: the modulator from reset over its start-up cycles and some
 # more, at a 0.5 ns maximum step and reltol 1e-5, so that the transient's
 # own error stays under the residues read. The phases of cycles 68 to 99
-# are read, from each phase's start to the instant its right-plate switch
-# opens (PHI1 or PHI2 falling through half the supply).
+# are read, from each phase's start (PHI1 or PHI2 rising through half the
+# supply) to the instant its right-plate switch starts to open (the same
+# falling through 99.9% of it).
 set plan [::sweda::density::plan $modulator]
 dict set plan counted 32
 dict set plan last [expr {[dict get $plan first] + 32}]
@@ -54,7 +55,8 @@ set first [expr {[dict get $plan first] * $period * 1e-9}]
 set last [expr {[dict get $plan last] * $period * 1e-9}]
 foreach phase {1 2} {
     set rises [::sweda::modulator::crossings [dict get $traces phi$phase] $half rise]
-    set falls [::sweda::modulator::crossings [dict get $traces phi$phase] $half fall]
+    set falls [::sweda::modulator::crossings [dict get $traces phi$phase] \
+        [expr {$::sweda::phases::open_share * $vdd}] fall]
     foreach stage {1 2} {
         set results {}
         foreach start $rises {

@@ -75,7 +75,14 @@ sections Verification and Studies outside CI.
      - The ``density`` bench at five corners with the predicted count beside
        it. A tcltest in which a bitstream of 351 ones fails the row. The
        density robustness study at input shifts of plus and minus 0.05% FS.
-     - not run yet
+     - Run on main COMMIT, with both OTAs as schematics, because signoff
+       gives a top without a layout its subcells' schematics. 352 ones at
+       tt, ss_hot, ff_hot and ff_cold, 351 at ss_cold (1.04%), which stays in
+       ``signoff/pending`` with its analysis; the implied input error is
+       +1.65e-5 to +6.76e-5 FS. ``count-under`` and ``count-over`` in
+       ``tests/density.test`` fail the row at 351 and 353 ones. The shifts of
+       plus and minus 0.05% FS move the error by +5.04e-4 and -5.01e-4 at
+       tt. The numpy model gives the error, not the count (DR-10).
    * - DR-3, SNDR budget from the linear formula
      - The ideal second-order 1-bit loop at OSR 128 peaks at 83.5 to 83.8 dB
        near -6 dBFS, with the first integrator at 1.37 VREF, while the linear
@@ -235,7 +242,14 @@ sections Verification and Studies outside CI.
        integrator's state and the implied input error, and numpy must agree
        on that error within the tolerance of the extracted figures.
      - The density bench and its numpy model.
-     - not run yet
+     - ``tests/check/density.py table`` reproduces the table: 352, 351 at
+       +1.7e-6 and -9.6e-6, 353 at +1.6e-4, 30 of 120 errors off 352. The
+       bench's error lies over the linear model's band at all five corners
+       (main COMMIT): +1.65e-5 to +6.76e-5 FS against -1.85e-4 to 0 plus the
+       transient's 1e-5. It changes sign with the input, so it is a gain
+       difference of about 1e-4 between the input's and the reference's
+       transfer, which the model of gain, ratio and offset does not hold;
+       ``tests/misses`` lists it.
    * - DR-11, SNDR cannot judge the gain and tail trade
      - A 9% rise of the OTA noise moves the expected SNDR by 0.13 dB, while
        the SNDR of one run moves by more than that from seed to seed.
@@ -289,7 +303,11 @@ sections Verification and Studies outside CI.
      - No change to the design, because the margin and settling in each
        phase are measured as a study and not gated as a row.
      - The integrator phases study.
-     - not run yet
+     - Run once at tt on the schematic OTAs (``make study-phases``, main
+       COMMIT): the second OTA in phase 1 crosses over at 164 MHz with
+       70 deg, and every phase of both OTAs has at least 70 deg and settles
+       within 2.0e-5 of its excursion at the phase's end. The nine-corner
+       study on the extracted OTAs is still open.
    * - m-4, via fault on a via array
      - If the tail reaches the input pair through a via array, deleting one
        cut leaves the net connected and LVS still passes.

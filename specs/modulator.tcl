@@ -13,6 +13,12 @@
 # because the gate's resistance peaks where the nfet is near cut-off, at
 # 2.0 to 2.2 V, and at twice the nfet it read 1369 Ohm at ss_hot, over
 # ron_ohm_max (doc/modulator.md).
+#
+# The density bench holds the input at density_input of full scale, an
+# exact ratio of the reference, resets both integrators for density_reset
+# cycles, lets the loop run density_startup cycles and counts the ones of
+# the next density_counted (the locked row's 3/8 over 512 cycles after
+# start-up).
 dict create \
     fs_hz 2.56e6 \
     band_hz 10e3 \

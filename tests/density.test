@@ -243,6 +243,18 @@ test check-printed {a printed count that the bits do not hold fails} -body {
     Run $python $checker [Write $path [string map {"ones 352" "ones 351"} $text]] [LoopRecord printed 1.0 0.5]
 } -match glob -result {1 {FAIL: 352 ones in the bits*}}
 
+test check-printed-delta {a printed delta a millionth off what the bits and states give fails; one at rounding passes} -body {
+    set path [Record delta 352 0.0 0.01]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regexp -line {^delta (\S+)$} $text -> delta
+    set off [string map [list "delta $delta" "delta [expr {$delta * (1 + 1e-6)}]"] $text]
+    set round [string map [list "delta $delta" "delta [expr {$delta * (1 + 1e-12)}]"] $text]
+    list [lindex [Run $python $checker [Write [file join $scratch delta_off.txt] $off] [LoopRecord delta 1.0 0.5]] 0] \
+        [lindex [Run $python $checker [Write [file join $scratch delta_round.txt] $round] [LoopRecord delta 1.0 0.5]] 0]
+} -result {1 3}
+
 test check-missing {a missing record fails} -body {
     Run $python $checker [file join $scratch none.txt] [LoopRecord missing 1.0 0.5]
 } -match glob -result {1 {FAIL: cannot read *}}

@@ -17,8 +17,16 @@ namespace eval ::sweda::phases {
     # but enough that the comparator on the second OTA latches
     variable state_v 0.1
 
-    # Settling bands, as shares of a phase's step
+    # Settling bands, as shares of a phase's excursion
     variable bands {1e-3 1e-4}
+
+    # A phase's settling is read up to its right-plate switch's gate
+    # starting to fall, through this share of the supply. The switch's
+    # channel charge starts to leave as soon as the gate falls: at half the
+    # supply it had moved the held output by 1.5 mV at tt, and at 95% by
+    # up to 7.8 mV against the final value that the trace's next sample,
+    # 0.5 ns on, interpolates to.
+    variable open_share 0.999
 }
 
 # Body of a cell's subcircuit as top-level lines

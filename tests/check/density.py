@@ -41,9 +41,10 @@ INPUT = 0.375
 # transient's reltol went from 1e-3 to 1e-4 (doc/modulator.md)
 SIM_TOL = 1e-5
 
-# The bench's printed figures are recomputed within these
-COUNT_EXACT = 0
-PRINTED_REL = 1e-6
+# The record holds the bench's figures at full precision, so the
+# recomputed ones must agree to rounding
+PRINTED_REL = 1e-9
+PRINTED_ABS = 1e-12
 
 RECORD_KEYS = ("vref_v", "a1", "input", "reset", "startup", "ones", "counted", "expected_ones",
                "mean", "error_pct", "u1_first_v", "u1_last_v", "delta_u1_v", "delta")
@@ -125,7 +126,7 @@ def read_fields(path, keys, text_keys=()):
 
 
 def close(a, b):
-    return abs(a - b) <= PRINTED_REL * max(1.0, abs(a), abs(b))
+    return abs(a - b) <= PRINTED_REL * max(abs(a), abs(b)) + PRINTED_ABS
 
 
 def check_record(record_path, loop_path, offset_v):

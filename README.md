@@ -10,7 +10,7 @@ The loop budget simulates the ideal second-order modulator and turns its specifi
 
 The behavioural loop measures the extracted OTA in each integrator phase at every corner, sizes its noise sources from `.noise` runs, and runs the modulator in ngspice for the SNDR row and the idle tones. `doc/loop.md` is its user guide.
 
-The modulator's own cells are a transmission gate, a StrongARM comparator and an XSPICE cell that makes the two-phase clock and latches the comparator's decision, each held to its rows at the five modulator corners by `signoff/modulator.toml`. `doc/modulator.md` is their user guide.
+The modulator's own cells are a transmission gate, a StrongARM comparator and an XSPICE cell that makes the two-phase clock and latches the comparator's decision, each held to its rows at the five modulator corners by `signoff/modulator.toml`. The modulator top, `cells/sweda_dsm.spice`, wires them with two c2p OTAs and the kit's MIM capacitors into the whole Boser-Wooley loop at transistor level, and its `density` bench holds it to the locked density row at the same corners. `doc/modulator.md` is their user guide.
 
 ## Tools you need
 
@@ -39,7 +39,8 @@ The modulator's own cells are a transmission gate, a StrongARM comparator and an
     make mc       # the offset bench over 200 mismatch samples at tt, with mean, sigma and worst sample
     make modulator  # the c2p OTA's layout, then signoff run signoff/modulator.toml
     make test     # tables, charts, budget, sizes, layout, unit tests, the layout check, a whole signoff run
-                  # of the OTA, the loop's numpy check, the modulator's signoff run, then the open items
+                  # of the OTA, the loop's numpy check, the modulator's signoff run, the density's numpy
+                  # check, then the open items
 
 `make test` fails when either `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
 
@@ -61,7 +62,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make layout-check` | runs the project's own layout check, `layout/check.drc`, on that GDS: guard rings, common centroid, end dummies |
 | `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
-| `make modulator` | builds the c2p OTA's netlist and layout, then `signoff run signoff/modulator.toml -v`: the transmission gate, comparator and clock benches at the five modulator corners, the comparator's offset over 40 mismatch samples, and the modulator's faults |
+| `make modulator` | builds the c2p OTA's netlist and layout, then `signoff run signoff/modulator.toml -v`: the transmission gate, comparator, clock and density benches at the five modulator corners, the comparator's offset over 40 mismatch samples, and the modulator's faults |
+| `make density-check` | `tests/check/density.py`: the ideal loop's count table of the review's DR-10, then each corner's density record of the last modulator sign-off against a linear numpy loop with that corner's figures from the last c2p sign-off's `loop` record; a record that its own bits do not bear out fails, a delta outside the model's band is printed as a miss (`tests/misses`) |
+| `make study-phases` | the integrator-phase study at tt on the netlist of the last modulator sign-off's density run: each OTA's loop gain in each phase by double injection, and each OTA's settling in each phase over 32 cycles of the whole modulator, into `build/study/phases/`; not part of `make test` |
+| `make density-extracted` | the density bench at the five corners with both OTAs as their C-only extraction from the last modulator sign-off, `JOBS` at a time, into `build/study/density_extracted/`; not part of `make test` |
 | `make rc-compare` | the specification rows at nine corners on the own extraction, on signoff's full RC netlist and on its C-only netlist, into `build/rc-compare/VARIANT/`, and `compare.md`, each figure against the full RC one; not part of `make test` |
 | `make cut-compare` | the spec rows at nine corners of two commits on this tree's layout and own extraction, both with transient reltol 1e-5, into `build/cut-compare/VARIANT/`: `BEFORE=COMMIT` is run from a copy of its files, `AFTER` likewise, or this tree unless given; then `compare.md`, each figure's change against its bar (0.1 dB for a figure in dB, 0.5% for any other, and 0.82 dB, the ten-run spread of `make loop-repeat`, for the SNDR), with a miss printed for each figure over its bar; not part of `make test` |
 | `make mc` | `signoff sim signoff/ota.toml offset --samples 200` on the extracted block at tt, into `build/signoff/ota-VARIANT.mc/`, then `bin/sweda mc`, which prints the mean, the sigma (n - 1) and the sample farthest from zero; `MC_SAMPLES=N` changes the count |

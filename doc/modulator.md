@@ -1,8 +1,11 @@
-# Modulator cells
+# Modulator
 
-The modulator is built from four cells of its own beside the two c2p OTAs: the transmission gate that every switch of the integrators uses, the comparator, and one XSPICE cell that makes the two-phase clock and latches the comparator's decision. The modulator top, `cells/sweda_dsm.spice`, only wires them; it comes with the density bench in the next issue. Each cell is held to its own rows at the five modulator corners by `signoff run signoff/modulator.toml`, on its schematic, because the cells' layouts belong to the next release.
+The modulator is built from four cells of its own beside the two c2p OTAs: the transmission gate that every switch of the integrators uses, the comparator, and one XSPICE cell that makes the two-phase clock and latches the comparator's decision. The modulator top, `cells/sweda_dsm.spice`, wires them with the two OTAs and the kit's MIM capacitors into the whole loop at transistor level. Each cell is held to its own rows, and the top to the locked density row, at the five modulator corners by `signoff run signoff/modulator.toml`, on their schematics, because their layouts belong to the next release.
 
     make modulator        # the c2p OTA's netlist and layout, then signoff run signoff/modulator.toml -v
+    make density-check    # the numpy check of the last density run (after make modulator and an OTA sign-off)
+    make study-phases     # the integrator-phase study at tt (after make modulator)
+    make density-extracted JOBS=5   # the density bench on the OTA's C-only extraction (after make modulator)
 
 `make test` runs the same sign-off after the OTA's.
 
@@ -127,9 +130,116 @@ The budget's settling takes T/2 - t_no = 190.3 ns for a phase. The clock gives t
 
 The cell is an ideal digital model, so its timing is the same at every corner; the bench still reads the corner's header and runs at all five.
 
+## Modulator top
+
+`cells/sweda_dsm.spice` is the second-order 1-bit Boser-Wooley loop, fully differential: two delaying, noninverting, parasitic-insensitive integrators of gain C1/C2 = 1/2, the comparator on the second integrator's output, and the clock cell, whose latch holds the comparator's decision for the reference switches. Each integrator is one `sweda_ota_c2p`, C1 as one kit MIM capacitor of 22.2 by 22.2 um (`c1_w_um`, `c1_l_um`) and C2 as two of the same (`c2_units`), and twelve transmission gates. The MIM's top plate, its first terminal, sits on the right plate of C1 and on the OTA's input, the side with no driver. The cell holds no source, controlled source, resistor, ideal capacitor or switch model, and no `m=`; `tests/density.test` reads it for that and for the capacitor sizes of the spec dict.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V and ground |
+| INP, INN | input | the differential input |
+| VREFP, VREFN | input | the reference, VREF differential, at the input's common mode |
+| VCM | input | the OTAs' output common mode, 1.65 V, also the input's and the reference's common mode |
+| VCMI | input | the OTAs' input common mode, 1.2 V, on the right plates in phase 1 |
+| IBIAS1, IBIAS2 | input | 10 uA into each OTA |
+| CLK | input | the 2.56 MHz master clock |
+| RST, RSTB | input | the integrators' reset, closed while RST is high |
+| BIT, BITB | output | the latched decision, 1 for a positive second integrator |
+| OUT1P, OUT1N, OUT2P, OUT2N | output | the two integrators' outputs |
+| CMFB1, CMFB2 | inout | the OTAs' CMFB control nodes, brought out for a bench's operating point as on the OTA; open on the chip |
+
+The switches of the first integrator's p side are below; the n side mirrors them with INN, VREFN for VREFP and the OTA's other input, and the second integrator takes OUT1P and OUT1N where the first takes INP and INN.
+
+| switch | gate | joins | phase |
+|---|---|---|---|
+| XS1in_p | PHI1D | INP to C1's left plate L1P | delayed phase 1: sample the input |
+| XS1cm_p | PHI1 | C1's right plate R1P to VCMI | early phase 1, opens first |
+| XS1x_p | PHI2 | R1P to X1N, the OTA's inverting input | early phase 2, opens first |
+| XS1up_p | UP | VREFP to L1P | delayed phase 2 with the bit at 1 |
+| XS1dn_p | DN | VREFN to L1P | delayed phase 2 with the bit at 0 |
+| XS1rst_p | RST | X1N to OUT1P, across C2 | reset |
+
+So each cycle u1 grows by (x - y VREF)/2 and u2 by (u1 - y VREF)/2, with y the bit decided in the same cycle's phase 1: the comparator, clocked by PHI1D, decides on the second integrator's held output, the latch takes its decision when phase 1 ends, and the reference switches use it in phase 2. The input and the reference share C1, so their ratio is exact. Because the OTA's input common mode (VCMI) differs from its output's, the summing node's common mode settles to VCMI only when the input and the reference share one common mode; both integrators therefore take VCM as theirs, and the first integrator's output carries it to the second.
+
+## Density bench
+
+The `density` bench (`benches/density.tcl`, `lib/sweda/density.tcl`) runs the whole modulator at a DC input of 3/8 of full scale. Each input is VCM plus or minus 3/16 of VREFP - VREFN, a controlled source on the reference, so the input is an exact ratio of the bench's reference whatever VREF is; VREF is the budget's 1.05 V. The bench resets both integrators for 4 cycles, opening the reset a quarter into cycle 4, in phase 1, runs 64 start-up cycles and counts the latched bit of the next 512, each read in its cycle's phase 2. Each OTA starts from the ideal CMFB's operating point, released at 1 ns, as the OTA's own transient benches start; its clocked CMFB holds the common mode from there. The counts are spec dict keys (`density_input`, `density_reset`, `density_startup`, `density_counted`).
+
+It prints `error_pct`, the relative error of the bitstream's mean against 3/8, which the locked row holds to 1%; `ones`, of 512; `u1_first_v` and `u1_last_v`, the first integrator's differential output late in phase 1 (0.45 of a period into the cycle) before the first counted transfer and after the last; `delta_u1_v`, their difference; `delta`, the implied input error in full-scale units, (n - 352 + delta_u1 / (2 a1 VREF)) / 256 with a1 = 1/2 (the plan's section "Transistor level"); and `u2_peak_v`, the largest of the second integrator's states late in phase 1 of each counted cycle. It also writes `density_record.txt` with the bits, for the numpy check. An undecided bit (between 10% and 90% of the supply where it is read) fails the run.
+
+The transient runs on Sparse at a 10 ns maximum step and the default reltol of 1e-3: 166,063 time points at tt, 4 min 24 s on one core. KLU took 4 min 1 s on the same deck and moved `delta` by 2.0e-6 of full scale; the bench's KLU bound (three times 0.212 points per ns, 144,200 points here) would stop it every time, so the deck keeps Sparse. These two figures and the next come from the bench's tt deck run by ngspice in a copy of its run folder, with the solver line changed or `option reltol=1e-4` put ahead of the transient. At reltol 1e-4 the run took 9 min 7 s and `delta` moved from +3.72e-5 to +3.01e-5; that 0.7e-5 is the transient's own error on `delta`, and the numpy check allows 1e-5 for it.
+
+### Which netlist
+
+signoff gives a cell without a layout its subcells' schematics, even where a subcell has one: `sweda_dsm` has none yet, so the density bench runs on the schematic of `sweda_ota_c2p`, not on its extraction, although `signoff/modulator.toml` lists the OTA with its layout, C-only. The OTA's own sign-off holds its figures after RC extraction. `make density-extracted` runs the same bench with both OTAs as the C-only netlist of the last modulator sign-off, as a study outside CI (figures below).
+
+### Figures
+
+`signoff run signoff/modulator.toml -v` on main COMMIT, OTAs as schematics:
+
+| corner | ones | `error_pct` | `delta`, FS | `u1_first_v` | `u1_last_v` | `u2_peak_v` |
+|---|---|---|---|---|---|---|
+| tt | 352 | 0 | +3.72e-5 | 0.00147 | 0.01147 | 0.880 |
+| ss_hot | 352 | 0 | +1.65e-5 | 0.00098 | 0.00542 | 0.876 |
+| ss_cold | 351 | 1.0417 | +2.43e-5 | 0.00108 | 1.05760 | 0.881 |
+| ff_hot | 352 | 0 | +6.55e-5 | 0.00209 | 0.01971 | 0.898 |
+| ff_cold | 352 | 0 | +6.76e-5 | 0.00254 | 0.02072 | 0.896 |
+
+The row misses at ss_cold, and `signoff/pending` holds `density/schematic` with this analysis. The implied input error is a few 1e-5 of full scale at every corner, of one sign, and ss_cold's is the middle one of the five. Its count is 351 because its window ends with the first integrator one reference step higher than it started: 352 + 256 (2.43e-5) - 1.0565 / 1.05 = 351.0. As the review's DR-2 and DR-10 found, the ideal loop at 3/8 sits on the comparator's threshold at 16 of its 512 decisions, and an input error of +1.7e-6 FS already gives 351, so where the window falls in the loop's limit cycle decides the count once the error is not zero. The start-up count, the window, the input and the OTA are not changed to land a count.
+
+### Input shifts and sign
+
+Three more runs at tt (`signoff sim signoff/modulator.toml density --corner tt --at shift=S` on main COMMIT, a study; the bench adds the shift to the input):
+
+| input, FS | ones | `delta` against that input | `delta` against 3/8 |
+|---|---|---|---|
+| 3/8 | 352 | +3.72e-5 | +3.72e-5 |
+| 3/8 + 5e-4 | 352 | +4.13e-5 | +5.41e-4 |
+| 3/8 - 5e-4 | 351 | +3.63e-5 | -4.64e-4 |
+| -3/8 | 161 (160 expected) | -3.79e-5 | |
+
+`delta` follows a shift of plus and minus 0.05% of full scale to within 5e-6 of it (DR-2's study), so the bench reads an input error of that size correctly; the 5e-6 spread is its resolution. At -3/8 the error keeps its size and changes its sign, so it scales with the input and is no offset: it acts as a gain difference of about 1e-4 between the input's and the reference's transfer through C1.
+
+### Numpy check
+
+`tests/check/density.py table` runs the ideal loop (gains 1/2 and 1/2, both integrators reset, 64 start-up and 512 counted cycles, the comparator at u2 >= 0 giving +1) and reproduces DR-10's table: 352 ones with no error, 351 at +1.7e-6 and at -9.6e-6 of full scale, 353 at +1.6e-4, and 30 of 120 errors from 1e-7 to 3.2e-3 in both signs off 352.
+
+For each corner, `make density-check` recomputes the count, `error_pct` and `delta` from the record's bits and states (they must match what the bench printed, or the check fails), then runs a linear loop with each integrator's leak p and gain g from the `loop` bench's record of that corner in the last c2p sign-off: the OTA's gain in the first integrator's phase 2 with C1, C2 and the summing node's 0.2 pF, on the own extraction. The gain in that record holds the 1/(fs Cs) load of the clocked CMFB, which a settled integrator does not see at the end of its phase, so the OTA's gain in the loop lies between that figure and infinity; the check takes the model's `delta` at the record's leak and at no leak, and widens the band between them by the transient's 1e-5. The schematic OTA has no offset at a corner, so the model's offset is 0.
+
+| corner | bench `delta` | model at the record's leak | model at no leak | verdict |
+|---|---|---|---|---|
+| tt | +3.72e-5 | -1.56e-4 | 0 | miss |
+| ss_hot | +1.65e-5 | -1.85e-4 | 0 | miss |
+| ss_cold | +2.43e-5 | -1.59e-4 | 0 | miss |
+| ff_hot | +6.55e-5 | -1.57e-4 | 0 | miss |
+| ff_cold | +6.76e-5 | -1.34e-4 | 0 | miss |
+
+The bench's `delta` lies 0.7e-5 to 5.8e-5 over the band at every corner, which the check prints as a miss (exit 3) and `tests/misses` lists; it does not fail CI. A leak can only make `delta` negative at a positive input, and the sign run above shows a term that scales with the input, which a loop of gain, capacitor ratio and offset does not hold. The likely cause, not confirmed by a run, is the channel charge of the right-plate switches: when PHI2 opens, each switch's charge divides between the summing node and C1's right plate, and the right plate's path to ground runs through the reference switch, whose on-resistance differs between VREFP and VREFN, so the share that reaches the summing node changes with the bit.
+
+## Integrator phases at tt
+
+`make study-phases` (`benches/phases.tcl`, `lib/sweda/phases.tcl`) measures each OTA in each phase of the modulator as it is wired, at tt, on the netlist of the last density run (OTAs as schematics), once, as a study (m-3 of the review).
+
+**Loop gain.** The cell's own body is flattened into a deck, the clock's master is held at VDD for phase 1 or at 0 for phase 2, so the XSPICE clock holds that phase's switches closed at the DC point (the latch holds a 0, so phase 2 closes DN), and both resets are open. One OTA's input pins are moved off the summing nodes and joined back through 0 V sources, and the loop gain is measured by Middlebrook's double injection: one AC run drives the sources in antiphase (Tv = -vB / vA), one drives current sources into the summing nodes (Ti = iB / iA), and T = (Tv Ti - 1) / (Tv + Ti + 2). Each summing node gets its DC level through 1 MH from its output, shifted to VCMI and a 0.1 V differential state, enough that the comparator latches; each CMFB node gets the ideal CMFB through 1 MH. On a transconductor loop with a 1 pF amplifier input the method reads a crossover of 35.17 MHz and a margin of 50.951 deg against 50.938 deg by hand (`tests/phases.test`).
+
+**Settling.** The density deck runs over reset, start-up and 32 more cycles at a 0.5 ns maximum step and reltol 1e-5, and each OTA's differential output is read over each phase of cycles 68 to 99, from the phase's start (PHI1 or PHI2 rising through half the supply) to its right-plate switch starting to open (the same falling through 99.9% of the supply). At half the supply the switch's charge had already moved the held output by 1.5 mV. The excursion is the largest distance from the value at the phase's end: the step with the kick of phase 2's first nanoseconds, or the dip of a held output. The settling times are the last instants outside 1e-3 and 1e-4 of the excursion, and the residue bound is the change over the phase's last 20 ns over the excursion, which bounds the error left at the end for an exponential tail of time constant under 28 ns.
+
+From `make study-phases` on main COMMIT; the phase lasts about 186 ns by these marks:
+
+| OTA, phase | crossover | margin | loop gain at 100 kHz | excursion | to 1e-3 | to 1e-4 | residue bound |
+|---|---|---|---|---|---|---|---|
+| 1, phase 1: holds u1, the second integrator's C1 samples it | 60.0 MHz | 99.6 deg | 54.7 dB | 1.319 V | 42.9 ns | 50.9 ns | 1.4e-6 |
+| 1, phase 2: integrates | 57.8 MHz | 99.3 deg | 54.4 dB | 1.401 V | 38.6 ns | 47.3 ns | 4.7e-6 |
+| 2, phase 1: holds u2 for the comparator | 163.6 MHz | 70.0 deg | 64.0 dB | 0.026 V | 5.7 ns | 10.5 ns | 1.0e-6 |
+| 2, phase 2: integrates | 57.6 MHz | 99.3 deg | 54.4 dB | 1.389 V | 38.1 ns | 94.6 ns | 2.0e-5 |
+
+Every phase settles within the budget's error of 6.1e-5 at its end. The first OTA's output in phase 1 dips by up to 1.32 V when the second integrator's C1, left at a reference level in phase 2, is joined to it, and slews back within about 40 ns. The second OTA's phase 2 has a slow tail: it reaches 1e-3 in 38 ns but 1e-4 only at 95 ns.
+
+The `loop` bench's closed forms, the open loop with the phase's load times a fixed feedback factor on the own extraction (two-core clean-clone CI of main 6043ae3 at tt), give the first OTA 58.6 MHz with 77.4 deg in phase 1 and 54.0 MHz with 79.4 deg in phase 2. The crossovers agree within 7%, but the modulator's loops have 20 deg more margin. The closed forms leave out the closed transmission gates in series with the capacitors (the `loop` bench reads 618 to 736 Ohm at tt): C1 behind two of them has its corner near 120 MHz, above which it falls out of the network, and the first OTA's loop phase in phase 2 rises from -89 deg at 2 MHz to -81 deg at the crossover. That is the likely cause; no run with the switches replaced confirmed it. The review's m-3 estimated the second OTA's phase 1 at 120 to 160 MHz with about 50 deg; the loop as wired crosses at 164 MHz with 70 deg. The nine-corner study with the extracted OTAs is the project's later issue on OTA studies, and `sweda:study:integrator_phases` stays in `signoff/pending` for it.
+
 ## Sign-off rows
 
-`signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml`, which holds the corners and the density row. It lists the c2p OTA with its layout, C-only, the three cells above and the modulator top to come, each of those four with `layout = ""`. The project's own rows are:
+`signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml`, which holds the corners and the density row. It lists the c2p OTA with its layout, C-only, the three cells above and the modulator top, each of those four with `layout = ""`, and four benches: `tgate`, `comparator`, `clock` and `density`. The locked row is `density` (`density.error_pct`, at most 1%). The project's own rows are:
 
 | row | figure | limit | why |
 |---|---|---|---|
@@ -142,7 +252,7 @@ The cell is an ideal digital model, so its timing is the same at every corner; t
 
 The offset limits are the project's own. A comparator offset adds to the second integrator's output and the loop shifts that integrator's state by the same amount, so it costs swing, not resolution.
 
-Because no cell but the OTA has a layout, signoff holds each row to the schematic as the item ROW/schematic, and each row itself stays in `signoff/pending` until the layout exists. The density row stays pending until the next issue builds the modulator top and its bench.
+Because no cell but the OTA has a layout, signoff holds each row to the schematic as the item ROW/schematic, and each row itself stays in `signoff/pending` until the layout exists. The density row also stays there as `density/schematic`, which misses at ss_cold (above).
 
 ### Figures
 
