@@ -4,7 +4,7 @@
 
 namespace eval ::sweda::density {
     namespace import ::sweda::bench::*
-    namespace export plan modulator_deck read_at bits figures record
+    namespace export plan supplies modulator_deck read_at bits figures record
 
     # Keys of the modulator spec dict that the bench reads
     variable keys {density_input density_reset density_startup density_counted gains}
@@ -56,6 +56,27 @@ proc ::sweda::density::plan {modulator} {
         first $first last [expr {$first + $counted}] a1 $a1]
 }
 
+# Supply, common modes, reference and bias currents of the modulator top
+#
+# VREFP and VREFN sit VREF/2 over and under VCM, so the reference shares
+# the OTAs' output common mode; each OTA takes its own 10 uA.
+proc ::sweda::density::supplies {vcm vicm vref ibias_ua} {
+    foreach {name value} [list VCM $vcm VCMI $vicm VREF $vref IBIAS $ibias_ua] {
+        if {![finite $value] || $value <= 0} {
+            error "density: $name '$value' is not a positive number"
+        }
+    }
+    return [list \
+        "Vdd vdd 0 {vdd}" \
+        "Vcm vcm 0 dc $vcm" \
+        "Vcmi vcmi 0 dc $vicm" \
+        [format "Vrefp vrefp vcm dc %.9g" [expr {$vref / 2.0}]] \
+        [format "Vrefn vcm vrefn dc %.9g" [expr {$vref / 2.0}]] \
+        "Ib1 vdd ibias1 ${ibias_ua}u" \
+        "Ib2 vdd ibias2 ${ibias_ua}u" \
+        ".nodeset v(ibias1)=1.0 v(ibias2)=1.0"]
+}
+
 # Deck of the whole modulator at a DC input
 #
 # The input is the reference's difference times the input fraction, so
@@ -70,32 +91,25 @@ proc ::sweda::density::plan {modulator} {
 proc ::sweda::density::modulator_deck {plan period_ns vcm vicm vref ibias_ua {step 10} {vectors {}} {ahead {}}} {
     variable release_at
     variable state_at
-    foreach {name value} [list period $period_ns VCM $vcm VCMI $vicm VREF $vref IBIAS $ibias_ua] {
-        if {![finite $value] || $value <= 0} {
-            error "density: $name '$value' is not a positive number"
-        }
+    if {![finite $period_ns] || $period_ns <= 0} {
+        error "density: the period '$period_ns' is not a positive number"
     }
     set half [expr {[dict get $plan input] / 2.0}]
     set release [expr {([dict get $plan reset] + $release_at) * $period_ns}]
     set stop [expr {([dict get $plan last] + $state_at + 0.05) * $period_ns}]
     set high [expr {$period_ns / 2.0 - 1.0}]
-    set lines [list \
-        "Vdd vdd 0 {vdd}" \
-        "Vcm vcm 0 dc $vcm" \
-        "Vcmi vcmi 0 dc $vicm" \
-        [format "Vrefp vrefp vcm dc %.9g" [expr {$vref / 2.0}]] \
-        [format "Vrefn vcm vrefn dc %.9g" [expr {$vref / 2.0}]] \
+    # The input follows the reference lines, where the deck of the sign-off
+    # figures in doc/modulator.md had it
+    set lines [linsert [supplies $vcm $vicm $vref $ibias_ua] 5 \
         [format "Einp inp vcm vrefp vrefn %.12g" $half] \
-        [format "Einn inn vcm vrefp vrefn %.12g" [expr {-$half}]] \
-        "Ib1 vdd ibias1 ${ibias_ua}u" \
-        "Ib2 vdd ibias2 ${ibias_ua}u" \
-        ".nodeset v(ibias1)=1.0 v(ibias2)=1.0" \
+        [format "Einn inn vcm vrefp vrefn %.12g" [expr {-$half}]]]
+    lappend lines \
         "Vclk clk 0 pulse(0 {vdd} 0 1n 1n ${high}n ${period_ns}n)" \
         [format "Vrst rst 0 pwl(0 {vdd} %.4fn {vdd} %.4fn 0)" $release [expr {$release + 1.0}]] \
         [format "Vrstb rstb 0 pwl(0 0 %.4fn 0 %.4fn {vdd})" $release [expr {$release + 1.0}]] \
         "Xdsm vdd 0 inp inn vrefp vrefn vcm vcmi ibias1 ibias2 clk rst rstb bit bitb out1p out1n out2p out2n cmfb1 cmfb2 sweda_dsm" \
         "Vrelease release 0 pwl(0 1 1n 1 2n 0)" \
-        ".model release_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)"]
+        ".model release_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)"
     foreach stage {1 2} {
         lappend lines \
             "Ecmfb$stage cmfb${stage}_ideal 0 vol={v(ibias$stage) + 100 * ((v(out${stage}p) + v(out${stage}n)) / 2 - $vcm)}" \

@@ -2,7 +2,7 @@
 # gain in each phase, from the modulator's own netlist held in that phase,
 # and each OTA's settling in each phase, from a transient of the modulator
 
-# Needs lib/sweda/bench.tcl sourced first
+# Needs lib/sweda/bench.tcl and lib/sweda/density.tcl sourced first
 
 namespace eval ::sweda::phases {
     namespace import ::sweda::bench::*
@@ -177,20 +177,14 @@ proc ::sweda::phases::loop_deck {body stage phase vcm vicm vref ibias_ua} {
         error "phases: no phase $phase (1 or 2)"
     }
     set clk [expr {$phase == 1 ? "{vdd}" : "0"}]
-    set lines [list \
-        "Vdd VDD 0 {vdd}" \
-        "Vcm VCM 0 dc $vcm" \
-        "Vcmi VCMI 0 dc $vicm" \
-        [format "Vrefp VREFP VCM dc %.9g" [expr {$vref / 2.0}]] \
-        [format "Vrefn VCM VREFN dc %.9g" [expr {$vref / 2.0}]] \
+    # ngspice's node names ignore case, so the cell's VCM is the bench's vcm
+    set lines [::sweda::density::supplies $vcm $vicm $vref $ibias_ua]
+    lappend lines \
         "Vinp INP VCM dc 0" \
         "Vinn INN VCM dc 0" \
-        "Ib1 VDD IBIAS1 ${ibias_ua}u" \
-        "Ib2 VDD IBIAS2 ${ibias_ua}u" \
-        ".nodeset v(IBIAS1)=1.0 v(IBIAS2)=1.0" \
         "Vclk CLK 0 dc $clk" \
         "Vrst RST 0 dc 0" \
-        "Vrstb RSTB 0 dc {vdd}"]
+        "Vrstb RSTB 0 dc {vdd}"
     lappend lines {*}[study_body $body $stage $vcm $vicm $state_v]
     set control [list [precise] "op" \
         "print v(PHI1) v(PHI2) v(UP) v(DN) v(OUT1P,OUT1N) v(OUT2P,OUT2N) v(X${stage}P) v(X${stage}N)" \
