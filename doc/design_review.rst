@@ -75,7 +75,7 @@ sections Verification and Studies outside CI.
      - The ``density`` bench at five corners with the predicted count beside
        it. A tcltest in which a bitstream of 351 ones fails the row. The
        density robustness study at input shifts of plus and minus 0.05% FS.
-     - Run on main COMMIT, with both OTAs as schematics, because signoff
+     - Run on main 7258877, with both OTAs as schematics, because signoff
        gives a top without a layout its subcells' schematics. 352 ones at
        tt, ss_hot, ff_hot and ff_cold, 351 at ss_cold (1.04%), which stays in
        ``signoff/pending`` with its analysis; the implied input error is
@@ -245,7 +245,7 @@ sections Verification and Studies outside CI.
      - ``tests/check/density.py table`` reproduces the table: 352, 351 at
        +1.7e-6 and -9.6e-6, 353 at +1.6e-4, 30 of 120 errors off 352. The
        bench's error lies over the linear model's band at all five corners
-       (main COMMIT): +1.65e-5 to +6.76e-5 FS against -1.85e-4 to 0 plus the
+       (main 7258877): +1.65e-5 to +6.76e-5 FS against -1.85e-4 to 0 plus the
        transient's 1e-5. It changes sign with the input, so it is a gain
        difference of about 1e-4 between the input's and the reference's
        transfer, which the model of gain, ratio and offset does not hold;
@@ -304,7 +304,7 @@ sections Verification and Studies outside CI.
        phase are measured as a study and not gated as a row.
      - The integrator phases study.
      - Run once at tt on the schematic OTAs (``make study-phases``, main
-       COMMIT): the second OTA in phase 1 crosses over at 164 MHz with
+       eaddfd6): the second OTA in phase 1 crosses over at 164 MHz with
        70 deg, and every phase of both OTAs has at least 70 deg and settles
        within 2.0e-5 of its excursion at the phase's end. The nine-corner
        study on the extracted OTAs is still open.

@@ -111,7 +111,7 @@ Without the hint, ngspice's Sparse solver found a starved DC point at ss_cold on
 
 The cell is signed off on the project's own extraction (`extracted` in `signoff/ota.toml`): signoff's RC netlist with the VDD and VSS pieces merged, which keeps the wiring resistance of every signal net, 1,376 resistors of the full netlist's 7,157. `doc/extraction.md` says how it is made and checked, and compares its figures with the full RC and the C-only netlist. The DC and AC analyses use the KLU solver (`.options klu`), which took a third of Sparse's time on the full RC netlist, because Sparse found no DC point for one offset sample on the own extraction (`doc/extraction.md`). The transients also run on KLU, about 1.7 times faster than Sparse on the own extraction, but each is stopped at three times the time points of a clean run (82 to 83 a clock cycle at a 10 ns maximum step) and then runs again on Sparse, which its log says (`KLU stopped at N time points`), because KLU once took 6,767 time points where Sparse took about 1,260. The slew stage of the `slew` and `loop` benches, where KLU stalled at ff_hot and ff_cold on one own extraction, runs on Sparse from the start. At the default `reltol` of 1e-3 the operating point of the RC netlist stopped 1.25 mV off on TAIL, with either solver, and the UGF at tt read 40.95 or 40.39 MHz depending on the path that Newton's method took. The operating points and AC runs therefore use `reltol=1e-4`, which agrees with 1e-5, and the transients keep 1e-3, which the tighter value made 60% slower for 0.2 mV on the settled common mode. The same change moved the schematic's UGF at tt from 42.48 to 41.94 MHz. Every clocked transient has a 10 ns maximum step, because the pulse corners set breakpoints at every clock edge. The clocked common mode of `ac`, `swing` and `loop` settles for as long as it takes, 96 cycles at most: the run pauses at 32 cycles and every 4 after, and ends at the first pause where the last two 16-cycle means agree within 0.5 mV, the same check that then judges its data. In the two-core CI of main 09c2850 the clean block stopped at 44 cycles at every corner and the `tail_half` copy, whose clocked level lies 190 mV under VCM, at 52 to 56. `supply` averages cycles 16 to 48, and `cmfb` steps VCM at cycle 64 and ends at 128: a block at both own rows' limits, 30 mV from VCM and 32 cycles to 1%, passes the settled check 54 cycles after the release and 62 after the step, by the hand calculation in `benches/cmfb.tcl`. `doc/ci_two_cores.md` gives what each cut saved.
 
-`signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml` and holds the modulator's cells to the project's own rows with three benches, `tgate`, `comparator` and `clock`. `doc/modulator.md` describes them, with the rows, their limits and their figures per corner.
+`signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml`, holds the modulator's cells to the project's own rows with three benches, `tgate`, `comparator` and `clock`, and the modulator top to the locked density row with the `density` bench. The top has no layout yet, so signoff runs it on its schematic with the OTAs as their schematics too. `doc/modulator.md` describes them, with the rows, their limits and their figures per corner.
 
 The project's own rows of the OTA are `cm_error` (at most 30 mV), `cm_settle` (at most 32 cycles, half the 64 start-up cycles of the modulator's density bench), `startup_bias` (at most 2%), `startup_cm` (at most 30 mV) and `vgs_prediction` (at most 75 mV). The VGS bar was set from the clean design's worst error at the nine corners, 68.1 mV at ss_hot on the VCN net (`signoff sim signoff/ota.toml predict` on the C-only extraction), with 10% over it. On the RC extraction the same error is 72.0 mV (`signoff run signoff/ota.toml` on main 6c662a3).
 
@@ -195,6 +195,10 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `.ci/run` from a clean clone of main 3974a62, with the modulator cells, under `taskset -c 0,1` | 33 min 55 s (c2p spec rows 1,241 s, faults 345 s; modulator sign-off 114 s) |
 | `.ci/run` from a clean clone of main 7fb3c14 under `taskset -c 0,1` | 35 min 26 s (c2p spec rows 1,334 s, faults 364 s) |
 | `.ci/run` from a clean clone of main 6043ae3, the sign-off cuts of `doc/ci_two_cores.md`, under `taskset -c 0,1` | 21 min 60 s (c2p spec rows 758 s, faults 161 s, 919 s in all; modulator sign-off 95 s) |
+| `.ci/run` from a clean clone of main 7258877, with the density bench, under `taskset -c 0,1` | 31 min 42 s (c2p sign-off 794 s: spec rows 652 s, faults 145 s; modulator sign-off 817 s, of which density 13 min 23 s for five corners two at a time) |
+| `density` bench at tt, schematic OTAs, in that two-core CI run | 4 min 48 s (Sparse, 166,063 time points) |
+| `density` bench at tt with the OTAs' C-only extraction (`make density-extracted JOBS=5` on main 7258877, five corners at once beside a two-core CI run) | 10 min 11 s |
+| `make study-phases` at tt (main eaddfd6, beside a two-core CI run) | 4 min 20 s |
 | spec rows of main 7259816 on the own extraction, on six cores beside a two-core CI run (`make rc-compare`) | 458 s |
 | spec rows at transient reltol 1e-5 (`make cut-compare`, one side), on six cores | 1,082 to 1,178 s |
 
@@ -224,11 +228,11 @@ The `swing`, `slew` and `offset` benches were timed on the RC extraction only; t
 | folder | holds |
 |---|---|
 | `bin/` | `sweda`, the command-line entry |
-| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, mismatch statistics, the own extraction and its comparison |
+| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, the modulator's cells, its density bench and its phase study, mismatch statistics, the own extraction and its comparison |
 | `specs/` | spec dicts of the OTA and the modulator |
-| `cells/` | the modulator's own cells in SPICE: transmission gate, comparator, clock and latch |
+| `cells/` | the modulator's own cells in SPICE: transmission gate, comparator, clock and latch, and the modulator top |
 | `layout/` | the Magic Tcl layout script, the layout check in KLayout's DRC language, and the list of nets merged in the own extraction |
-| `benches/` | sign-off benches |
+| `benches/` | sign-off benches, and the integrator-phase study's bench |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | device tables, loop budget, behavioural loop, modulator cells, hand sizing, design review table, the `make mc` record, the extraction guide, the two-core CI study |
-| `tests/` | tcltest files, `check/` (the numpy checkers of the budget and of the loop), `cases/` (the table slice, budget, loop and extraction cases, test bugs and the Magic scripts of the planted pair layouts), `misses` |
+| `doc/` | device tables, loop budget, behavioural loop, modulator cells, top, density bench and phase study, hand sizing, design review table, the `make mc` record, the extraction guide, the two-core CI study |
+| `tests/` | tcltest files, `check/` (the numpy checkers of the budget, of the loop and of the density bench), `cases/` (the table slice, budget, loop and extraction cases, test bugs and the Magic scripts of the planted pair layouts), `misses` |

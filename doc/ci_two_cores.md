@@ -171,6 +171,21 @@ A c5p sign-off about as costly as c2p's would take the whole run to about 37 min
 
 In the fault stage of 09c2850, `tail_half` printed a UGF within 0.17% of the 96-cycle figure of 7fb3c14 at every corner (23.6847 against 23.6983 MHz at tt, 21.6953 against 21.7324 at ff_hot, the same to the printed digit at ff_cold, sf_cold and fs_cold). No KLU transient of the runs of 711e243, 64a4443 and 09c2850 reached its bound, in the spec rows or in the faults.
 
+### With the density bench
+
+The transistor-level modulator adds the `density` bench to the modulator's sign-off: the whole loop at five corners, 580 cycles each, with the OTAs as schematics (`doc/modulator.md`). A clean clone of main 7258877 ran `.ci/run` under `taskset -c 0,1` and ended green in 31 min 42 s, with 1,267 unit tests passed, `SIGNOFF OPEN ota-c2p`, `SIGNOFF OPEN modulator` and the density check's five listed misses. Studies ran on cores 2 to 7 beside it. Stage times from the run folders' file times, the checks' own times in brackets:
+
+| stage | budget on 2 cores | main 6043ae3 | main 7258877 |
+|---|---|---|---|
+| tables, budget, sizes, layouts, unit tests, layout check | 6 min | 5.0 min (298 s) | 4.7 min (284 s) |
+| `signoff run` of c2p, spec rows and faults | 16 min | 15.3 min, 919 s (spec 758 s, faults 161 s) | 13.2 min, 794 s (spec 652 s, faults 145 s) |
+| `signoff run` of c5p, spec rows and faults | 16 min | not built | not built |
+| `signoff run` of the modulator: cells, density at five corners, decimator | 17 min | 1.6 min, the cells only | 13.6 min, 817 s (spec 803 s, faults 14 s), without the decimator |
+| loop check, density check, views, datasheet | 1 min | 7 s | 7 s |
+| whole `.ci/run` | 56 min | 21 min 60 s | 31 min 42 s |
+
+signoff starts the locked density row first, two corners at a time, 4 min 25 s to 4 min 48 s each, so the five take 13 min 23 s and the cells' benches fill the other core beside the last corner. The decimator's d_cosim run and the c5p sign-off, about as costly as c2p's, would take the whole run to about 45 minutes.
+
 ### The nine-corner comparison
 
 `make cut-compare` runs the spec stage of two commits on one layout and one own extraction, both with `reltol=1e-5` for the transients (signoff's `[spice] options`), and judges each figure's change: 0.1 dB for a figure in dB, 0.5% for any other, and for `sndr_db` the 0.82 dB spread of ten `loop` runs at tt (`doc/loop.md`). The `cmfb` bench prints its settling interpolated between the cycle samples, `cm_settle_crossing_cycles`, for this comparison. The idle tone is shown and not judged, because trnoise does not repeat and its spread was never measured.

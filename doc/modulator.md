@@ -171,11 +171,21 @@ The transient runs on Sparse at a 10 ns maximum step and the default reltol of 1
 
 ### Which netlist
 
-signoff gives a cell without a layout its subcells' schematics, even where a subcell has one: `sweda_dsm` has none yet, so the density bench runs on the schematic of `sweda_ota_c2p`, not on its extraction, although `signoff/modulator.toml` lists the OTA with its layout, C-only. The OTA's own sign-off holds its figures after RC extraction. `make density-extracted` runs the same bench with both OTAs as the C-only netlist of the last modulator sign-off, as a study outside CI (figures below).
+signoff gives a cell without a layout its subcells' schematics, even where a subcell has one: `sweda_dsm` has none yet, so the density bench runs on the schematic of `sweda_ota_c2p`, not on its extraction, although `signoff/modulator.toml` lists the OTA with its layout, C-only. The OTA's own sign-off holds its figures after RC extraction. `make density-extracted` runs the same bench with both OTAs as the C-only netlist of the last modulator sign-off, as a study outside CI. On main 7258877 (`make density-extracted JOBS=5`, about 10 minutes a corner on one core, five at once beside a two-core CI run) it read 352 ones at all five corners:
+
+| corner | ones | `error_pct` | `delta`, FS | `u1_first_v` | `u1_last_v` | numpy check |
+|---|---|---|---|---|---|---|
+| tt | 352 | 0 | +1.43e-5 | -0.00018 | 0.00366 | miss, 0.43e-5 over the band |
+| ss_hot | 352 | 0 | -1.01e-5 | -0.00090 | -0.00363 | pass |
+| ss_cold | 352 | 0 | +0.57e-5 | -0.00049 | 0.00104 | pass |
+| ff_hot | 352 | 0 | +1.41e-5 | -0.00032 | 0.00348 | miss, 0.41e-5 over |
+| ff_cold | 352 | 0 | +4.17e-5 | 0.00058 | 0.01178 | miss, 3.17e-5 over |
+
+The extraction's wiring capacitance moves the implied input error towards zero at four corners and below it at ss_hot. The numpy column is `tests/check/density.py` on these records with the c2p `loop` records of the same two-core CI run; the row itself is judged on the schematic run above.
 
 ### Figures
 
-`signoff run signoff/modulator.toml -v` on main COMMIT, OTAs as schematics:
+`signoff run signoff/modulator.toml -v` on main 7258877, OTAs as schematics; the two-core clean-clone CI of the same commit read the same figures:
 
 | corner | ones | `error_pct` | `delta`, FS | `u1_first_v` | `u1_last_v` | `u2_peak_v` |
 |---|---|---|---|---|---|---|
@@ -189,7 +199,7 @@ The row misses at ss_cold, and `signoff/pending` holds `density/schematic` with 
 
 ### Input shifts and sign
 
-Three more runs at tt (`signoff sim signoff/modulator.toml density --corner tt --at shift=S` on main COMMIT, a study; the bench adds the shift to the input):
+Three more runs at tt (`signoff sim signoff/modulator.toml density --corner tt --at shift=S`, a study; the bench adds the shift to the input). They ran on the tree of main 7258877 before its commit, whose density bench and deck are the same::
 
 | input, FS | ones | `delta` against that input | `delta` against 3/8 |
 |---|---|---|---|
@@ -224,7 +234,7 @@ The bench's `delta` lies 0.7e-5 to 5.8e-5 over the band at every corner, which t
 
 **Settling.** The density deck runs over reset, start-up and 32 more cycles at a 0.5 ns maximum step and reltol 1e-5, and each OTA's differential output is read over each phase of cycles 68 to 99, from the phase's start (PHI1 or PHI2 rising through half the supply) to its right-plate switch starting to open (the same falling through 99.9% of the supply). At half the supply the switch's charge had already moved the held output by 1.5 mV. The excursion is the largest distance from the value at the phase's end: the step with the kick of phase 2's first nanoseconds, or the dip of a held output. The settling times are the last instants outside 1e-3 and 1e-4 of the excursion, and the residue bound is the change over the phase's last 20 ns over the excursion, which bounds the error left at the end for an exponential tail of time constant under 28 ns.
 
-From `make study-phases` on main COMMIT; the phase lasts about 186 ns by these marks:
+From `make study-phases` on main eaddfd6 (the tree of 7258877 read the same figures); the phase lasts about 186 ns by these marks:
 
 | OTA, phase | crossover | margin | loop gain at 100 kHz | excursion | to 1e-3 | to 1e-4 | residue bound |
 |---|---|---|---|---|---|---|---|
@@ -272,4 +282,4 @@ The two faults of `signoff/modulator.toml` are caught: `comparator_swapped` (the
 
 ### Times
 
-The whole `signoff run signoff/modulator.toml` on main e037ceb took 38 s on eight cores, 4.0 CPU-minutes, most of it the 45 runs of the comparator bench. In a clean-clone `.ci/run` of main 3974a62 under `taskset -c 0,1` it took 114 s (`doc/ci_two_cores.md`). Each bench run takes, at tt on one core with the kit's model load of about 3 s: `tgate` 5 s, `comparator` 7 s (130 cycles), `clock` 9 s, of which about 1 s is reading the 8 MB of traces at a 0.1 ns step. That step keeps the interpolation error on the 1 ns edges under 0.05 ns; at a 2 ns step the non-overlap read 5.6 ns instead of 5.7 ns.
+With the density bench, the whole `signoff run signoff/modulator.toml` of main 7258877 took 5 min 35 s on eight cores (27.3 CPU-minutes) and 13 min 37 s in the two-core clean-clone CI of the same commit (spec 803 s, faults 14 s). There signoff starts the locked density row first, two corners at a time: tt took 4 min 48 s, ss_hot 4 min 29 s, ss_cold 4 min 29 s, ff_hot 4 min 27 s and ff_cold 4 min 25 s, from the run folders' file times, and the cells ran beside ff_cold. Before the density bench, the whole `signoff run signoff/modulator.toml` on main e037ceb took 38 s on eight cores, 4.0 CPU-minutes, most of it the 45 runs of the comparator bench. In a clean-clone `.ci/run` of main 3974a62 under `taskset -c 0,1` it took 114 s (`doc/ci_two_cores.md`). Each bench run takes, at tt on one core with the kit's model load of about 3 s: `tgate` 5 s, `comparator` 7 s (130 cycles), `clock` 9 s, of which about 1 s is reading the 8 MB of traces at a 0.1 ns step. That step keeps the interpolation error on the 1 ns edges under 0.05 ns; at a 2 ns step the non-overlap read 5.6 ns instead of 5.7 ns.
