@@ -103,8 +103,8 @@ test loop-hand {the double injection reads the hand calculation's crossover and 
     set hand [Hand $crossover]
     set magnitude [expr {hypot([lindex $hand 0], [lindex $hand 1])}]
     set hand_pm [expr {180.0 + atan2([lindex $hand 1], [lindex $hand 0]) * 180.0 / acos(-1)}]
-    puts "phases.test: crossover [format %.4g $crossover] Hz, |T| there by hand [format %.5f $magnitude],\
-        margin [format %.3f $pm] deg against [format %.3f $hand_pm] by hand"
+    puts "phases.test: crossover [format %.4g $crossover] Hz, |T| there in the hand calculation [format %.5f $magnitude],\
+        margin [format %.3f $pm] deg against [format %.3f $hand_pm] in the hand calculation"
     list [expr {abs($magnitude - 1.0) < 2e-3}] [expr {abs($pm - $hand_pm) < 0.1}] [expr {abs($crossover - 35.16e6) < 0.1e6}]
 } -result {1 1 1}
 

@@ -230,7 +230,7 @@ The bench's `delta` lies 0.7e-5 to 5.8e-5 over the band at every corner, which t
 
 `make study-phases` (`benches/phases.tcl`, `lib/sweda/phases.tcl`) measures each OTA in each phase of the modulator as it is wired, at tt, on the netlist of the last density run (OTAs as schematics), once, as a study (m-3 of the review).
 
-**Loop gain.** The cell's own body is flattened into a deck, the clock's master is held at VDD for phase 1 or at 0 for phase 2, so the XSPICE clock holds that phase's switches closed at the DC point (the latch holds a 0, so phase 2 closes DN), and both resets are open. One OTA's input pins are moved off the summing nodes and joined back through 0 V sources, and the loop gain is measured by Middlebrook's double injection: one AC run drives the sources in antiphase (Tv = -vB / vA), one drives current sources into the summing nodes (Ti = iB / iA), and T = (Tv Ti - 1) / (Tv + Ti + 2). Each summing node gets its DC level through 1 MH from its output, shifted to VCMI and a 0.1 V differential state, enough that the comparator latches; each CMFB node gets the ideal CMFB through 1 MH. On a transconductor loop with a 1 pF amplifier input the method reads a crossover of 35.17 MHz and a margin of 50.951 deg against 50.938 deg by hand (`tests/phases.test`).
+**Loop gain.** The cell's own body is flattened into a deck, the clock's master is held at VDD for phase 1 or at 0 for phase 2, so the XSPICE clock holds that phase's switches closed at the DC point (the latch holds a 0, so phase 2 closes DN), and both resets are open. One OTA's input pins are moved off the summing nodes and joined back through 0 V sources, and the loop gain is measured by Middlebrook's double injection: one AC run drives the sources in antiphase (Tv = -vB / vA), one drives current sources into the summing nodes (Ti = iB / iA), and T = (Tv Ti - 1) / (Tv + Ti + 2). Each summing node gets its DC level through 1 MH from its output, shifted to VCMI and a 0.1 V differential state, enough that the comparator latches; each CMFB node gets the ideal CMFB through 1 MH. On a transconductor loop with a 1 pF amplifier input the method reads a crossover of 35.17 MHz and a margin of 50.951 deg against 50.938 deg in the hand calculation (`tests/phases.test`).
 
 **Settling.** The density deck runs over reset, start-up and 32 more cycles at a 0.5 ns maximum step and reltol 1e-5, and each OTA's differential output is read over each phase of cycles 68 to 99, from the phase's start (PHI1 or PHI2 rising through half the supply) to its right-plate switch starting to open (the same falling through 99.9% of the supply). At half the supply the switch's charge had already moved the held output by 1.5 mV. The excursion is the largest distance from the value at the phase's end: the step with the kick of phase 2's first nanoseconds, or the dip of a held output. The settling times are the last instants outside 1e-3 and 1e-4 of the excursion, and the residue bound is the change over the phase's last 20 ns over the excursion, which bounds the error left at the end for an exponential tail of time constant under 28 ns.
 
