@@ -1,7 +1,7 @@
 # Bench helpers for sign-off commands
 
 namespace eval ::sweda::bench {
-    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases ideal_cmfb servo offset_of transient settling_run precise deck run samples at phase_mean settled_cm cycles_run step_settling biased figure devices operating coarse_walk swing_walk swing_edge swing_of slew_stage slew_edge slew_of
+    namespace export finite variant setting spec sizes slow_ramp dut sources period clocks supplied_clocks phases cmfb_law ideal_cmfb servo offset_of transient settling_run precise deck run samples at phase_mean settled_cm cycles_run step_settling biased figure devices operating coarse_walk swing_walk swing_edge swing_of slew_stage slew_edge slew_of
 
     # Largest change between the last two 16-cycle means of a clocked level
     # that counts as settled, in V, and the cycles between two checks of a
@@ -191,6 +191,14 @@ proc ::sweda::bench::phases {closed} {
     return [join $lines \n]
 }
 
+# Control law of the ideal CMFB: the bias node's voltage plus 100 times
+# the output common mode's distance from its target, as the expression of
+# a controlled source, for the OTA's benches and for each OTA of the
+# modulator
+proc ::sweda::bench::cmfb_law {ibias outp outn target} {
+    return "v($ibias) + 100 * ((v($outp) + v($outn)) / 2 - $target)"
+}
+
 # Ideal continuous-time CMFB for the DC operating point
 #
 # The controlled source holds the output common mode at the target. With
@@ -203,7 +211,7 @@ proc ::sweda::bench::phases {closed} {
 # node voltage, such as v(target).
 proc ::sweda::bench::ideal_cmfb {target path} {
     set lines {}
-    lappend lines "Ecmfb cmfb_ideal 0 vol={v(ibias) + 100 * ((v(outp) + v(outn)) / 2 - $target)}"
+    lappend lines "Ecmfb cmfb_ideal 0 vol={[cmfb_law ibias outp outn $target]}"
     switch -- $path {
         inductor {
             lappend lines "Lcmfb cmfb_ideal cmfb 1e6"

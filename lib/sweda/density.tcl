@@ -112,7 +112,7 @@ proc ::sweda::density::modulator_deck {plan period_ns vcm vicm vref ibias_ua {st
         ".model release_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)"
     foreach stage {1 2} {
         lappend lines \
-            "Ecmfb$stage cmfb${stage}_ideal 0 vol={v(ibias$stage) + 100 * ((v(out${stage}p) + v(out${stage}n)) / 2 - $vcm)}" \
+            "Ecmfb$stage cmfb${stage}_ideal 0 vol={[cmfb_law ibias$stage out${stage}p out${stage}n $vcm]}" \
             "Srelease$stage cmfb${stage}_ideal cmfb$stage release 0 release_switch"
     }
     set control [join [list {*}$ahead \

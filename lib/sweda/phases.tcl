@@ -119,7 +119,7 @@ proc ::sweda::phases::study_body {body stage vcm vicm state} {
             "Lservo${k}n servo${k}n X${k}N 1e6" \
             "Eservo${k}p servo${k}p 0 vol={v(OUT${k}N) - [format %.6g [expr {$shift - $half}]]}" \
             "Lservo${k}p servo${k}p X${k}P 1e6" \
-            "Ecmfb$k cmfb${k}_ideal 0 vol={v(IBIAS$k) + 100 * ((v(OUT${k}P) + v(OUT${k}N)) / 2 - $vcm)}" \
+            "Ecmfb$k cmfb${k}_ideal 0 vol={[cmfb_law IBIAS$k OUT${k}P OUT${k}N $vcm]}" \
             "Lcmfb$k cmfb${k}_ideal CMFB$k 1e6"
     }
     return $result
