@@ -15,7 +15,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare cut-compare loop-repeat loop-plot loop-check density-check study-phases density-extracted report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare cut-compare loop-repeat loop-plot loop-check density-check study-phases density-extracted decimator decimator-exact decimator-cosim decimator-bits report unit test pending misses clean
 
 all: netlist layout
 
@@ -175,6 +175,38 @@ density-check:
 			build/signoff/ota-c2p/spec/loop/$$corner/loop_record.txt; code=$$?; \
 		if [ $$code -eq 3 ]; then echo "density-check: MISS at $$corner (tests/misses)"; \
 		elif [ $$code -ne 0 ]; then status=1; fi; done; exit $$status
+
+# sinc3 decimator: the Icarus testbench on the test vector, the d_cosim
+# bench in ngspice on the same bits, and the loop's own bits at tt with
+# the SNDR before and after decimation; every word against the numpy model
+DECIMATOR := build/decimator
+DECIMATOR_CASES := tests/cases/decimator
+DECIMATOR_TB := $(DECIMATOR)/sweda_sinc3_tb.vvp
+decimator-exact:
+	mkdir -p $(DECIMATOR)
+	iverilog -g2012 -Wall -o $(DECIMATOR_TB) rtl/sweda_sinc3.v tests/rtl/sweda_sinc3_tb.v
+	vvp -n $(DECIMATOR_TB) +bits=$(DECIMATOR_CASES)/vector.bits +words=$(DECIMATOR)/vector.words +count=4096
+	$${PYTHON_EXE:-python3} tests/check/sinc3.py compare $(DECIMATOR_CASES)/vector.bits $(DECIMATOR)/vector.words
+
+decimator-cosim:
+	bin/sweda cosim $(DECIMATOR_CASES)/vector.bits 4096 $(DECIMATOR)/cosim
+	$${PYTHON_EXE:-python3} tests/check/sinc3.py compare $(DECIMATOR_CASES)/vector.bits $(DECIMATOR)/cosim/cosim.words
+
+decimator: decimator-exact decimator-cosim
+	vvp -n $(DECIMATOR_TB) +bits=$(DECIMATOR_CASES)/loop_tt.bits +words=$(DECIMATOR)/loop_tt.words +count=4352
+	$${PYTHON_EXE:-python3} tests/check/sinc3.py compare $(DECIMATOR_CASES)/loop_tt.bits $(DECIMATOR)/loop_tt.words --count 4352
+	bin/sweda decimated-sndr $(DECIMATOR_CASES)/loop_tt.bits $(DECIMATOR)/loop_tt.words > $(DECIMATOR)/sndr.log
+	cat $(DECIMATOR)/sndr.log
+	$${PYTHON_EXE:-python3} tests/check/sinc3.py sndr $(DECIMATOR_CASES)/loop_tt.bits $(DECIMATOR)/sndr.log --count 4352
+
+# Bitstreams of the decimator tests from one run of the loop bench at tt;
+# not part of make test, and the files are committed
+DECIMATOR_LOOP := build/decimator/loop
+decimator-bits: netlist layout
+	rm -rf $(DECIMATOR_LOOP)
+	signoff sim signoff/ota.toml loop -D variant=c2p --corner tt --out $(DECIMATOR_LOOP)
+	bin/sweda bitstream $(DECIMATOR_LOOP)/spec/loop/tt/loop_record.txt \
+		"make decimator-bits on main $$(git rev-parse --short HEAD)" $(DECIMATOR_CASES)
 
 # Study of the integrator phases at tt (review m-3), on the netlist and
 # the kit's set-up of the last modulator sign-off's density run at tt;
