@@ -15,7 +15,7 @@ DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS := tt ss ff sf fs
 TABLE_FILES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(TABLES)/$(d)_$(c).csv))
 
-.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare cut-compare loop-repeat loop-plot loop-check density-check study-phases density-extracted decimator decimator-exact decimator-cosim decimator-bits report unit test pending misses clean
+.PHONY: all tables charts doc-charts slice budget size netlist layout layout-check views signoff modulator mc rc-compare cut-compare loop-repeat loop-plot loop-check density-check study-phases density-extracted decimator decimator-exact decimator-cosim decimator-bits decimator-study report unit test verdicts pending misses clean
 
 all: netlist layout
 
@@ -208,6 +208,21 @@ decimator-bits: netlist layout
 	bin/sweda bitstream $(DECIMATOR_LOOP)/spec/loop/tt/loop_record.txt \
 		"make decimator-bits on main $$(git rev-parse --short HEAD)" $(DECIMATOR_CASES)
 
+# SNDR before and after decimation over every counted record of a loop
+# record (STUDY_RECORD, the run of make decimator-bits unless given); not
+# part of make test
+STUDY_RECORD ?= $(DECIMATOR_LOOP)/spec/loop/tt/loop_record.txt
+DECIMATOR_STUDY := $(DECIMATOR)/study
+decimator-study: decimator-exact
+	mkdir -p $(DECIMATOR_STUDY)
+	bin/sweda loop-bits $(STUDY_RECORD) $(DECIMATOR_STUDY)/loop.bits
+	count=$$(grep -c '^[01]$$' $(DECIMATOR_STUDY)/loop.bits); \
+	vvp -n $(DECIMATOR_TB) +bits=$(DECIMATOR_STUDY)/loop.bits +words=$(DECIMATOR_STUDY)/loop.words +count=$$count && \
+	$${PYTHON_EXE:-python3} tests/check/sinc3.py compare $(DECIMATOR_STUDY)/loop.bits $(DECIMATOR_STUDY)/loop.words --count $$count && \
+	bin/sweda decimated-sndr $(DECIMATOR_STUDY)/loop.bits $(DECIMATOR_STUDY)/loop.words > $(DECIMATOR_STUDY)/sndr.log && \
+	cat $(DECIMATOR_STUDY)/sndr.log && \
+	$${PYTHON_EXE:-python3} tests/check/sinc3.py sndr $(DECIMATOR_STUDY)/loop.bits $(DECIMATOR_STUDY)/sndr.log --count $$count
+
 # Study of the integrator phases at tt (review m-3), on the netlist and
 # the kit's set-up of the last modulator sign-off's density run at tt;
 # not part of make test
@@ -268,11 +283,23 @@ test:
 	$(MAKE) netlist layout VARIANT=c2p
 	tclsh tests/all.tcl
 	$(MAKE) layout-check VARIANT=c2p
-	signoff run signoff/ota.toml -D variant=c2p -v; status=$$?; \
+	$(MAKE) decimator
+	mkdir -p build/ci
+	{ signoff run signoff/ota.toml -D variant=c2p -v; echo $$? > build/ci/ota.status; } 2>&1 | tee build/ci/ota.txt; \
+		status=$$(cat build/ci/ota.status); \
 		if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory loop-check VARIANT=c2p || status=$$?; fi; \
-		signoff run signoff/modulator.toml -v || status=$$?; \
+		{ signoff run signoff/modulator.toml -v; echo $$? > build/ci/modulator.status; } 2>&1 | tee build/ci/modulator.txt; \
+		code=$$(cat build/ci/modulator.status); [ $$code -eq 0 ] || status=$$code; \
 		$(MAKE) --no-print-directory density-check || status=$$?; \
-		$(MAKE) --no-print-directory pending misses; exit $$status
+		$(MAKE) --no-print-directory pending misses verdicts; exit $$status
+
+# The sign-off verdicts of make test and every failed item that no
+# pending row holds open, printed last so that they close the CI log
+verdicts:
+	@echo "== sign-off verdicts"
+	@for log in build/ci/ota.txt build/ci/modulator.txt; do \
+		if [ -f $$log ]; then grep -E '^(FAIL|ERROR|SIGNOFF)|^ +fail ' $$log | grep -v '\[open: '; \
+		else echo "verdicts: no $$log"; fi; done
 
 clean:
 	rm -rf build

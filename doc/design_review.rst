@@ -343,6 +343,19 @@ sections Verification and Studies outside CI.
        read 1369 Ohm at ss_hot and 1328 Ohm at ss_cold over 0.9 to 2.4 V,
        over the budget's 1314 Ohm, so the pfet became 18 um, which reads
        934 Ohm at ss_hot (``doc/modulator.md``). Tail headroom: not run yet.
+   * - Minor finding of the loop review, decimator test vector
+     - A test vector from the loop near its peak never holds a run of ones
+       long enough to reach full scale, so a decimator one bit too narrow
+       passes it.
+     - Minor
+     - The test vector holds a run of 512 ones and one of 512 zeros, each
+       covering two whole kernels of 382 bits.
+     - The bit-exact comparison with the 21-bit registers planted
+       (``narrow_register``).
+     - Covered: on the committed vector the 21-bit build gives every word
+       right except words 14 and 15, which read -2^20 in place of +2^20,
+       and the comparison rejects it (``tests/decimator.test`` and the
+       modulator's sign-off faults, ``doc/decimator.md``).
 
 Cases from the second review
 ============================

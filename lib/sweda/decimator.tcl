@@ -67,17 +67,23 @@ proc ::sweda::decimator::write_bits {path header bits} {
     close $channel
 }
 
-# Bits after start-up in a loop record, +1 as 1 and -1 as 0
-proc ::sweda::decimator::loop_bits {record count} {
+# Bits of a loop record from first on (its start-up by default), +1 as
+# 1 and -1 as 0; count bits, or all to the end when count is empty
+proc ::sweda::decimator::loop_bits {record count {first {}}} {
     foreach key {startup bits} {
         if {![dict exists $record $key]} {
             error "decimator: the loop record has no $key"
         }
     }
-    set first [dict get $record startup]
+    if {$first eq {}} {
+        set first [dict get $record startup]
+    }
     set all [dict get $record bits]
-    if {[llength $all] < $first + $count} {
-        error "decimator: the loop record holds [llength $all] bits, fewer than $first of start-up and $count"
+    if {$count eq {}} {
+        set count [expr {[llength $all] - $first}]
+    }
+    if {$first < 0 || [llength $all] < $first + $count} {
+        error "decimator: the loop record holds [llength $all] bits, not $count from bit $first"
     }
     return [lmap value [lrange $all $first [expr {$first + $count - 1}]] {
         switch -- $value {
@@ -168,15 +174,18 @@ proc ::sweda::decimator::deck {library ports count period_s stimulus_path vcd_pa
             error "decimator: the module has no input $name"
         }
     }
-    set stop [expr {($reset_cycles + $count + $tail_cycles) * $period_s}]
-    set high [expr {$period_s / 2.0 - 1e-9}]
+    set stop [format %.9g [expr {($reset_cycles + $count + $tail_cycles) * $period_s}]]
+    set high [format %.9g [expr {$period_s / 2.0 - 1e-9}]]
+    set half [format %.9g [expr {$period_s / 2.0}]]
+    set step [format %.9g [expr {$period_s / 8.0}]]
+    set period_s [format %.9g $period_s]
     set stimulated [lsearch -all -inline -not -exact $inputs clk]
     if {$stimulated ne {rst bit_in}} {
         error "decimator: the inputs other than clk are '$stimulated', not rst and bit_in"
     }
     return [join [list \
         "sinc3 decimator through d_cosim" \
-        "vclk clk_a 0 pulse(0 3.3 [expr {$period_s / 2.0}] 1n 1n $high $period_s)" \
+        "vclk clk_a 0 pulse(0 3.3 $half 1n 1n $high $period_s)" \
         "aclk \[clk_a\] \[clk\] clock_bridge" \
         ".model clock_bridge adc_bridge(in_low=1.65 in_high=1.65)" \
         "astim \[[join $stimulated]\] stimulus" \
@@ -184,7 +193,7 @@ proc ::sweda::decimator::deck {library ports count period_s stimulus_path vcd_pa
         "adut \[[join $inputs]\] \[[join $outputs]\] sinc3" \
         ".model sinc3 d_cosim simulation=\"$library\"" \
         ".control" \
-        "tran [expr {$period_s / 8.0}] $stop" \
+        "tran $step $stop" \
         "eprvcd [join $outputs] > $vcd_path" \
         ".endc" \
         ".end"] \n]\n
@@ -303,10 +312,10 @@ proc ::sweda::decimator::write_words {path words} {
     close $channel
 }
 
-# SNDR of one record of samples: periodic Hann window, the tone in bins
-# K-2 to K+2, the noise in the other bins from 2 to the band edge
-proc ::sweda::decimator::sndr {samples tone_bin band_bin} {
-    set length [llength $samples]
-    set power [::sweda::loop::spectrum $samples $length $length]
+# SNDR of consecutive records of samples, their power spectra averaged:
+# periodic Hann window, the tone in bins K-2 to K+2, the noise in the
+# other bins from 2 to the band edge
+proc ::sweda::decimator::sndr {samples record tone_bin band_bin} {
+    set power [::sweda::budget::spectrum $samples $record]
     return [::sweda::budget::sqnr $power $tone_bin $band_bin]
 }

@@ -21,11 +21,19 @@ compare: WORDS holds one signed decimal word per line, as the testbench
 and the d_cosim bench write them; every word must equal the model's.
 Prints PASS with the count, or FAIL: and the reason (exit 1).
 sndr: LOG holds the line of `sweda decimated-sndr` on the same bits,
-with its tone bin, band bin and both SNDRs. They are recomputed here:
-the bitstream as +1/-1 over its last 4096 bits and the 32 words over the
-same span, each as one record with a periodic Hann window, the tone in
-bins K-2 to K+2 and the noise in the other bins from 2 to the band edge.
-Each must agree with the log within SNDR_TOL, or the check fails.
+with its tone bin, band bin, record count and both SNDRs. They are
+recomputed here: the bitstream as +1/-1 after the bits of the first two
+words, and the words after the first two, each in consecutive records
+(4096 bits, 32 words) with a periodic Hann window and the power spectra
+averaged, the tone in bins K-2 to K+2 and the noise in the other bins
+from 2 to the band edge. Each must agree with the log within SNDR_TOL,
+or the check fails. It also prints what a linear model predicts for the
+change: the sinc3's droop at the tone, and the quantization noise of the
+NTF (1 - z^-1)^2, white before shaping, in the same bins before and after
+the filter, with every alias of the word rate folded in. Last, it
+prints the SNDR of the words with the droop divided out of each bin, as
+a compensating filter after the sinc3 would leave it, beside the linear
+model's figure for the aliases alone.
 """
 
 import re
@@ -43,8 +51,8 @@ RECORD = 4096
 
 # The log prints each SNDR to 0.001 dB
 SNDR_TOL = 0.01
-LOG_LINE = (r"tone bin (\d+), band bin (\d+); SNDR of the bitstream (-?[0-9.]+) dB .*"
-            r"of the (\d+) words after (\d+) (-?[0-9.]+) dB")
+LOG_LINE = (r"tone bin (\d+), band bin (\d+), (\d+) records; SNDR of the bitstream (-?[0-9.]+) dB, "
+            r"of the words after (\d+) (-?[0-9.]+) dB")
 
 
 class CaseError(Exception):
@@ -144,13 +152,20 @@ def compare(bits, words):
     return len(expected), len(wrong)
 
 
-def sndr(samples, tone_bin, band_bin):
-    """SNDR of one record, periodic Hann window."""
-    length = len(samples)
-    window = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(length) / length)
-    power = np.abs(np.fft.rfft(np.asarray(samples, dtype=float) * window)) ** 2
+def sndr(samples, record, tone_bin, band_bin, weights=None):
+    """SNDR of consecutive records, power spectra averaged, periodic Hann window.
+
+    weights, when given, divide the power of each bin from 0 to the band edge.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if len(samples) == 0 or len(samples) % record:
+        raise CaseError(f"{len(samples)} samples do not fill whole records of {record}")
+    window = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(record) / record)
+    power = (np.abs(np.fft.rfft(samples.reshape(-1, record) * window, axis=1)) ** 2).mean(axis=0)
     if tone_bin < 4 or tone_bin + 2 > band_bin or band_bin >= len(power):
-        raise CaseError(f"tone bin {tone_bin} and band bin {band_bin} do not fit {length} samples")
+        raise CaseError(f"tone bin {tone_bin} and band bin {band_bin} do not fit a record of {record}")
+    if weights is not None:
+        power = power[:band_bin + 1] / weights
     bins = np.arange(2, band_bin + 1)
     tone = np.abs(bins - tone_bin) <= 2
     signal = power[bins[tone]].sum()
@@ -161,7 +176,7 @@ def sndr(samples, tone_bin, band_bin):
 
 
 def read_log(path):
-    """Tone bin, band bin, both SNDRs, word count and skip from the log."""
+    """Tone bin, band bin, records, both SNDRs and the words skipped, from the log."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -170,22 +185,60 @@ def read_log(path):
     found = re.findall(LOG_LINE, text)
     if len(found) != 1:
         raise CaseError(f"{path} holds {len(found)} SNDR lines, not one")
-    tone_bin, band_bin, before, words, skip, after = found[0]
-    return int(tone_bin), int(band_bin), float(before), int(words), int(skip), float(after)
+    tone_bin, band_bin, records, before, skip, after = found[0]
+    return int(tone_bin), int(band_bin), int(records), float(before), int(skip), float(after)
 
 
 def sndr_check(bits, log):
     """Both SNDRs against the log's; the numpy pair."""
-    tone_bin, band_bin, before, count, skip, after = log
+    tone_bin, band_bin, records, before, skip, after = log
     words = model(bits)
-    if count * RATIO != RECORD or skip < 2 or len(words) != skip + count:
-        raise CaseError(f"the log's {count} words after {skip} do not fit {len(bits)} bits and a record of {RECORD}")
-    stream = sndr(2 * bits[-RECORD:] - 1, tone_bin, band_bin)
-    decimated = sndr(words[skip:], tone_bin, band_bin)
+    if skip < 2 or len(bits) != skip * RATIO + records * RECORD:
+        raise CaseError(f"{len(bits)} bits are not {skip} words and the log's {records} records of {RECORD}")
+    stream = sndr(2 * bits[skip * RATIO:] - 1, RECORD, tone_bin, band_bin)
+    decimated = sndr(words[skip:], RECORD // RATIO, tone_bin, band_bin)
     for what, mine, theirs in (("bitstream", stream, before), ("words", decimated, after)):
         if abs(mine - theirs) > SNDR_TOL:
             raise CaseError(f"the SNDR of the {what} reads {mine:.3f} dB here and {theirs:.3f} dB in the log")
     return stream, decimated
+
+
+def sinc3_gain(frequency):
+    """|H(f)| / H(0) of the sinc3, f in units of the bit rate."""
+    frequency = np.asarray(frequency, dtype=float)
+    numerator = np.sin(np.pi * RATIO * frequency)
+    denominator = RATIO * np.sin(np.pi * frequency)
+    ratio = np.divide(numerator, denominator, out=np.ones_like(frequency), where=denominator != 0)
+    return np.abs(ratio) ** ORDER
+
+
+def flattened_sndr(bits, log):
+    """SNDR of the words with the sinc3's droop divided out bin by bin."""
+    tone_bin, band_bin, records, before, skip, after = log
+    words = model(bits)
+    droop = sinc3_gain(np.arange(band_bin + 1) / RECORD) ** 2
+    return sndr(words[skip:], RECORD // RATIO, tone_bin, band_bin, droop)
+
+
+def predicted_change(tone_bin, band_bin, flat=False):
+    """Droop at the tone and change of the noise in the bins, in dB, linear model.
+
+    With flat, the droop is divided out of each bin, as a compensating
+    filter after the sinc3 would; only the aliases then change the noise.
+    """
+    bins = np.arange(2, band_bin + 1)
+    noise_bins = bins[np.abs(bins - tone_bin) > 2]
+    frequency = noise_bins / RECORD
+    shaped = lambda f: (2.0 * np.sin(np.pi * f)) ** 4
+    before = shaped(frequency).sum()
+    after = 0.0
+    for alias in range(-RATIO // 2, RATIO // 2 + 1):
+        shifted = frequency + alias / RATIO
+        divided = sinc3_gain(frequency) ** 2 if flat else 1.0
+        after += (shaped(shifted) * sinc3_gain(shifted) ** 2 / divided).sum()
+    droop = 0.0 if flat else 20.0 * np.log10(sinc3_gain(tone_bin / RECORD))
+    noise = 10.0 * np.log10(after / before)
+    return droop, noise
 
 
 def option(arguments, name, default):
@@ -219,8 +272,18 @@ def main(arguments):
         print(f"PASS: {total} words of {arguments[2]} equal the model's, bit for bit")
         return 0
     if arguments[:1] == ["sndr"] and len(arguments) == 3:
-        stream, decimated = sndr_check(read_bits(arguments[1], count), read_log(arguments[2]))
-        print(f"PASS: SNDR of the bitstream {stream:.3f} dB and of the words {decimated:.3f} dB, as the log")
+        log = read_log(arguments[2])
+        bits = read_bits(arguments[1], count)
+        stream, decimated = sndr_check(bits, log)
+        droop, noise = predicted_change(log[0], log[1])
+        print(f"linear model: droop {droop:+.2f} dB at the tone, noise {noise:+.2f} dB in the band, "
+              f"SNDR {droop - noise:+.2f} dB")
+        flat = flattened_sndr(bits, log)
+        _, aliased = predicted_change(log[0], log[1], flat=True)
+        print(f"droop divided out bin by bin: SNDR of the words {flat:.3f} dB ({flat - log[3]:+.3f} dB); "
+              f"linear model: noise {aliased:+.2f} dB from the aliases, SNDR {-aliased:+.2f} dB")
+        print(f"PASS: SNDR of the bitstream {stream:.3f} dB and of the words {decimated:.3f} dB "
+              f"({decimated - stream:+.3f} dB), as the log")
         return 0
     raise CaseError(__doc__.split("\n\n")[1])
 

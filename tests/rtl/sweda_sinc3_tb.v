@@ -3,7 +3,7 @@
 
 module sweda_sinc3_tb;
 
-    localparam LIMIT = 65536;
+    localparam LIMIT = 1 << 19;
 
     reg                clk = 1'b0;
     reg                rst = 1'b1;

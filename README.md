@@ -12,6 +12,8 @@ The behavioural loop measures the extracted OTA in each integrator phase at ever
 
 The modulator's own cells are a transmission gate, a StrongARM comparator and an XSPICE cell that makes the two-phase clock and latches the comparator's decision, each held to its rows at the five modulator corners by `signoff/modulator.toml`. The modulator top, `cells/sweda_dsm.spice`, wires them with two c2p OTAs and the kit's MIM capacitors into the whole Boser-Wooley loop at transistor level, and its `density` bench holds it to the locked density row at the same corners. `doc/modulator.md` is their user guide.
 
+The decimator, `rtl/sweda_sinc3.v`, is a sinc3 filter in Verilog that decimates the modulator's bit stream by 128 into 22-bit words. It is held word for word to a numpy model in an Icarus testbench and in ngspice through d_cosim with Verilator. `doc/decimator.md` is its user guide.
+
 ## Tools you need
 
 | tool | use |
@@ -21,13 +23,15 @@ The modulator's own cells are a transmission gate, a StrongARM comparator and an
 | tcllib | FFT of the loop budget (`math::fourier`), command-line options (`cmdline`) |
 | Python 3 with numpy | the independent checker in `tests/check/`, and nothing else |
 | patch | applies the deliberate test bugs of the unit tests to copies |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the decimator's stand-alone testbench |
+| Verilator 5 with g++ | the decimator in ngspice: `ngspice vlnggen` builds it for d_cosim |
 | ngspice 45 | every simulation |
 | gnuplot | the charts of the device tables and the loop's spectrum |
 | Magic 8.3 | the layout script |
 | netgen, KLayout | called by `signoff` |
 | the sky130A PDK under `$PDK_ROOT` | models, Magic device generators, DRC rules |
 
-`.ci/run` installs Tcl, tcllib, make, gnuplot (gnuplot-nox), numpy (python3-numpy) and patch from Debian's packages where they are missing, and stops with a message if one of the other tools is not on the PATH. The checker runs under `$PYTHON_EXE` when that Python has numpy, and under Debian's `/usr/bin/python3` otherwise.
+`.ci/run` installs Tcl, tcllib, make, gnuplot (gnuplot-nox), numpy (python3-numpy), patch and g++ from Debian's packages where they are missing, and stops with a message if one of the other tools is not on the PATH. The checker runs under `$PYTHON_EXE` when that Python has numpy, and under Debian's `/usr/bin/python3` otherwise.
 
 ## Set-up commands
 
@@ -38,11 +42,12 @@ The modulator's own cells are a transmission gate, a StrongARM comparator and an
     make report   # build/ota/c2p/report.md, predicted beside simulated, after a sign-off run
     make mc       # the offset bench over 200 mismatch samples at tt, with mean, sigma and worst sample
     make modulator  # the c2p OTA's layout, then signoff run signoff/modulator.toml
-    make test     # tables, charts, budget, sizes, layout, unit tests, the layout check, a whole signoff run
-                  # of the OTA, the loop's numpy check, the modulator's signoff run, the density's numpy
-                  # check, then the open items
+    make decimator  # the sinc3 decimator in Icarus and through d_cosim, each word against the numpy model
+    make test     # tables, charts, budget, sizes, layout, unit tests, the layout check, the decimator, a whole
+                  # signoff run of the OTA, the loop's numpy check, the modulator's signoff run, the density's
+                  # numpy check, then the open items
 
-`make test` fails when either `signoff run` fails. It prints `signoff/pending` and `tests/misses` at the end.
+`make test` fails when either `signoff run` fails. It prints `signoff/pending`, `tests/misses` and the sign-off verdicts at the end, with every failed item that no pending row holds open.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`, so the run passes CI but the block is not signed off.
 
@@ -72,6 +77,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make loop-check` | `tests/check/loop.py` on every loop and idle record of the last `signoff run`, with its own loop model at tt |
 | `make loop-repeat` | `REPEAT` runs (10 unless given) of the `loop` bench at `CORNER` (tt unless given), `JOBS` at a time (2 unless given), into `build/loop-repeat/VARIANT/CORNER/run-N`; the numpy loop's scatter over 24 seeds at the first run's figures (`tests/check/loop.py --scatter`); then `bin/sweda repeat`, which prints each run's `sndr_db`, level and `noise_v2` with their mean, spread and sigma, and prints a miss when the sigma of `sndr_db` is over 0.3 dB, a run lies more than 1 dB under the mean, `noise_v2` spreads over 0.1%, or the sigma lies outside 1/1.5 to 1.5 times the model's; it is not part of `make test`, because ten runs at one corner take about 12 CPU-minutes |
 | `make loop-plot` | draws `doc/loop_spectrum.png` from the last `signoff run`'s tt record with `bin/sweda spectrum` |
+| `make decimator` | `make decimator-exact` and `make decimator-cosim`, then the testbench on the loop's own 4,352 bits at tt, their words against the numpy model, and the SNDR of the bit stream and of the words over the same record, each recomputed by `tests/check/sinc3.py sndr` |
+| `make decimator-exact` | builds the Icarus testbench `tests/rtl/sweda_sinc3_tb.v` with the decimator, runs it on `tests/cases/decimator/vector.bits` and compares its 32 words with `tests/check/sinc3.py` |
+| `make decimator-cosim` | `bin/sweda cosim`: builds the decimator with `ngspice vlnggen`, runs it in ngspice through d_cosim on the same bits with a 2.56 MHz clock, reads its words from the VCD and compares them with the numpy model |
+| `make decimator-bits` | one run of the `loop` bench at tt, then `bin/sweda bitstream`, which writes the committed `loop_tt.bits` and `vector.bits` in `tests/cases/decimator/`; not part of `make test` |
+| `make decimator-study` | the SNDR of the bit stream and of the words over all 64 records of a loop record (`STUDY_RECORD`, the run of `make decimator-bits` unless given), recomputed by the numpy check beside a linear model's prediction; not part of `make test` |
+| `make verdicts` | prints the sign-off verdicts of the last `make test` and every failed item that no pending row holds open |
 | `make unit` | the tcltest files under `tests/`, as many files at once as `nproc` allows |
 
 `VARIANT` defaults to `c2p`.
@@ -154,7 +165,7 @@ Each of these must fail. One further case, 0.095 um off in x, must pass. The tes
 
 ## Faults
 
-Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project before it rebuilds what the patch touches. A fault that is not caught stays in `signoff/pending` with what was seen.
+Each fault is a patch under `tests/faults/`, or for the decimator under `tests/cases/decimator/`, that `signoff run` applies to a copy of the project before it rebuilds what the patch touches or runs the named own check. A fault that is not caught stays in `signoff/pending` with what was seen.
 
 | fault | planted change | must fail |
 |---|---|---|
@@ -167,6 +178,9 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | swap_ss_ff | ss and ff table lookups of the sizer swapped | spec:vgs_prediction |
 | comparator_swapped | the comparator's input pair swapped (`signoff/modulator.toml`) | spec:comparator_sense |
 | clock_overlap | the clock's feedback delay cut from 5 to 4.2 ns, 4.9 ns between the phases (`signoff/modulator.toml`) | spec:nonoverlap |
+| narrow_register | the decimator's registers 21 bits wide (`tests/cases/decimator/`, `signoff/modulator.toml`) | `make decimator-exact`: `words differ from the model` |
+| comb_late | the decimator's combs sampling one clock late | `make decimator-exact` |
+| comb_late_cosim | the same patch, run through d_cosim | `make decimator-cosim` |
 
 Every fault copy that remakes the layout remakes the own extraction with it, so the `tail_half` copy is simulated with half the tail (`tests/extract.test` counts it). A copy whose layout no longer matches its schematic, as under the two LVS faults, gets no extracted netlist, and signoff's `lvs` check fails on it. The first two patches and `swap_ss_ff` change `lib/sweda/sizer.tcl`, so their build reruns the sizer. The sizer picks each worst corner over the process tables apart from the MIM corner, so the swapped lookups leave `sizes.tcl` as it was and move only the predictions.
 
@@ -228,11 +242,12 @@ The `swing`, `slew` and `offset` benches were timed on the RC extraction only; t
 | folder | holds |
 |---|---|
 | `bin/` | `sweda`, the command-line entry |
-| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, the modulator's cells, its density bench and its phase study, mismatch statistics, the own extraction and its comparison |
+| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, the modulator's cells, its density bench and its phase study, mismatch statistics, the own extraction and its comparison, the decimator's bit streams, d_cosim deck and VCD reader |
 | `specs/` | spec dicts of the OTA and the modulator |
 | `cells/` | the modulator's own cells in SPICE: transmission gate, comparator, clock and latch, and the modulator top |
+| `rtl/` | the sinc3 decimator in Verilog |
 | `layout/` | the Magic Tcl layout script, the layout check in KLayout's DRC language, and the list of nets merged in the own extraction |
 | `benches/` | sign-off benches, and the integrator-phase study's bench |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | device tables, loop budget, behavioural loop, modulator cells, top, density bench and phase study, hand sizing, design review table, the `make mc` record, the extraction guide, the two-core CI study |
-| `tests/` | tcltest files, `check/` (the numpy checkers of the budget, of the loop and of the density bench), `cases/` (the table slice, budget, loop and extraction cases, test bugs and the Magic scripts of the planted pair layouts), `misses` |
+| `tests/` | tcltest files, `check/` (the numpy checkers of the budget, of the loop, of the density bench and of the decimator), `rtl/` (the decimator's Icarus testbench), `cases/` (the table slice, budget, loop, extraction and decimator cases, test bugs and the Magic scripts of the planted pair layouts), `fixtures/` (tool output that the decimator's tests read), `misses` |
