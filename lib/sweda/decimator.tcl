@@ -22,18 +22,24 @@ namespace eval ::sweda::decimator {
     variable tail_cycles 2
 }
 
+# Text of a file that must exist
+proc ::sweda::decimator::Slurp {path what} {
+    if {![file exists $path]} {
+        error "decimator: no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Bits of a file, one 0 or 1 per line, with // comments; exactly count
 proc ::sweda::decimator::read_bits {path count} {
     variable ratio
     if {![string is integer -strict $count] || $count < $ratio || $count % $ratio} {
         error "decimator: a count of '$count' bits is not a multiple of $ratio"
     }
-    if {![file exists $path]} {
-        error "decimator: no bitstream $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [Slurp $path bitstream] \n]
     set bits {}
     set number 0
     foreach line $lines {
@@ -115,12 +121,7 @@ proc ::sweda::decimator::ports {objdir} {
     set result {}
     foreach {key file} {inputs inputs.h outputs outputs.h} {
         set path [file join $objdir $file]
-        if {![file exists $path]} {
-            error "decimator: no port list $path"
-        }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
+        set text [Slurp $path "port list"]
         set triples {}
         foreach {- name msb lsb} [regexp -all -inline {VL_DATA\(\s*\d*\s*,\s*(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\)} $text] {
             lappend triples $name $msb $lsb
@@ -202,12 +203,7 @@ proc ::sweda::decimator::deck {library ports count period_s stimulus_path vcd_pa
 # Words at each rising edge of valid in a VCD, as signed integers
 proc ::sweda::decimator::vcd_words {path {word word} {strobe valid}} {
     variable width
-    if {![file exists $path]} {
-        error "decimator: no VCD $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [Slurp $path VCD] \n]
 
     # Map the codes to nodes
     set codes {}
@@ -287,12 +283,7 @@ proc ::sweda::decimator::Word {state names} {
 
 # Signed decimal words, one per line
 proc ::sweda::decimator::read_words {path} {
-    if {![file exists $path]} {
-        error "decimator: no words $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [Slurp $path words] \n] \n]
     set words {}
     set number 0
     foreach line $lines {

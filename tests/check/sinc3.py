@@ -59,13 +59,18 @@ class CaseError(Exception):
     pass
 
 
-def read_bits(path, count):
-    """The bits of a file, checked line by line."""
+def read_lines(path):
+    """Lines of a file that must exist."""
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise CaseError(f"cannot read {path}: {error.strerror}")
+
+
+def read_bits(path, count):
+    """The bits of a file, checked line by line."""
+    lines = read_lines(path)
     bits = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
@@ -83,11 +88,7 @@ def read_bits(path, count):
 
 def read_words(path):
     """Signed decimal words, one per line."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise CaseError(f"cannot read {path}: {error.strerror}")
+    lines = read_lines(path)
     words = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
@@ -177,12 +178,7 @@ def sndr(samples, record, tone_bin, band_bin, weights=None):
 
 def read_log(path):
     """Tone bin, band bin, records, both SNDRs and the words skipped, from the log."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise CaseError(f"cannot read {path}: {error.strerror}")
-    found = re.findall(LOG_LINE, text)
+    found = re.findall(LOG_LINE, "\n".join(read_lines(path)))
     if len(found) != 1:
         raise CaseError(f"{path} holds {len(found)} SNDR lines, not one")
     tone_bin, band_bin, records, before, skip, after = found[0]
