@@ -56,7 +56,7 @@ size: $(SIZED)
 netlist: $(SIZED)
 
 # Layout
-$(OTA)/$(CELL).gds: $(OTA)/sizes.tcl layout/ota.tcl lib/sweda/netlist.tcl
+$(OTA)/$(CELL).gds: $(OTA)/sizes.tcl layout/ota.tcl lib/sweda/layout.tcl lib/sweda/netlist.tcl
 	SWEDA_SIZES=$(OTA)/sizes.tcl SWEDA_VARIANT=$(VARIANT) SWEDA_OUT=$(OTA) \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
 
@@ -74,7 +74,12 @@ $(OWN_RC): $(OTA)/$(CELL).gds $(OTA)/$(CELL).spice layout/merged_nets.tcl lib/sw
 		cat $(OTA)/extract.txt; exit 1; \
 	fi
 
-layout: $(OTA)/$(CELL).gds $(OWN_RC)
+# Modulator cells, sized from the modulator spec dict
+CELLS := build/cells
+$(CELLS)/sweda_tgate.gds: layout/tgate.tcl lib/sweda/layout.tcl lib/sweda/netlist.tcl specs/modulator.tcl
+	SWEDA_OUT=$(CELLS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tgate.tcl < /dev/null
+
+layout: $(OTA)/$(CELL).gds $(OWN_RC) $(CELLS)/sweda_tgate.gds
 
 # Own layout check: guard ring, common centroid, end dummies
 layout-check: $(OTA)/$(CELL).gds
@@ -87,6 +92,7 @@ report: $(OTA)/predicted.csv
 # Committed hand-over views
 views: layout
 	cp $(OTA)/$(CELL).lef views/$(CELL).lef
+	cp $(CELLS)/sweda_tgate.lef views/sweda_tgate.lef
 
 # Sign-off of one variant
 signoff: netlist layout

@@ -112,7 +112,7 @@ test layout-check-ota {the built OTA passes every property} -body {
         [regexp {dummies: 7 rows checked} $ota_output]
 } -result {0 1 1}
 
-# Centroid from the placement in layout/ota.tcl
+# Centroid from the placement of layout/ota.tcl and lib/sweda/layout.tcl
 #
 # Each pair row holds a dummy, four devices in ABBA (BAAB below) and a
 # dummy, all of one shape, so slot k sits at the first slot's centre plus

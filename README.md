@@ -63,9 +63,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make size` | runs the sizer on `specs/ota_VARIANT.tcl` and the budget's limits, and writes `sizes.tcl`, `sweda_ota_VARIANT.spice` and `predicted.csv` under `build/ota/VARIANT/` |
 | `make netlist` | the same as `make size` |
 | `make report` | writes `build/ota/VARIANT/report.md` from `predicted.csv` and the last `signoff run` |
-| `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF, then the own extraction `sweda_ota_VARIANT.rcx.spice`, signoff's RC netlist with the supply pieces merged (`doc/extraction.md`) |
+| `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF, then the own extraction `sweda_ota_VARIANT.rcx.spice`, signoff's RC netlist with the supply pieces merged (`doc/extraction.md`); and runs `layout/tgate.tcl`, which writes `build/cells/sweda_tgate.gds` and its LEF |
 | `make layout-check` | runs the project's own layout check, `layout/check.drc`, on that GDS: guard rings, common centroid, end dummies |
-| `make views` | copies the LEF to `views/`, where the committed hand-over view lives |
+| `make views` | copies the OTA's and the transmission gate's LEF to `views/`, where the committed hand-over views live |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
 | `make modulator` | builds the c2p OTA's netlist and layout, then `signoff run signoff/modulator.toml -v`: the transmission gate, comparator, clock and density benches at the five modulator corners, the comparator's offset over 40 mismatch samples, and the modulator's faults |
 | `make density-check` | `tests/check/density.py`: the ideal loop's count table of the review's DR-10, then each corner's density record of the last modulator sign-off against a linear numpy loop with that corner's figures from the last c2p sign-off's `loop` record; a record that its own bits do not bear out fails, a delta outside the model's band is printed as a miss (`tests/misses`) |
@@ -130,6 +130,8 @@ The project's own rows of the OTA are `cm_error` (at most 30 mV), `cm_settle` (a
 
 `layout/ota.tcl` draws the block with the kit's Magic device generators from the same sizes and topology as the netlist. The block has three rows. The NMOS cascodes and the interdigitated fold sinks face up from the bottom. The middle row holds the PMOS cascodes in their own wells, the CMFB cluster, and the common-centroid input pair in its own n-well with an n-tap guard ring on TAIL inside a p-tap ring. The PMOS sources, the tail and the PMOS bias face down from the top. The CMFB cluster keeps the switched-capacitor plates inside itself, because every femtofarad on a left plate is switched onto an output each cycle. Metal 1 and metal 3 run horizontally, metal 2 and metal 4 vertically, and every port is labelled on metal 3 in the top cell.
 
+The drawing procs that are not the OTA's own live in the layout library, `lib/sweda/layout.tcl`: the layout rules, the 5 nm grid, boxes and vias, the kit's device and MIM cells with their terminal geometry, placement, slots and dummies, blocks in their tap rings and wells, and device pins. `layout/ota.tcl` keeps the OTA's floorplan, routing and labels and sources the library. Every layout target depends on the library, so a change to it rebuilds the GDS and the own extraction. The move left the OTA unchanged: `strmxor` found no difference between the GDS before and after, and the own extraction holds the same devices and, net by net, the same resistor count and summed resistance (main 5368c4f against the library's first commit).
+
 ## Layout check
 
 `make layout-check` runs the project's own layout check, `layout/check.drc`, on the built GDS of the variant. The check is written in KLayout's DRC language, and you can run it on any GDS:
@@ -177,6 +179,7 @@ Each fault is a patch under `tests/faults/`, or for the decimator under `tests/c
 | guard_ring_deleted | the pair's guard ring | the layout check: `make layout-check` prints `n-tap ring missing` and `FAIL (guard ring)` |
 | swap_ss_ff | ss and ff table lookups of the sizer swapped | spec:vgs_prediction |
 | comparator_swapped | the comparator's input pair swapped (`signoff/modulator.toml`) | spec:comparator_sense |
+| tgate_spacing_cut | the transmission gate's pfet block moved 0.55 um into the nfet's (`signoff/modulator.toml`) | drc |
 | clock_overlap | the clock's feedback delay cut from 5 to 4.2 ns, 4.9 ns between the phases (`signoff/modulator.toml`) | spec:nonoverlap |
 | narrow_register | the decimator's registers 21 bits wide (`tests/cases/decimator/`, `signoff/modulator.toml`) | `make decimator-exact`: `words differ from the model` |
 | comb_late | the decimator's combs sampling one clock late | `make decimator-exact` |
@@ -242,11 +245,11 @@ The `swing`, `slew` and `offset` benches were timed on the RC extraction only; t
 | folder | holds |
 |---|---|
 | `bin/` | `sweda`, the command-line entry |
-| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, the modulator's cells, its density bench and its phase study, mismatch statistics, the own extraction and its comparison, the decimator's bit streams, d_cosim deck and VCD reader |
+| `lib/sweda/` | the Tcl library: device tables and their charts, loop budget, sizer, prediction comparison, netlist writer, bench helpers, the OTA in its integrator phases, the behavioural loop, the modulator's cells, its density bench and its phase study, mismatch statistics, the layout library, the own extraction and its comparison, the decimator's bit streams, d_cosim deck and VCD reader |
 | `specs/` | spec dicts of the OTA and the modulator |
 | `cells/` | the modulator's own cells in SPICE: transmission gate, comparator, clock and latch, and the modulator top |
 | `rtl/` | the sinc3 decimator in Verilog |
-| `layout/` | the Magic Tcl layout script, the layout check in KLayout's DRC language, and the list of nets merged in the own extraction |
+| `layout/` | the Magic Tcl layout scripts of the OTA and the transmission gate, the layout check in KLayout's DRC language, and the list of nets merged in the own extraction |
 | `benches/` | sign-off benches, and the integrator-phase study's bench |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | device tables, loop budget, behavioural loop, modulator cells, top, density bench and phase study, hand sizing, design review table, the `make mc` record, the extraction guide, the two-core CI study |

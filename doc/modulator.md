@@ -1,6 +1,6 @@
 # Modulator
 
-The modulator is built from four cells of its own beside the two c2p OTAs: the transmission gate that every switch of the integrators uses, the comparator, and one XSPICE cell that makes the two-phase clock and latches the comparator's decision. The modulator top, `cells/sweda_dsm.spice`, wires them with the two OTAs and the kit's MIM capacitors into the whole loop at transistor level. Each cell is held to its own rows, and the top to the locked density row, at the five modulator corners by `signoff run signoff/modulator.toml`, on their schematics, because their layouts belong to the next release.
+The modulator is built from four cells of its own beside the two c2p OTAs: the transmission gate that every switch of the integrators uses, the comparator, and one XSPICE cell that makes the two-phase clock and latches the comparator's decision. The modulator top, `cells/sweda_dsm.spice`, wires them with the two OTAs and the kit's MIM capacitors into the whole loop at transistor level. Each cell is held to its own rows, and the top to the locked density row, at the five modulator corners by `signoff run signoff/modulator.toml`. The transmission gate is drawn and its row runs on its extraction with wire resistance. The comparator, the clock and the top run on their schematics until they are drawn.
 
     make modulator        # the c2p OTA's netlist and layout, then signoff run signoff/modulator.toml -v
     make density-check    # the numpy check of the last density run (after make modulator and an OTA sign-off)
@@ -50,6 +50,20 @@ The bench holds the pedestal on a kit MIM capacitor of C1's drawn size after the
 | 2.4 V | 17.05 mV | 15.48 mV | 14.52 mV | 20.26 mV | 19.11 mV |
 
 At 1.2 V both devices conduct and their charges, of opposite sign, partly cancel: the 6/12 um gate read -1.8 mV at tt, the 6/18 um gate +2.4 mV. The 2 mV common-mode step is well within the OTA's input range. The 17 mV at 2.4 V, where the nfet is off and the pfet's whole channel charge and overlap feed through, is what a top-plate sampler would add to the signal. These figures are printed by every run of the bench and are not rows.
+
+### Layout
+
+`layout/tgate.tcl` draws the gate in Magic from the same three keys of the spec dict, with the layout library `lib/sweda/layout.tcl`. `make layout` writes `build/cells/sweda_tgate.gds` and its LEF, and `make views` copies the LEF to `views/`. The nfet stands on the left in a p-tap ring on VSS, and the pfet on the right in its n-well inside an n-tap ring on VDD. Both face up. A single metal 2 stub rises from each drain, source and gate contact to metal 3 tracks above the devices. A and B each run the width of the cell, and G and GB run over their own devices. A is labelled at the left end of its track and B at the right end, each gate on its track, and each rail on its ring's top strip. The cell is 15.07 by 27.44 um (422.7 um2 as signoff reports it), and signoff's DRC and LVS pass on it (2 devices and 6 ports).
+
+signoff extracts it with wire resistance (`parasitics = "rc"`). The extraction puts 26 to 32 Ohm of wiring between each port and each device terminal, through the single via stack and the length of the contact column, so the gate reads about 45 Ohm more at every corner. That is a 4.7% to 7.2% rise, largest at ff_cold, where the gate's own resistance is lowest. `signoff sim signoff/modulator.toml tgate` on the library's first commit read:
+
+| `tgate.ron_max_ohm` | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| schematic, Ohm | 778.3 | 934.4 | 909.5 | 702.1 | 647.6 |
+| extracted, Ohm | 823.8 | 978.4 | 953.6 | 748.4 | 694.4 |
+| change | +5.8% | +4.7% | +4.8% | +6.6% | +7.2% |
+
+The worst corner, ss_hot, keeps 25.5% under the 1314 Ohm row. Via arrays along the contact columns would take most of the 45 Ohm off if a later budget needs it. The fault `tgate_spacing_cut` moves the pfet's block 0.55 um into the nfet's, and signoff's DRC fails it (difftap.3, diff/tap.11 and nwell.2a among others).
 
 ## Comparator
 
@@ -249,7 +263,7 @@ The `loop` bench's closed forms, the open loop with the phase's load times a fix
 
 ## Sign-off rows
 
-`signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml`, which holds the corners and the density row. It lists the c2p OTA with its layout, C-only, the three cells above and the modulator top, each of those four with `layout = ""`, and four benches: `tgate`, `comparator`, `clock` and `density`. The locked row is `density` (`density.error_pct`, at most 1%). The project's own rows are:
+`signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml`, which holds the corners and the density row. It lists the c2p OTA with its layout, C-only, the transmission gate with its layout and wire resistance, the comparator, the clock and the modulator top, each of those three with `layout = ""`, and four benches: `tgate`, `comparator`, `clock` and `density`. The locked row is `density` (`density.error_pct`, at most 1%). The project's own rows are:
 
 | row | figure | limit | why |
 |---|---|---|---|
@@ -262,7 +276,7 @@ The `loop` bench's closed forms, the open loop with the phase's load times a fix
 
 The offset limits are the project's own. A comparator offset adds to the second integrator's output and the loop shifts that integrator's state by the same amount, so it costs swing, not resolution.
 
-Because no cell but the OTA has a layout, signoff holds each row to the schematic as the item ROW/schematic, and each row itself stays in `signoff/pending` until the layout exists. The density row also stays there as `density/schematic`, which misses at ss_cold (above).
+Where a cell has no layout, signoff holds each of its rows to the schematic as the item ROW/schematic, and each row itself stays in `signoff/pending` until the layout exists. `tgate_ron` runs on the gate's extraction and is off the list. The density row also stays there as `density/schematic`, which misses at ss_cold (above).
 
 ### Figures
 
