@@ -74,16 +74,22 @@ $(OWN_RC): $(OTA)/$(CELL).gds $(OTA)/$(CELL).spice layout/merged_nets.tcl lib/sw
 		cat $(OTA)/extract.txt; exit 1; \
 	fi
 
-# Modulator cells, sized from the modulator spec dict
+# Modulator cells: the gate sized from the modulator spec dict, the
+# comparator's devices and nets read from its schematic
 CELLS := build/cells
 $(CELLS)/sweda_tgate.gds: layout/tgate.tcl lib/sweda/layout.tcl lib/sweda/netlist.tcl specs/modulator.tcl
 	SWEDA_OUT=$(CELLS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tgate.tcl < /dev/null
 
-layout: $(OTA)/$(CELL).gds $(OWN_RC) $(CELLS)/sweda_tgate.gds
+$(CELLS)/sweda_comparator.gds: layout/comparator.tcl lib/sweda/layout.tcl lib/sweda/netlist.tcl cells/sweda_comparator.spice
+	SWEDA_OUT=$(CELLS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null
 
-# Own layout check: guard ring, common centroid, end dummies
-layout-check: $(OTA)/$(CELL).gds
+layout: $(OTA)/$(CELL).gds $(OWN_RC) $(CELLS)/sweda_tgate.gds $(CELLS)/sweda_comparator.gds
+
+# Own layout check: guard ring, common centroid, end dummies, of the OTA
+# and of the comparator's pair
+layout-check: $(OTA)/$(CELL).gds $(CELLS)/sweda_comparator.gds
 	klayout -b -r layout/check.drc -rd gds=$(OTA)/$(CELL).gds
+	klayout -b -r layout/check.drc -rd gds=$(CELLS)/sweda_comparator.gds -rd cell=comparator
 
 # Predicted beside simulated, from the last sign-off run
 report: $(OTA)/predicted.csv
@@ -93,6 +99,7 @@ report: $(OTA)/predicted.csv
 views: layout
 	cp $(OTA)/$(CELL).lef views/$(CELL).lef
 	cp $(CELLS)/sweda_tgate.lef views/sweda_tgate.lef
+	cp $(CELLS)/sweda_comparator.lef views/sweda_comparator.lef
 
 # Sign-off of one variant
 signoff: netlist layout

@@ -11,10 +11,13 @@
 * Sizes in um; doc/modulator.md gives the reasons.
 
 .subckt sweda_comparator INP INN CLK OUTP OUTN VDD VSS
-* tail and input pair
-XMT TAIL CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
-XM1 DP INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1
-XM2 DN INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1
+* tail and input pair, each drawn as mirrored halves
+XMTA TAIL CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XMTB TAIL CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XM1A DP INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XM1B DP INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XM2A DN INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XM2B DN INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 * cross-coupled NMOS on the pair's drains
 XM3 XP XN DP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 XM4 XN XP DN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5

@@ -489,8 +489,8 @@ Findings of the review of the CI cuts
 
 The third review read the plan, the built project and the sign-off
 command's help before the sign-off was made cheaper. Its findings DR-18 to
-DR-20 are entered here with the runs of issue 34 that cover them. DR-21
-and DR-22 belong to the stretch rows and to the modulator cells' layouts,
+DR-20 are entered here with the runs of issue 34 that cover them, and DR-22
+with the run of the layout library. DR-21 belongs to the stretch rows,
 which are not built yet.
 
 .. list-table::
@@ -564,3 +564,24 @@ which are not built yet.
        bar but the interpolated settling at sf_cold (-0.76%) and sf_hot
        (+0.59%), which is the tolerance of the transient at 1e-5 and is
        listed in ``tests/misses``
+   * - DR-22, a ring moved into a layout library disarms its fault
+     - ``guard_ring_deleted`` empties ``PairGuardRing`` in ``layout/ota.tcl``.
+       Moved into a library and rebased there, it would change nothing
+       built, because the GDS rule listed only ``sizes.tcl``,
+       ``layout/ota.tcl`` and ``lib/sweda/netlist.tcl``, and the layout
+       check would pass on the clean ring.
+     - Serious
+     - Every layout target depends on ``lib/sweda/layout.tcl``, and the four
+       OTA patches that touch ``layout/ota.tcl`` are rebased in the same
+       change. ``PairGuardRing`` stays in ``layout/ota.tcl`` as the OTA's
+       own, on the library's ``TapRing``.
+     - The OTA's fault stage on the changed layout, and
+       ``tests/layout_lib.test``, where touching the library makes
+       ``make -n layout`` rebuild every GDS and the own extraction.
+     - passed: the fault stage on the library's first commit caught the
+       same five faults as before (``guard_ring_deleted`` by the layout
+       check, ``spacing_cut`` by DRC, the two LVS faults and
+       ``swap_ss_ff``) and left ``cascode_min_l`` and ``tail_half``
+       listed; ``strmxor`` found no difference in the OTA's GDS, and its
+       own extraction kept every device and, net by net, the same 1,376
+       resistors and summed resistance

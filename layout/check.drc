@@ -1,6 +1,8 @@
-# OTA layout check: guard ring, common centroid, end dummies
+# Layout check of the OTA and the comparator: guard ring, common centroid,
+# end dummies
 #
 # klayout -b -r layout/check.drc -rd gds=FILE [-rd groups="pair sinks ..."]
+# klayout -b -r layout/check.drc -rd gds=FILE -rd cell=comparator
 # One line per property with its figure; the last line says PASS or FAIL,
 # and a failure exits 1.
 
@@ -22,9 +24,14 @@ stop("#{gds} has no top cell") unless top
 stop("cell #{top.name} in #{gds} is empty") if top.bbox.empty?
 puts "layout-check: cell #{top.name} in #{gds}"
 
+# The cell: the OTA's PMOS pair in its n-well, or the comparator's NMOS
+# pair in its p-tap ring
+cell = ($cell || "ota").to_s
+stop("unknown cell #{cell}; known: ota comparator") unless %w(ota comparator).include?(cell)
+
 # Matched groups, by their channel nets
 known = %w(pair sinks ncasc pcasc psrc tail)
-groups = ($groups || known.join(" ")).split
+groups = cell == "comparator" ? ["pair"] : ($groups || known.join(" ")).split
 groups.each { |name| stop("unknown group #{name}; known: #{known.join(" ")}") unless known.include?(name) }
 
 # Read layers
@@ -65,6 +72,7 @@ extract_devices(mos4("PMOS"), { "SD" => psd, "G" => pgate, "W" => l["nwell"],
 extract_devices(mos4("NMOS"), { "SD" => nsd, "G" => ngate, "W" => substrate,
   "tS" => nsd, "tD" => nsd, "tG" => l["poly"], "tW" => substrate })
 connect(pgate, l["poly"])
+connect(ngate, l["poly"])
 [l["poly"], psd, nsd, ntap, ptap].each { |layer| connect(layer, l["licon"]) }
 [l["licon"], l["li"], l["mcon"], l["met1"], l["via1"], l["met2"], l["via2"], l["met3"]].each_cons(2) { |a, b| connect(a, b) }
 connect(l["met3"], via3_plain)
@@ -99,21 +107,13 @@ stop("no transistor found") if fingers.empty?
 
 # Members of each group
 pattern = {
-  "pair" => ["PMOS", lambda { |f| %w(INP INN).include?(f.g) }],
+  "pair" => [cell == "comparator" ? "NMOS" : "PMOS", lambda { |f| %w(INP INN).include?(f.g) }],
   "sinks" => ["NMOS", lambda { |f| f.channel.any? { |n| n =~ /^FOLD[PN]$/ } && f.channel.include?("VSS") }],
   "ncasc" => ["NMOS", lambda { |f| f.channel.any? { |n| n =~ /^FOLD[PN]$/ } && f.channel.any? { |n| n =~ /^OUT[PN]$/ } }],
   "pcasc" => ["PMOS", lambda { |f| f.channel.any? { |n| n =~ /^SRC[PN]$/ } && f.channel.any? { |n| n =~ /^OUT[PN]$/ } }],
   "psrc" => ["PMOS", lambda { |f| f.channel.any? { |n| n =~ /^SRC[PN]$/ } && f.channel.include?("VDD") }],
   "tail" => ["PMOS", lambda { |f| f.channel.include?("TAIL") && f.channel.include?("VDD") && !f.dummy? }]
 }
-
-# Find the pair and its well
-inputs = pgate.nets("INP") | pgate.nets("INN")
-stop("no gate on INP or INN") if inputs.is_empty?
-well = l["nwell"].interacting(inputs)
-gates = pgate & well
-box = well.data.bbox.to_dtype(dbu)
-puts "layout-check: pair well #{box}, #{inputs.count} input gates, #{gates.count} gates in the well"
 
 # Guard rings
 # A ring is closed when its layer has a hole, and it guards when that hole
@@ -135,23 +135,6 @@ def gap_of(ring)
   high
 end
 
-n_ring = ntap & well
-p_ring = ptap.interacting(well.sized(10.0))
-ring_text = [["n-tap", n_ring, gates, "gates in the well"], ["p-tap", p_ring, well, "pair's well"]].map do |name, ring, inner, what|
-  if ring.is_empty?
-    failures << "guard ring"
-    next "#{name} ring missing"
-  end
-  gap = gap_of(ring)
-  conductor = [l["li"], l["met1"]].any? { |layer| holds(layer.interacting(ring), inner) }
-  guards = gap == 0.0 && holds(ring, inner)
-  failures << "guard ring" unless guards && conductor
-  gap_text = gap.nil? ? "open by more than 5 um" : gap == 0.0 ? "closed" : "open, gap #{"%.3f" % gap} um"
-  "#{name} ring #{gap_text}, #{guards ? "holds the #{what}" : "does not hold the #{what}"}" +
-    (conductor ? "" : ", its li and metal 1 open")
-end
-puts "guard ring: #{ring_text.join("; ")}; the n-tap hole holds #{gates.inside(n_ring.holes).count} of #{gates.count} gates in the well"
-
 # Common centroid
 # Area-weighted centre of the gate polygons of each input
 def centroid(region, dbu)
@@ -168,30 +151,83 @@ def centroid(region, dbu)
   RBA::DPoint::new(x / (3 * area) * dbu, y / (3 * area) * dbu)
 end
 
-inp_gates = pgate.nets("INP") & well
-inn_gates = pgate.nets("INN") & well
-stop("no INP gate in the pair's well") if inp_gates.is_empty?
-stop("no INN gate in the pair's well") if inn_gates.is_empty?
-inp = centroid(inp_gates, dbu)
-inn = centroid(inn_gates, dbu)
-dx = (inp.x - inn.x).abs
-dy = (inp.y - inn.y).abs
-failures << "centroid" if dx > 0.1 || dy > 0.1
-puts "centroid: INP #{"%.3f, %.3f" % [inp.x, inp.y]}, INN #{"%.3f, %.3f" % [inn.x, inn.y]}, " +
-  "apart by #{"%.4f" % dx} um in x and #{"%.4f" % dy} um in y (at most 0.1)"
+if cell == "ota"
+  # Find the pair and its well
+  inputs = pgate.nets("INP") | pgate.nets("INN")
+  stop("no gate on INP or INN") if inputs.is_empty?
+  well = l["nwell"].interacting(inputs)
+  gates = pgate & well
+  box = well.data.bbox.to_dtype(dbu)
+  puts "layout-check: pair well #{box}, #{inputs.count} input gates, #{gates.count} gates in the well"
 
-# Pair rows, their first and last gate centres
-in_well = fingers.select do |f|
-  f.kind == "PMOS" && well.data.bbox.contains?(RBA::Point::new((f.x / dbu).round, (f.y / dbu).round))
-end
-spans = in_well.group_by { |f| f.y.round(3) }.sort.map do |y, row|
-  "y #{"%.3f" % y} from x #{"%.3f" % row.map(&:x).min} to #{"%.3f" % row.map(&:x).max}"
-end
-puts "pair rows: #{spans.join("; ")}"
+  n_ring = ntap & well
+  p_ring = ptap.interacting(well.sized(10.0))
+  ring_text = [["n-tap", n_ring, gates, "gates in the well"], ["p-tap", p_ring, well, "pair's well"]].map do |name, ring, inner, what|
+    if ring.is_empty?
+      failures << "guard ring"
+      next "#{name} ring missing"
+    end
+    gap = gap_of(ring)
+    conductor = [l["li"], l["met1"]].any? { |layer| holds(layer.interacting(ring), inner) }
+    guards = gap == 0.0 && holds(ring, inner)
+    failures << "guard ring" unless guards && conductor
+    gap_text = gap.nil? ? "open by more than 5 um" : gap == 0.0 ? "closed" : "open, gap #{"%.3f" % gap} um"
+    "#{name} ring #{gap_text}, #{guards ? "holds the #{what}" : "does not hold the #{what}"}" +
+      (conductor ? "" : ", its li and metal 1 open")
+  end
+  puts "guard ring: #{ring_text.join("; ")}; the n-tap hole holds #{gates.inside(n_ring.holes).count} of #{gates.count} gates in the well"
 
-# Pair well: every gate is an input or a dummy
-strays = in_well.reject { |f| pattern["pair"][1].call(f) || f.dummy? }
-stop("cannot place the #{strays[0].kind} at #{"%.3f, %.3f" % [strays[0].x, strays[0].y]} in the pair's well in a row: neither an input nor a dummy") unless strays.empty?
+  inp_gates = pgate.nets("INP") & well
+  inn_gates = pgate.nets("INN") & well
+  stop("no INP gate in the pair's well") if inp_gates.is_empty?
+  stop("no INN gate in the pair's well") if inn_gates.is_empty?
+  inp = centroid(inp_gates, dbu)
+  inn = centroid(inn_gates, dbu)
+  dx = (inp.x - inn.x).abs
+  dy = (inp.y - inn.y).abs
+  failures << "centroid" if dx > 0.1 || dy > 0.1
+  puts "centroid: INP #{"%.3f, %.3f" % [inp.x, inp.y]}, INN #{"%.3f, %.3f" % [inn.x, inn.y]}, " +
+    "apart by #{"%.4f" % dx} um in x and #{"%.4f" % dy} um in y (at most 0.1)"
+
+  # Pair rows, their first and last gate centres
+  in_well = fingers.select do |f|
+    f.kind == "PMOS" && well.data.bbox.contains?(RBA::Point::new((f.x / dbu).round, (f.y / dbu).round))
+  end
+  spans = in_well.group_by { |f| f.y.round(3) }.sort.map do |y, row|
+    "y #{"%.3f" % y} from x #{"%.3f" % row.map(&:x).min} to #{"%.3f" % row.map(&:x).max}"
+  end
+  puts "pair rows: #{spans.join("; ")}"
+
+  # Pair well: every gate is an input or a dummy
+  strays = in_well.reject { |f| pattern["pair"][1].call(f) || f.dummy? }
+  stop("cannot place the #{strays[0].kind} at #{"%.3f, %.3f" % [strays[0].x, strays[0].y]} in the pair's well in a row: neither an input nor a dummy") unless strays.empty?
+else
+  # The comparator's pair and the p-tap ring around it
+  inputs = ngate.nets("INP") | ngate.nets("INN")
+  stop("no NMOS gate on INP or INN") if inputs.is_empty?
+  ring = ptap.interacting(inputs.sized(3.0))
+  if ring.is_empty?
+    failures << "guard ring"
+    ring_text = "p-tap ring missing"
+  else
+    gap = gap_of(ring)
+    conductor = [l["li"], l["met1"]].any? { |layer| holds(layer.interacting(ring), inputs) }
+    guards = gap == 0.0 && holds(ring, inputs)
+    failures << "guard ring" unless guards && conductor
+    gap_text = gap.nil? ? "open by more than 5 um" : gap == 0.0 ? "closed" : "open, gap #{"%.3f" % gap} um"
+    ring_text = "p-tap ring #{gap_text}, #{guards ? "holds" : "does not hold"} the #{inputs.count} input gates" +
+      (conductor ? "" : ", its li and metal 1 open")
+  end
+  puts "guard ring: #{ring_text}"
+
+  inp = centroid(ngate.nets("INP"), dbu)
+  inn = centroid(ngate.nets("INN"), dbu)
+  dx = (inp.x - inn.x).abs
+  dy = (inp.y - inn.y).abs
+  failures << "centroid" if dx > 0.1 || dy > 0.1
+  puts "centroid: INP #{"%.3f, %.3f" % [inp.x, inp.y]}, INN #{"%.3f, %.3f" % [inn.x, inn.y]}, " +
+    "apart by #{"%.4f" % dx} um in x and #{"%.4f" % dy} um in y (at most 0.1)"
+end
 
 # End dummies
 # A row is the fingers of one kind at one height. The fingers next to a

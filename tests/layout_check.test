@@ -74,6 +74,47 @@ test layout-check-stray {a device the rows cannot take fails} -body {
     list $status [regexp {cannot place the PMOS at 15\.750, 3\.500} $output]
 } -result {1 1}
 
+# The comparator drawn from a copy of its script, with a patch of the cases
+# applied unless none; returns the GDS path
+proc Comparator {name patch} {
+    set copy [file join $::folder $name]
+    file delete -force $copy
+    file mkdir [file join $copy layout]
+    file copy [file join $::root layout comparator.tcl] [file join $copy layout]
+    if {$patch ne ""} {
+        exec patch -s -p1 -d $copy -i [file join $::cases $patch]
+    }
+    set ::env(SWEDA_OUT) $copy
+    set status [catch {exec magic -dnull -noconsole -rcfile $::magicrc [file join $copy layout comparator.tcl] \
+        < /dev/null >& [file join $copy magic.log]}]
+    unset ::env(SWEDA_OUT)
+    set gds [file join $copy sweda_comparator.gds]
+    if {$status || ![file exists $gds]} {
+        error "layout_check.test: Magic drew no $gds (see $copy/magic.log)"
+    }
+    return $gds
+}
+
+test layout-check-comparator-clean {the comparator's pair as drawn passes: ring closed, centroids together, end dummies} -body {
+    lassign [Check [Comparator comparator_clean ""] cell comparator] status output
+    list $status [regexp {p-tap ring closed, holds the 4 input gates} $output] \
+        [regexp {apart by 0\.0000 um in x and 0\.0000 um in y} $output] [regexp {pair y \S+ \(4\)} $output]
+} -result {0 1 1 1}
+
+test layout-check-comparator-centroid {one INP half 0.3 um off moves the centroid 0.15 um and fails} -body {
+    lassign [Check [Comparator comparator_centroid comparator_centroid.patch] cell comparator] status output
+    list $status [regexp {apart by 0\.1500 um in x and 0\.0000 um in y} $output] [regexp {FAIL \(centroid\)} $output]
+} -result {1 1 1}
+
+test layout-check-comparator-ring {a ring with one side erased fails on the guard ring} -body {
+    lassign [Check [Comparator comparator_ring comparator_ring_side.patch] cell comparator] status output
+    list $status [regexp {p-tap ring open} $output] [regexp {FAIL \(guard ring\)} $output]
+} -result {1 1 1}
+
+test layout-check-unknown-cell {an unknown cell fails} -body {
+    Check [file join $folder clean.gds] cell nocell
+} -match glob -result {1 *FAIL (unknown cell nocell*}
+
 # Missing and garbled input
 test layout-check-no-gds {a missing GDS fails} -body {
     Check [file join $folder absent.gds]

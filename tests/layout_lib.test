@@ -81,8 +81,14 @@ test block-mixed {a block that mixes bulks or kinds fails} -body {
 test make-rebuilds {a change to the library makes make rebuild every GDS and the OTA's extraction} -body {
     set output [exec make -C $root -n -W lib/sweda/layout.tcl layout VARIANT=c2p 2>@1]
     list [regexp {magic -dnull -noconsole -rcfile \S+ layout/ota.tcl} $output] [regexp {signoff extract} $output] \
-        [regexp {magic -dnull -noconsole -rcfile \S+ layout/tgate.tcl} $output]
-} -result {1 1 1}
+        [regexp {magic -dnull -noconsole -rcfile \S+ layout/tgate.tcl} $output] \
+        [regexp {magic -dnull -noconsole -rcfile \S+ layout/comparator.tcl} $output]
+} -result {1 1 1 1}
+
+test make-schematic {a change to the comparator's schematic makes make redraw it} -body {
+    set output [exec make -C $root -n -W cells/sweda_comparator.spice layout VARIANT=c2p 2>@1]
+    list [regexp {layout/comparator.tcl} $output] [regexp {layout/tgate.tcl} $output]
+} -result {1 0}
 
 test make-spec-sizes {a change to the modulator spec dict makes make redraw the gate} -body {
     set output [exec make -C $root -n -W specs/modulator.tcl layout VARIANT=c2p 2>@1]

@@ -63,9 +63,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the block is signed 
 | `make size` | runs the sizer on `specs/ota_VARIANT.tcl` and the budget's limits, and writes `sizes.tcl`, `sweda_ota_VARIANT.spice` and `predicted.csv` under `build/ota/VARIANT/` |
 | `make netlist` | the same as `make size` |
 | `make report` | writes `build/ota/VARIANT/report.md` from `predicted.csv` and the last `signoff run` |
-| `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF, then the own extraction `sweda_ota_VARIANT.rcx.spice`, signoff's RC netlist with the supply pieces merged (`doc/extraction.md`); and runs `layout/tgate.tcl`, which writes `build/cells/sweda_tgate.gds` and its LEF |
-| `make layout-check` | runs the project's own layout check, `layout/check.drc`, on that GDS: guard rings, common centroid, end dummies |
-| `make views` | copies the OTA's and the transmission gate's LEF to `views/`, where the committed hand-over views live |
+| `make layout` | runs `layout/ota.tcl` in Magic and writes `sweda_ota_VARIANT.gds` and its LEF, then the own extraction `sweda_ota_VARIANT.rcx.spice`, signoff's RC netlist with the supply pieces merged (`doc/extraction.md`); and runs `layout/tgate.tcl` and `layout/comparator.tcl`, which write `build/cells/sweda_tgate.gds`, `build/cells/sweda_comparator.gds` and their LEFs |
+| `make layout-check` | runs the project's own layout check, `layout/check.drc`, on that GDS and on the comparator's: guard rings, common centroid, end dummies |
+| `make views` | copies the LEFs of the OTA, the transmission gate and the comparator to `views/`, where the committed hand-over views live |
 | `make signoff` | `signoff run signoff/ota.toml -D variant=VARIANT` |
 | `make modulator` | builds the c2p OTA's netlist and layout, then `signoff run signoff/modulator.toml -v`: the transmission gate, comparator, clock and density benches at the five modulator corners, the comparator's offset over 40 mismatch samples, and the modulator's faults |
 | `make density-check` | `tests/check/density.py`: the ideal loop's count table of the review's DR-10, then each corner's density record of the last modulator sign-off against a linear numpy loop with that corner's figures from the last c2p sign-off's `loop` record; a record that its own bits do not bear out fails, a delta outside the model's band is printed as a miss (`tests/misses`) |
@@ -153,6 +153,8 @@ The last line is `layout-check: PASS` or `layout-check: FAIL (...)`, and a failu
 
 `-rd groups="pair"` limits the rows it checks. The planted layouts of its tests hold only a pair.
 
+With `-rd cell=comparator` it checks the comparator's NMOS pair instead: the p-tap ring that holds the four input gates, closed on its tap and on its li or metal 1, the centroids of the INP and INN gates within 0.1 um, and the end dummies of the pair's row. On the built comparator the ring is closed, the centroids coincide and the row has its dummies.
+
 On the built c2p layout both rings are closed and hold the pair, the INP and INN centroids coincide (0.0000 um apart in x and in y), and seven rows are checked. The check itself takes 0.3 s, and `make layout-check` takes 2.4 s with KLayout's start.
 
 The tests in `tests/layout_check.test` draw small pair layouts with the Magic scripts in `tests/cases/layout_check/`, one script per case, and run the check on each:
@@ -163,7 +165,7 @@ The tests in `tests/layout_check.test` draw small pair layouts with the Magic sc
 - a device in the well that no row can take;
 - a layout without tap;
 - an empty cell.
-Each of these must fail. One further case, 0.095 um off in x, must pass. The tests also hold the built OTA's centroids to a hand calculation from the placement in `layout/ota.tcl`: each pair row is a dummy, four devices and a dummy, all of one shape, so both inputs centre on slot 2.5 of the row, midway between the rows.
+Each of these must fail. One further case, 0.095 um off in x, must pass. For the comparator, the tests draw copies of `layout/comparator.tcl`: as it is, which passes, and with a patch of `tests/cases/layout_check/` that moves one INP half 0.3 um (0.15 um between the centroids) or erases one side of the pair's ring, each of which must fail. The tests also hold the built OTA's centroids to a hand calculation from the placement in `layout/ota.tcl`: each pair row is a dummy, four devices and a dummy, all of one shape, so both inputs centre on slot 2.5 of the row, midway between the rows.
 
 ## Faults
 
@@ -178,7 +180,9 @@ Each fault is a patch under `tests/faults/`, or for the decimator under `tests/c
 | spacing_cut | one gate bar of the VCN diode under metal 1 spacing | drc |
 | guard_ring_deleted | the pair's guard ring | the layout check: `make layout-check` prints `n-tap ring missing` and `FAIL (guard ring)` |
 | swap_ss_ff | ss and ff table lookups of the sizer swapped | spec:vgs_prediction |
-| comparator_swapped | the comparator's input pair swapped (`signoff/modulator.toml`) | spec:comparator_sense |
+| comparator_swapped | the comparator's input pair swapped in its schematic, which the layout follows (`signoff/modulator.toml`) | spec:comparator_sense |
+| latch_cross_moved | the gate of the comparator's XM4 drawn on XN in place of XP | lvs |
+| comparator_ring_deleted | the guard ring of the comparator's pair not drawn | the layout check: `FAIL (guard ring)` |
 | tgate_spacing_cut | the transmission gate's pfet block moved 0.55 um into the nfet's (`signoff/modulator.toml`) | drc |
 | clock_overlap | the clock's feedback delay cut from 5 to 4.2 ns, 4.9 ns between the phases (`signoff/modulator.toml`) | spec:nonoverlap |
 | narrow_register | the decimator's registers 21 bits wide (`tests/cases/decimator/`, `signoff/modulator.toml`) | `make decimator-exact`: `words differ from the model` |
@@ -249,7 +253,7 @@ The `swing`, `slew` and `offset` benches were timed on the RC extraction only; t
 | `specs/` | spec dicts of the OTA and the modulator |
 | `cells/` | the modulator's own cells in SPICE: transmission gate, comparator, clock and latch, and the modulator top |
 | `rtl/` | the sinc3 decimator in Verilog |
-| `layout/` | the Magic Tcl layout scripts of the OTA and the transmission gate, the layout check in KLayout's DRC language, and the list of nets merged in the own extraction |
+| `layout/` | the Magic Tcl layout scripts of the OTA, the transmission gate and the comparator, the layout check in KLayout's DRC language, and the list of nets merged in the own extraction |
 | `benches/` | sign-off benches, and the integrator-phase study's bench |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | device tables, loop budget, behavioural loop, modulator cells, top, density bench and phase study, hand sizing, design review table, the `make mc` record, the extraction guide, the two-core CI study |

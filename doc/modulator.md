@@ -1,6 +1,6 @@
 # Modulator
 
-The modulator is built from four cells of its own beside the two c2p OTAs: the transmission gate that every switch of the integrators uses, the comparator, and one XSPICE cell that makes the two-phase clock and latches the comparator's decision. The modulator top, `cells/sweda_dsm.spice`, wires them with the two OTAs and the kit's MIM capacitors into the whole loop at transistor level. Each cell is held to its own rows, and the top to the locked density row, at the five modulator corners by `signoff run signoff/modulator.toml`. The transmission gate is drawn and its row runs on its extraction with wire resistance. The comparator, the clock and the top run on their schematics until they are drawn.
+The modulator is built from four cells of its own beside the two c2p OTAs: the transmission gate that every switch of the integrators uses, the comparator, and one XSPICE cell that makes the two-phase clock and latches the comparator's decision. The modulator top, `cells/sweda_dsm.spice`, wires them with the two OTAs and the kit's MIM capacitors into the whole loop at transistor level. Each cell is held to its own rows, and the top to the locked density row, at the five modulator corners by `signoff run signoff/modulator.toml`. The transmission gate and the comparator are drawn, and their rows run on their extractions with wire resistance. The clock and the top run on their schematics until they are drawn.
 
     make modulator        # the c2p OTA's netlist and layout, then signoff run signoff/modulator.toml -v
     make density-check    # the numpy check of the last density run (after make modulator and an OTA sign-off)
@@ -79,14 +79,14 @@ The worst corner, ss_hot, keeps 25.5% under the 1314 Ohm row. Via arrays along t
 
 | device | W / L, um | function |
 |---|---|---|
-| XMT | 4 / 0.5 | tail switch |
-| XM1, XM2 | 8 / 1 | input pair |
+| XMTA, XMTB | 2 / 0.5 each | tail switch, in two halves |
+| XM1A, XM1B, XM2A, XM2B | 4 / 1 each | input pair, each side in two halves |
 | XM3, XM4 | 2 / 0.5 | cross-coupled nfets |
 | XM5, XM6 | 2 / 0.5 | cross-coupled pfets |
 | XMR1 to XMR4 | 1 / 0.5 | reset switches |
 | XMOPN, XMONN / XMOPP, XMONP | 1 / 0.5, 2 / 0.5 | output inverters |
 
-The input pair is 8/1 um for its matching. The kit's threshold mismatch is 8.2 mV um for nfet_g5v0d10v5 (`doc/mismatch.md`), so each pair device has a sigma of 2.9 mV and the pair 4.1 mV before the latch adds its own. The comparator is clocked by the delayed phase 1, PHI1D, and the latch takes its decision when PHI1 falls, 2 ns before PHI1D does, so the comparator still holds the bit then.
+The input pair is 8/1 um a side for its matching, drawn as two halves of 4/1 um, and the tail as two halves of 2/0.5 um, so that the layout can place them symmetrically. The kit's threshold mismatch is 8.2 mV um for nfet_g5v0d10v5 (`doc/mismatch.md`), so each pair device has a sigma of 2.9 mV and the pair 4.1 mV before the latch adds its own. The comparator is clocked by the delayed phase 1, PHI1D, and the latch takes its decision when PHI1 falls, 2 ns before PHI1D does, so the comparator still holds the bit then.
 
 ### Bench
 
@@ -98,6 +98,36 @@ The `comparator` bench runs the comparator with the clock cell and its latch as 
 The decision time is taken from PHI1D rising through half the supply to the first output rising through half the supply, the longest of the eight alternating decisions. Each of those decisions must also be what the latch holds in phase 2, or the bench fails, and `wrong_bits` counts those whose sign differs from the input's. No output rising within PHI1D's high time, or both rising, fails the bench. On each ramp the latched bit must change exactly once. The offset is the differential input at which it changes, the mean of the rising and the falling ramp, each read midway between the two levels around the change, and the hysteresis is the rising trip point less the falling one. The ramp levels sit half a step off zero, because a perfectly balanced comparator would hang between its outputs there.
 
 A decision at 10 uV takes 0.58 ns at tt, where 1 mV takes 0.42 ns (`tests/modulator_sim.test`). With the input pair swapped, all eight decisions have the wrong sense.
+
+### Layout
+
+`layout/comparator.tcl` draws the comparator in Magic with the layout library. It reads every device, its size and its nets from `cells/sweda_comparator.spice`, so a change to the schematic redraws the layout. `make layout` writes `build/cells/sweda_comparator.gds` and its LEF. The cell is 25.54 by 52.84 um (1,355 um2 as signoff reports it), and signoff's DRC and LVS pass on it (18 devices and 7 ports; the two dummies, shorted, are not counted).
+
+Three rows stand on a vertical axis, each facing up into a channel of its own, so that no two rows' stubs meet:
+
+| row, bottom up | devices, left to right | ring |
+|---|---|---|
+| input pair | dummy, XM1A, XM2A, XM2B, XM1B, dummy | p-tap guard ring on VSS |
+| NMOS | XMOPN, XM3, XMTA, XMTB, XM4, XMONN | p-tap ring on VSS |
+| PMOS | XMOPP, XMR3, XMR1, XM5, XM6, XMR2, XMR4, XMONP | n-well in an n-tap ring on VDD |
+
+The pair is ABBA with a dummy of its own size at each end, so both inputs centre on the axis. The right half of every row is the mirror image of the left half, and each half of the pair has its two drains side by side. Metal 2 stubs rise from the devices to metal 3 tracks, and metal 4 trunks join the channels, each twin's trunk the mirror of the other's. The drains of the pair and the outputs share one level in the upper two channels, the P side's net on the left half and the N side's on the right. The latch nodes, the inputs and the pair's drains in its own channel run the width of the cell as twins over the same span, with a rail track outside each, and the latch nodes swap places between the NMOS and the PMOS channel, because the upper twin's stubs cross the lower twin's track. The ports are labelled on metal 3 and the rails on their tracks.
+
+The first drawing, with each twin's tracks side by side in one order, read an offset of -9 mV without mismatch at tt on its extraction and failed `comparator_sense`. The mirrored levels and the swapped latch nodes took it to +2 mV, and the split tail and the flipped pair halves to under 1 mV, where the bench's 1 mV ramp step reads -1 mV at every corner. The extraction then puts 15.6 and 15.7 fF on the pair's drains and 20.0 and 20.4 fF on the latch nodes.
+
+`signoff sim signoff/modulator.toml comparator` on the comparator's first commit read, on the schematic and on the extraction with wire resistance:
+
+| row | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| `comparator_decision`, schematic, ns | 0.425 | 0.513 | 0.430 | 0.451 | 0.366 |
+| `comparator_decision`, extracted, ns | 1.487 | 1.814 | 1.524 | 1.528 | 1.286 |
+| `comparator_sense`, schematic and extracted | 0 | 0 | 0 | 0 | 0 |
+| `comparator_offset`, schematic, mV | 0 | 0 | 0 | 0 | 0 |
+| `comparator_offset`, extracted, mV | -1 | -1 | -1 | -1 | -1 |
+
+The decision takes about 3.5 times as long on the extraction, because the wiring adds about three times the devices' own capacitance to the latch nodes and the pair's drains: the full-width twin tracks, the rail tracks beside them and the trunks, all chosen for symmetry. At 1.8 ns at ss_hot it is still a hundredth of the 180 ns row. The offset without mismatch, 0 mV on the symmetric schematic, now measures the layout's symmetry, and it lies between -1 and 0 mV at every corner. Over 40 mismatch samples at tt the offset has a sigma of 4.48 mV on the extraction and 4.20 mV on the schematic, against the row's 10 mV.
+
+The fault `latch_cross_moved` draws XM4's gate on XN in place of XP, and LVS fails it. `comparator_ring_deleted` leaves out the pair's guard ring, and the layout check fails it. `comparator_swapped` swaps the inputs in the schematic, which the layout follows, so it still fails `comparator_sense`.
 
 ## Clock and latch
 
@@ -263,7 +293,7 @@ The `loop` bench's closed forms, the open loop with the phase's load times a fix
 
 ## Sign-off rows
 
-`signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml`, which holds the corners and the density row. It lists the c2p OTA with its layout, C-only, the transmission gate with its layout and wire resistance, the comparator, the clock and the modulator top, each of those three with `layout = ""`, and four benches: `tgate`, `comparator`, `clock` and `density`. The locked row is `density` (`density.error_pct`, at most 1%). The project's own rows are:
+`signoff/modulator.toml` includes the locked `signoff/modulator.limits.toml`, which holds the corners and the density row. It lists the c2p OTA with its layout, C-only, the transmission gate and the comparator with their layouts and wire resistance, the clock and the modulator top, each of those two with `layout = ""`, and four benches: `tgate`, `comparator`, `clock` and `density`. The locked row is `density` (`density.error_pct`, at most 1%). The project's own rows are:
 
 | row | figure | limit | why |
 |---|---|---|---|
@@ -276,11 +306,11 @@ The `loop` bench's closed forms, the open loop with the phase's load times a fix
 
 The offset limits are the project's own. A comparator offset adds to the second integrator's output and the loop shifts that integrator's state by the same amount, so it costs swing, not resolution.
 
-Where a cell has no layout, signoff holds each of its rows to the schematic as the item ROW/schematic, and each row itself stays in `signoff/pending` until the layout exists. `tgate_ron` runs on the gate's extraction and is off the list. The density row also stays there as `density/schematic`, which misses at ss_cold (above).
+Where a cell has no layout, signoff holds each of its rows to the schematic as the item ROW/schematic, and each row itself stays in `signoff/pending` until the layout exists. The gate's and the comparator's rows run on their extractions and are off the list. The density row also stays there as `density/schematic`, which misses at ss_cold (above).
 
 ### Figures
 
-From `signoff run signoff/modulator.toml -v` on main e037ceb, which ended `SIGNOFF OPEN`:
+From `signoff run signoff/modulator.toml -v` on main e037ceb, which ended `SIGNOFF OPEN`, on the schematics, before the comparator's pair and tail were split into halves and before the gate and the comparator were drawn (their extracted figures are in the sections above):
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | worst |
 |---|---|---|---|---|---|---|
@@ -292,7 +322,7 @@ From `signoff run signoff/modulator.toml -v` on main e037ceb, which ended `SIGNO
 
 The gate's peak lies at 2.0 to 2.2 V at every corner. Without mismatch the comparator is exactly symmetric, so its offset and hysteresis read 0 mV at every corner. Over the 40 mismatch samples at tt the offset has a sigma of 5.46 mV, 55% of the row's 10 mV, a mean of 0.73 mV and a largest sample of 13 mV. The samples' hysteresis lies within one ramp step (-1 to +1 mV), and their longest decision took 0.49 ns. At 1 mV, a sample whose offset is larger decides the same way every cycle, so `wrong_bits` is judged at the corners only.
 
-The two faults of `signoff/modulator.toml` are caught: `comparator_swapped` (the input pair swapped) fails `comparator_sense/schematic` with 8 wrong decisions at every corner, and `clock_overlap` (`tf` at 4.2 ns) fails `nonoverlap/schematic` with 4.9 ns.
+On that commit the two faults of `signoff/modulator.toml` were caught: `comparator_swapped` (the input pair swapped) failed `comparator_sense/schematic` with 8 wrong decisions at every corner, and `clock_overlap` (`tf` at 4.2 ns) failed `nonoverlap/schematic` with 4.9 ns.
 
 ### Times
 
