@@ -83,17 +83,6 @@ proc ::sweda::layout::comparator::Slots {devices} {
     return [dict create pair $pair nmos $nmos pmos $pmos]
 }
 
-# Metal 1 bar over the gate's poly contact on the channel side, out to its pad
-proc ::sweda::layout::comparator::GateBar {device} {
-    set shape [dict get $device shape]
-    set x [dict get $device x]
-    set y [expr {[dict get $device y] + [dict get $shape gate_y]}]
-    set half [expr {[dict get $shape l] / 2.0 - 0.02}]
-    set finger [lindex [dict get $shape fingers] 0]
-    set pad [dict get $shape pad_x]
-    Rect m1 [expr {$x + min($finger - $half, $pad)}] [expr {$y - 0.115}] \
-        [expr {$x + max($finger + $half, $pad)}] [expr {$y + 0.115}]
-}
 
 # Draw the rows bottom up, each centred on x = 0 with its channel above;
 # returns the pins, the track heights, the rings and the outline
@@ -284,10 +273,7 @@ proc ::sweda::layout::comparator::main {} {
     Labels [Route $drawn]
 
     # Report the size and write the views
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    puts "layout: cell [Snap [expr {($x1 - $x0) * 0.005}]] x [Snap [expr {($y1 - $y0) * 0.005}]] um"
-    write_views $top $out layout/comparator.tcl
+    finish $top $out layout/comparator.tcl
 }
 
 if {[catch {::sweda::layout::comparator::main}]} {

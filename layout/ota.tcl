@@ -817,11 +817,8 @@ proc ::sweda::layout::main {} {
     set plan [route $plan]
     labels $plan
 
-    # Report the size and write the GDS
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    puts "layout: cell [Snap [expr {($x1 - $x0) * 0.005}]] x [Snap [expr {($y1 - $y0) * 0.005}]] um"
-    write_views $top $out layout/ota.tcl
+    # Report the size and write the views
+    finish $top $out layout/ota.tcl
 }
 
 if {[catch {::sweda::layout::main}]} {

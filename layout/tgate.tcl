@@ -67,16 +67,6 @@ proc ::sweda::layout::tgate::Draw {top blocks} {
     return [dict create pins $pins rings $rings top $height right [expr {$x - [Rule block_gap]}]]
 }
 
-# Metal 1 bar over the gate's poly contact, out to its pad
-proc ::sweda::layout::tgate::GateBar {device} {
-    set shape [dict get $device shape]
-    set x [dict get $device x]
-    set y [expr {[dict get $device y] + [dict get $shape gate_y]}]
-    set half [expr {[dict get $shape l] / 2.0 - 0.02}]
-    set finger [lindex [dict get $shape fingers] 0]
-    Rect m1 [expr {$x + min($finger - $half, [dict get $shape pad_x])}] [expr {$y - 0.115}] \
-        [expr {$x + max($finger + $half, [dict get $shape pad_x])}] [expr {$y + 0.115}]
-}
 
 # Stubs from every pin up to its track, and the tracks over their stubs
 proc ::sweda::layout::tgate::Route {drawn} {
@@ -147,10 +137,7 @@ proc ::sweda::layout::tgate::main {} {
     Labels $spans [dict get $drawn rings]
 
     # Report the size and write the views
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    puts "layout: cell [Snap [expr {($x1 - $x0) * 0.005}]] x [Snap [expr {($y1 - $y0) * 0.005}]] um"
-    ::sweda::layout::write_views $top $out layout/tgate.tcl
+    finish $top $out layout/tgate.tcl
 }
 
 if {[catch {::sweda::layout::tgate::main}]} {

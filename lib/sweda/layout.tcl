@@ -364,7 +364,28 @@ proc ::sweda::layout::RingPin {net rect channel direction} {
     return [list $net [expr {$x0 + 0.2}] $y m1 $channel $direction]
 }
 
+# Metal 1 bar over a device's poly contacts on its channel side, out to its pad
+proc ::sweda::layout::GateBar {device} {
+    set shape [dict get $device shape]
+    set sign [expr {[dict get $device direction] eq "up" ? 1 : -1}]
+    set x [dict get $device x]
+    set y [expr {[dict get $device y] + $sign * [dict get $shape gate_y]}]
+    set half [expr {[dict get $shape l] / 2.0 - 0.02}]
+    set fingers [dict get $shape fingers]
+    set pad [dict get $shape pad_x]
+    Rect m1 [expr {$x + min([tcl::mathfunc::min {*}$fingers] - $half, $pad)}] [expr {$y - 0.115}] \
+        [expr {$x + max([tcl::mathfunc::max {*}$fingers] + $half, $pad)}] [expr {$y + 0.115}]
+}
+
 # Views
+
+# Report the top cell's size and write its views
+proc ::sweda::layout::finish {top out generator} {
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    puts "layout: cell [Snap [expr {($x1 - $x0) * 0.005}]] x [Snap [expr {($y1 - $y0) * 0.005}]] um"
+    write_views $top $out $generator
+}
 
 # GDS and LEF abstract of the top cell, all but the pins hidden in the LEF
 proc ::sweda::layout::write_views {top out generator} {
