@@ -377,7 +377,7 @@ proc FaultCopy {fault} {
     set copy [file join $::scratch $fault]
     file delete -force $copy
     file mkdir $copy
-    foreach item {Makefile bin lib layout specs signoff tests/faults views} {
+    foreach item {Makefile bin lib layout cells specs signoff tests/faults views} {
         file mkdir [file dirname [file join $copy $item]]
         file copy [file join $::root $item] [file join $copy $item]
     }
