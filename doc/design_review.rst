@@ -82,7 +82,10 @@ sections Verification and Studies outside CI.
        +1.65e-5 to +6.76e-5 FS. ``count-under`` and ``count-over`` in
        ``tests/density.test`` fail the row at 351 and 353 ones. The shifts of
        plus and minus 0.05% FS move the error by +5.04e-4 and -5.01e-4 at
-       tt. The numpy model gives the error, not the count (DR-10).
+       tt. The numpy model gives the error, not the count (DR-10). On main
+       f32ad9b, with the comparator's pair and tail in halves for its
+       layout, tt and ff_cold also read 351, while the implied errors moved
+       by under 0.6e-5 FS (+2.08e-5 to +7.34e-5 FS).
    * - DR-3, SNDR budget from the linear formula
      - The ideal second-order 1-bit loop at OSR 128 peaks at 83.5 to 83.8 dB
        near -6 dBFS, with the first integrator at 1.37 VREF, while the linear

@@ -76,6 +76,50 @@ test block-mixed {a block that mixes bulks or kinds fails} -body {
         [catch {Block b [list [list top up [list [Slot XM_a VSS] [Slot XM_b VSS 2 pfet]]]]} two] $two
 } -match glob -result {1 {*mixes bulks*} 1 {*mixes bulks*}}
 
+# A placed array, planned in Magic
+
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set status [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases layout_lib array.tcl] \
+    < /dev/null 2>@1} array_output]
+set array {}
+foreach line [split $array_output \n] {
+    if {[regexp {^case: (\w+) (centres|sizes|content) (.*)$} $line -> kind key value]} {
+        dict set array $kind $key $value
+    }
+}
+puts "layout_lib.test: ABBA array planned in Magic: [dict size $array] kinds"
+
+proc Mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+test array-centroid {an ABBA array with end dummies centres both devices on the content's middle} -body {
+    set result {}
+    foreach kind {nfet pfet} {
+        set centres [dict get $array $kind centres]
+        lassign [lrange [dict get $array $kind content] 0 3] x0 y0 x1 y1
+        lappend result [expr {abs([Mean [dict get $centres A]] - [Mean [dict get $centres B]]) < 1e-9}] \
+            [expr {abs([Mean [dict get $centres A]] - ($x0 + $x1) / 2.0) < 1e-9}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test array-dummies {the end dummies take the size of their neighbours} -body {
+    set sizes [dict get $array nfet sizes]
+    list [lindex $sizes 0] [lindex $sizes end] [lrange [lindex $sizes 1] 1 2] [lrange [lindex $sizes end-1] 1 2]
+} -result {{dummy 4 1} {dummy 4 1} {4 1} {4 1}}
+
+test array-ring {the ring lies the ring clearance outside the content, and the extent a tap width, and for a pfet the well enclosure, past the ring} -body {
+    set result {}
+    foreach kind {nfet pfet} {
+        regexp {^(\S+) (\S+) (\S+) (\S+) ring (\S+) (\S+) (\S+) (\S+) extent (\S+) (\S+) (\S+) (\S+)$} \
+            [dict get $array $kind content] -> cx0 cy0 cx1 cy1 rx0 ry0 rx1 ry1 ex0 ey0 ex1 ey1
+        lappend result [format %.3f [expr {$cx0 - $rx0}]] [format %.3f [expr {$ry1 - $cy1}]] \
+            [format %.3f [expr {$rx0 - $ex0}]] [format %.3f [expr {$ey1 - $ry1}]]
+    }
+    set result
+} -result {1.500 1.500 0.410 0.410 1.500 1.500 1.010 1.010}
+
 # The make rule
 
 test make-rebuilds {a change to the library makes make rebuild every GDS and the OTA's extraction} -body {

@@ -239,7 +239,19 @@ The extraction's wiring capacitance moves the implied input error towards zero a
 | ff_hot | 352 | 0 | +6.55e-5 | 0.00209 | 0.01971 | 0.898 |
 | ff_cold | 352 | 0 | +6.76e-5 | 0.00254 | 0.02072 | 0.896 |
 
-The row misses at ss_cold, and `signoff/pending` holds `density/schematic` with this analysis. The implied input error is a few 1e-5 of full scale at every corner, of one sign, and ss_cold's is the middle one of the five. Its count is 351 because its window ends with the first integrator one reference step higher than it started: 352 + 256 (2.43e-5) - 1.0565 / 1.05 = 351.0. As the review's DR-2 and DR-10 found, the ideal loop at 3/8 sits on the comparator's threshold at 16 of its 512 decisions, and an input error of +1.7e-6 FS already gives 351, so where the window falls in the loop's limit cycle decides the count once the error is not zero. The start-up count, the window, the input and the OTA are not changed to land a count.
+On that commit the row missed at ss_cold only, and `signoff/pending` held `density/schematic` with this analysis. The implied input error is a few 1e-5 of full scale at every corner, of one sign, and ss_cold's is the middle one of the five. Its count is 351 because its window ends with the first integrator one reference step higher than it started: 352 + 256 (2.43e-5) - 1.0565 / 1.05 = 351.0. As the review's DR-2 and DR-10 found, the ideal loop at 3/8 sits on the comparator's threshold at 16 of its 512 decisions, and an input error of +1.7e-6 FS already gives 351, so where the window falls in the loop's limit cycle decides the count once the error is not zero. The start-up count, the window, the input and the OTA are not changed to land a count.
+
+With the comparator's pair and tail split into halves for its layout (main f32ad9b), the density bench, still on the schematics, read:
+
+| corner | ones | `error_pct` | `delta`, FS | `u1_first_v` | `u1_last_v` | `u2_peak_v` |
+|---|---|---|---|---|---|---|
+| tt | 351 | 1.0417 | +3.74e-5 | 0.00139 | 1.06144 | 0.882 |
+| ss_hot | 352 | 0 | +2.08e-5 | 0.00062 | 0.00620 | 0.878 |
+| ss_cold | 351 | 1.0417 | +2.80e-5 | 0.00086 | 1.05839 | 0.866 |
+| ff_hot | 352 | 0 | +6.07e-5 | 0.00151 | 0.01782 | 0.887 |
+| ff_cold | 351 | 1.0417 | +7.34e-5 | 0.00258 | 1.07230 | 0.893 |
+
+The implied input errors moved by at most 0.6e-5 FS, but at tt and ff_cold the window now ends one reference step higher, as at ss_cold, so three corners read 351 where one did. At each of the three, 352 + 256 delta - delta_u1 / 1.05 gives 351.0. The halves load the second integrator's output with the same gate area and change the comparator's kickback a little, which is enough to move where the window falls in the limit cycle. The count was not the reason for the split, and nothing was changed to move it back.
 
 ### Input shifts and sign
 
