@@ -125,7 +125,7 @@ The first drawing, with each twin's tracks side by side in one order, read an of
 | `comparator_offset`, schematic, mV | 0 | 0 | 0 | 0 | 0 |
 | `comparator_offset`, extracted, mV | -1 | -1 | -1 | -1 | -1 |
 
-The decision takes about 3.5 times as long on the extraction, because the wiring adds about three times the devices' own capacitance to the latch nodes and the pair's drains: the full-width twin tracks, the rail tracks beside them and the trunks, all chosen for symmetry. At 1.8 ns at ss_hot it is still a hundredth of the 180 ns row. The offset without mismatch, 0 mV on the symmetric schematic, now measures the layout's symmetry, and it lies between -1 and 0 mV at every corner. Over 40 mismatch samples at tt the offset has a sigma of 4.48 mV on the extraction and 4.20 mV on the schematic, against the row's 10 mV.
+The decision takes about 3.5 times as long on the extraction, because the wiring adds about three times the devices' own capacitance to the latch nodes and the pair's drains: the full-width twin tracks, the rail tracks beside them and the trunks, all chosen for symmetry. At 1.8 ns at ss_hot it is still a hundredth of the 180 ns row. On the extraction a `comparator` run took 14.5 s on Sparse in the two-core CI of main f32ad9b, 45 runs and 651 s in all, so the bench now runs on KLU, bounded by a count of points and run again on Sparse if it stalls, as the OTA's benches do. At tt that run took 9.6 s, every output within 5 uV of Sparse's, and the figures above and the sigma over 40 samples came out the same to the last printed digit. The offset without mismatch, 0 mV on the symmetric schematic, now measures the layout's symmetry, and it lies between -1 and 0 mV at every corner. Over 40 mismatch samples at tt the offset has a sigma of 4.48 mV on the extraction and 4.20 mV on the schematic, against the row's 10 mV.
 
 The fault `latch_cross_moved` draws XM4's gate on XN in place of XP, and LVS fails it. `comparator_ring_deleted` leaves out the pair's guard ring, and the layout check fails it. `comparator_swapped` swaps the inputs in the schematic, which the layout follows, so it still fails `comparator_sense`.
 
@@ -338,4 +338,4 @@ On that commit the two faults of `signoff/modulator.toml` were caught: `comparat
 
 ### Times
 
-With the density bench, the whole `signoff run signoff/modulator.toml` of main 7258877 took 5 min 35 s on eight cores (27.3 CPU-minutes) and 13 min 37 s in the two-core clean-clone CI of the same commit (spec 803 s, faults 14 s). There signoff starts the locked density row first, two corners at a time: tt took 4 min 48 s, ss_hot 4 min 29 s, ss_cold 4 min 29 s, ff_hot 4 min 27 s and ff_cold 4 min 25 s, from the run folders' file times, and the cells ran beside ff_cold. Before the density bench, the whole `signoff run signoff/modulator.toml` on main e037ceb took 38 s on eight cores, 4.0 CPU-minutes, most of it the 45 runs of the comparator bench. In a clean-clone `.ci/run` of main 3974a62 under `taskset -c 0,1` it took 114 s (`doc/ci_two_cores.md`). Each bench run takes, at tt on one core with the kit's model load of about 3 s: `tgate` 5 s, `comparator` 7 s (130 cycles), `clock` 9 s, of which about 1 s is reading the 8 MB of traces at a 0.1 ns step. That step keeps the interpolation error on the 1 ns edges under 0.05 ns; at a 2 ns step the non-overlap read 5.6 ns instead of 5.7 ns.
+With the density bench, the whole `signoff run signoff/modulator.toml` of main 7258877 took 5 min 35 s on eight cores (27.3 CPU-minutes) and 13 min 37 s in the two-core clean-clone CI of the same commit (spec 803 s, faults 14 s). There signoff starts the locked density row first, two corners at a time: tt took 4 min 48 s, ss_hot 4 min 29 s, ss_cold 4 min 29 s, ff_hot 4 min 27 s and ff_cold 4 min 25 s, from the run folders' file times, and the cells ran beside ff_cold. Before the density bench, the whole `signoff run signoff/modulator.toml` on main e037ceb took 38 s on eight cores, 4.0 CPU-minutes, most of it the 45 runs of the comparator bench. In a clean-clone `.ci/run` of main 3974a62 under `taskset -c 0,1` it took 114 s (`doc/ci_two_cores.md`). Each bench run takes, at tt on one core with the kit's model load of about 3 s: `tgate` 5 s, `comparator` 7 s (130 cycles) on the schematic, `clock` 9 s, of which about 1 s is reading the 8 MB of traces at a 0.1 ns step. That step keeps the interpolation error on the 1 ns edges under 0.05 ns; at a 2 ns step the non-overlap read 5.6 ns instead of 5.7 ns.
