@@ -25,6 +25,34 @@ set fixtures [file join $root tests fixtures decimator]
 # Full scale of a word, 2^20
 set full [expr {1 << 20}]
 
+# A VCD in the form that eprvcd writes: valid and word_21 to word_0, each
+# word set with a rising valid and valid falling one period later
+proc Vcd {name words} {
+    set codes {}
+    set lines [list {$timescale 1 ps $end} {$var wire 1 ! valid $end}]
+    for {set bit 21} {$bit >= 0} {incr bit -1} {
+        set code [format %c [expr {34 + 21 - $bit}]]
+        dict set codes $bit $code
+        lappend lines "\$var wire 1 $code word_$bit \$end"
+    }
+    lappend lines {$enddefinitions $end} {$dumpvars} 0!
+    dict for {bit code} $codes {
+        lappend lines 0$code
+    }
+    lappend lines {$end}
+    set time 1000
+    foreach word $words {
+        lappend lines #$time 1!
+        set value [expr {$word & 0x3FFFFF}]
+        dict for {bit code} $codes {
+            lappend lines [expr {($value >> $bit) & 1}]$code
+        }
+        lappend lines #[incr time 500] 0!
+        incr time 50000
+    }
+    return [Text $name [join $lines \n]\n]
+}
+
 # Write a bit file under a comment line
 proc Bits {name bits} {
     set path [file join $::scratch $name]
@@ -192,19 +220,19 @@ test deck-inputs {a module without bit_in fails} -body {
 
 # VCD
 
-test vcd-words {the words of the VCD that d_cosim wrote on 1024 ones, at each rising edge of valid} -body {
-    vcd_words [file join $fixtures ones.vcd]
-} -result [list -690816 707200 {*}[lrepeat 6 $full]]
+test vcd-words {the words of a VCD in eprvcd's form, read at each rising edge of valid} -body {
+    vcd_words [Vcd words.vcd [list -690816 707200 $full [expr {-$full}] 0 -1]]
+} -result [list -690816 707200 $full [expr {-$full}] 0 -1]
 
 test vcd-missing {a missing VCD fails, and one without word_0} -body {
-    set text [read [set channel [open [file join $fixtures ones.vcd]]]][close $channel]
+    set text [read [set channel [open [Vcd full.vcd {1 2}]]]][close $channel]
     regsub {\$var wire 1 7 word_0 \$end} $text {$var wire 1 7 other $end} text
     list [catch {vcd_words [file join $scratch none.vcd]}] \
         [catch {vcd_words [Text nobit.vcd $text]} message] $message
 } -match glob -result {1 1 {*no node word_0}}
 
 test vcd-garbled {a change of an unknown code fails, and an undefined bit at a strobe} -body {
-    set text [read [set channel [open [file join $fixtures ones.vcd]]]][close $channel]
+    set text [read [set channel [open [Vcd full.vcd {1 2}]]]][close $channel]
     set one [catch {vcd_words [Text code.vcd [string map {"\n1!\n" "\n1~\n"} $text]]} first]
     set two [catch {vcd_words [Text undefined.vcd [string map {"\n0\"\n" "\nx\"\n"} $text]]} second]
     list $one $first $two $second
