@@ -297,12 +297,12 @@ test:
 	tclsh tests/all.tcl
 	$(MAKE) layout-check VARIANT=c2p
 	$(MAKE) decimator
-	mkdir -p build/ci
+	rm -rf build/ci && mkdir -p build/ci
 	{ signoff run signoff/ota.toml -D variant=c2p -v; echo $$? > build/ci/ota.status; } 2>&1 | tee build/ci/ota.txt; \
-		status=$$(cat build/ci/ota.status); \
+		status=$$(cat build/ci/ota.status 2>/dev/null || echo 1); \
 		if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory loop-check VARIANT=c2p || status=$$?; fi; \
 		{ signoff run signoff/modulator.toml -v; echo $$? > build/ci/modulator.status; } 2>&1 | tee build/ci/modulator.txt; \
-		code=$$(cat build/ci/modulator.status); [ $$code -eq 0 ] || status=$$code; \
+		code=$$(cat build/ci/modulator.status 2>/dev/null || echo 1); [ $$code -eq 0 ] || status=$$code; \
 		$(MAKE) --no-print-directory density-check || status=$$?; \
 		$(MAKE) --no-print-directory pending misses verdicts; exit $$status
 
