@@ -217,6 +217,7 @@ These times were taken once on an 8-core machine. The sign-off and CI times of m
 | `.ci/run` from a clean clone of main 7fb3c14 under `taskset -c 0,1` | 35 min 26 s (c2p spec rows 1,334 s, faults 364 s) |
 | `.ci/run` from a clean clone of main 6043ae3, the sign-off cuts of `doc/ci_two_cores.md`, under `taskset -c 0,1` | 21 min 60 s (c2p spec rows 758 s, faults 161 s, 919 s in all; modulator sign-off 95 s) |
 | `.ci/run` from a clean clone of main 7258877, with the density bench, under `taskset -c 0,1` | 31 min 42 s (c2p sign-off 794 s: spec rows 652 s, faults 145 s; modulator sign-off 817 s, of which density 13 min 23 s for five corners two at a time) |
+| `.ci/run` from a clean clone of main f23b268, with the decimator and the drawn gate and comparator, under `taskset -c 0,1` | 39 min 51 s (c2p sign-off 985 s; modulator sign-off 1,046 s: spec 988 s, faults 58 s) |
 | `density` bench at tt, schematic OTAs, in that two-core CI run | 4 min 48 s (Sparse, 166,063 time points) |
 | `density` bench at tt with the OTAs' C-only extraction (`make density-extracted JOBS=5` on main 7258877, five corners at once beside a two-core CI run) | 10 min 11 s |
 | `make study-phases` at tt (main eaddfd6, beside a two-core CI run) | 4 min 20 s |

@@ -186,6 +186,21 @@ The transistor-level modulator adds the `density` bench to the modulator's sign-
 
 signoff starts the locked density row first, two corners at a time, 4 min 25 s to 4 min 48 s each, so the five take 13 min 23 s and the cells' benches fill the other core beside the last corner. The decimator's d_cosim run and the c5p sign-off, about as costly as c2p's, would take the whole run to about 45 minutes.
 
+### With the decimator and the drawn cells
+
+The decimator adds `make decimator` to the first stage and three faults to the modulator's sign-off. The transmission gate and the comparator are drawn and extracted with wire resistance, so their benches run on the extractions, the comparator's 40 mismatch samples too. Clean clones ran `.ci/run` under `taskset -c 0,1`:
+
+| stage | budget on 2 cores | main 74d61d7, decimator | main f32ad9b, drawn cells, comparator on Sparse | main f23b268, comparator on KLU |
+|---|---|---|---|---|
+| tables, budget, sizes, layouts, unit tests, layout check, decimator | 6 min | 5.2 min | 6.4 min | 6.0 min |
+| `signoff run` of c2p, spec rows and faults | 16 min | 15.7 min, 939 s (spec 762 s, faults 170 s) | 16.8 min, 1,006 s (spec 821 s, faults 179 s) | 16.4 min, 985 s (spec 813 s, faults 164 s) |
+| `signoff run` of the modulator | 17 min | 16.2 min, 972 s (spec 934 s, faults 38 s) | 20.1 min, 1,204 s (spec 1,125 s, faults 79 s) | 17.4 min, 1,046 s (spec 988 s, faults 58 s) |
+| whole `.ci/run` | 56 min | 37 min 2 s | 43 min 16 s | 39 min 51 s |
+
+All three ended green with `SIGNOFF OPEN` for both designs. The runs of 74d61d7 and f32ad9b shared the machine with sign-off runs of the layout work on cores 2 to 7. The run of f23b268 had the other cores nearly idle. On f32ad9b each `comparator` run on the extraction took 14.5 s on Sparse, 651 s for the 45 runs. KLU, with the bench helper's bound on points and Sparse as the fallback, takes 9.6 s and gives the same figures. The decimator's part of the first stage is about 15 s, of which `ngspice vlnggen` takes about 10 s.
+
+On f23b268 the modulator stage is 0.4 min over its 17-minute share, and the c2p stage, whose benches did not change, is 0.4 min over its 16. The same c2p stage took 13.2 min on main 7258877, so the machine ran slower than on that day. The five density corners, two at a time, still take most of the modulator stage.
+
 ### The nine-corner comparison
 
 `make cut-compare` runs the spec stage of two commits on one layout and one own extraction, both with `reltol=1e-5` for the transients (signoff's `[spice] options`), and judges each figure's change: 0.1 dB for a figure in dB, 0.5% for any other, and for `sndr_db` the 0.82 dB spread of ten `loop` runs at tt (`doc/loop.md`). The `cmfb` bench prints its settling interpolated between the cycle samples, `cm_settle_crossing_cycles`, for this comparison. The idle tone is shown and not judged, because trnoise does not repeat and its spread was never measured.
