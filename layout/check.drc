@@ -135,6 +135,22 @@ def gap_of(ring)
   high
 end
 
+# One ring's line: missing, closed or open with its gap, and whether it
+# holds what it guards on its tap and on its li or metal 1
+def ring_report(name, ring, inner, what, conductors, failures)
+  if ring.is_empty?
+    failures << "guard ring"
+    return "#{name} ring missing"
+  end
+  gap = gap_of(ring)
+  conductor = conductors.any? { |layer| holds(layer.interacting(ring), inner) }
+  guards = gap == 0.0 && holds(ring, inner)
+  failures << "guard ring" unless guards && conductor
+  gap_text = gap.nil? ? "open by more than 5 um" : gap == 0.0 ? "closed" : "open, gap #{"%.3f" % gap} um"
+  "#{name} ring #{gap_text}, #{guards ? "holds the #{what}" : "does not hold the #{what}"}" +
+    (conductor ? "" : ", its li and metal 1 open")
+end
+
 # Common centroid
 # Area-weighted centre of the gate polygons of each input
 def centroid(region, dbu)
@@ -151,6 +167,17 @@ def centroid(region, dbu)
   RBA::DPoint::new(x / (3 * area) * dbu, y / (3 * area) * dbu)
 end
 
+# The centroids' line; they must lie within 0.1 um in x and in y
+def centroid_report(inp_gates, inn_gates, dbu, failures)
+  inp = centroid(inp_gates, dbu)
+  inn = centroid(inn_gates, dbu)
+  dx = (inp.x - inn.x).abs
+  dy = (inp.y - inn.y).abs
+  failures << "centroid" if dx > 0.1 || dy > 0.1
+  "centroid: INP #{"%.3f, %.3f" % [inp.x, inp.y]}, INN #{"%.3f, %.3f" % [inn.x, inn.y]}, " +
+    "apart by #{"%.4f" % dx} um in x and #{"%.4f" % dy} um in y (at most 0.1)"
+end
+
 if cell == "ota"
   # Find the pair and its well
   inputs = pgate.nets("INP") | pgate.nets("INN")
@@ -163,17 +190,7 @@ if cell == "ota"
   n_ring = ntap & well
   p_ring = ptap.interacting(well.sized(10.0))
   ring_text = [["n-tap", n_ring, gates, "gates in the well"], ["p-tap", p_ring, well, "pair's well"]].map do |name, ring, inner, what|
-    if ring.is_empty?
-      failures << "guard ring"
-      next "#{name} ring missing"
-    end
-    gap = gap_of(ring)
-    conductor = [l["li"], l["met1"]].any? { |layer| holds(layer.interacting(ring), inner) }
-    guards = gap == 0.0 && holds(ring, inner)
-    failures << "guard ring" unless guards && conductor
-    gap_text = gap.nil? ? "open by more than 5 um" : gap == 0.0 ? "closed" : "open, gap #{"%.3f" % gap} um"
-    "#{name} ring #{gap_text}, #{guards ? "holds the #{what}" : "does not hold the #{what}"}" +
-      (conductor ? "" : ", its li and metal 1 open")
+    ring_report(name, ring, inner, what, [l["li"], l["met1"]], failures)
   end
   puts "guard ring: #{ring_text.join("; ")}; the n-tap hole holds #{gates.inside(n_ring.holes).count} of #{gates.count} gates in the well"
 
@@ -181,13 +198,7 @@ if cell == "ota"
   inn_gates = pgate.nets("INN") & well
   stop("no INP gate in the pair's well") if inp_gates.is_empty?
   stop("no INN gate in the pair's well") if inn_gates.is_empty?
-  inp = centroid(inp_gates, dbu)
-  inn = centroid(inn_gates, dbu)
-  dx = (inp.x - inn.x).abs
-  dy = (inp.y - inn.y).abs
-  failures << "centroid" if dx > 0.1 || dy > 0.1
-  puts "centroid: INP #{"%.3f, %.3f" % [inp.x, inp.y]}, INN #{"%.3f, %.3f" % [inn.x, inn.y]}, " +
-    "apart by #{"%.4f" % dx} um in x and #{"%.4f" % dy} um in y (at most 0.1)"
+  puts centroid_report(inp_gates, inn_gates, dbu, failures)
 
   # Pair rows, their first and last gate centres
   in_well = fingers.select do |f|
@@ -206,27 +217,10 @@ else
   inputs = ngate.nets("INP") | ngate.nets("INN")
   stop("no NMOS gate on INP or INN") if inputs.is_empty?
   ring = ptap.interacting(inputs.sized(3.0))
-  if ring.is_empty?
-    failures << "guard ring"
-    ring_text = "p-tap ring missing"
-  else
-    gap = gap_of(ring)
-    conductor = [l["li"], l["met1"]].any? { |layer| holds(layer.interacting(ring), inputs) }
-    guards = gap == 0.0 && holds(ring, inputs)
-    failures << "guard ring" unless guards && conductor
-    gap_text = gap.nil? ? "open by more than 5 um" : gap == 0.0 ? "closed" : "open, gap #{"%.3f" % gap} um"
-    ring_text = "p-tap ring #{gap_text}, #{guards ? "holds" : "does not hold"} the #{inputs.count} input gates" +
-      (conductor ? "" : ", its li and metal 1 open")
-  end
+  ring_text = ring_report("p-tap", ring, inputs, "#{inputs.count} input gates", [l["li"], l["met1"]], failures)
   puts "guard ring: #{ring_text}"
 
-  inp = centroid(ngate.nets("INP"), dbu)
-  inn = centroid(ngate.nets("INN"), dbu)
-  dx = (inp.x - inn.x).abs
-  dy = (inp.y - inn.y).abs
-  failures << "centroid" if dx > 0.1 || dy > 0.1
-  puts "centroid: INP #{"%.3f, %.3f" % [inp.x, inp.y]}, INN #{"%.3f, %.3f" % [inn.x, inn.y]}, " +
-    "apart by #{"%.4f" % dx} um in x and #{"%.4f" % dy} um in y (at most 0.1)"
+  puts centroid_report(ngate.nets("INP"), ngate.nets("INN"), dbu, failures)
 end
 
 # End dummies

@@ -46,8 +46,11 @@ proc ::sweda::layout::comparator::Devices {path} {
     close $channel
     set devices {}
     foreach line [split $text \n] {
-        if {![regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)(?:\s+nf=(\d+))?} $line -> name d g s b model w l nf]} {
+        if {![string match X* $line]} {
             continue
+        }
+        if {![regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)(?:\s+nf=(\d+))?\s*$} $line -> name d g s b model w l nf]} {
+            error "layout: the comparator netlist line '$line' is not one device with w, l and an optional nf"
         }
         if {$nf eq ""} {
             set nf 1
