@@ -359,6 +359,13 @@ sections Verification and Studies outside CI.
        right except words 14 and 15, which read -2^20 in place of +2^20,
        and the comparison rejects it (``tests/decimator.test`` and the
        modulator's sign-off faults, ``doc/decimator.md``).
+   * - Session finding, idle tone at one input
+     - At VREF/256 the band-edge limit cycle lies over -90 dBFS, with and
+       without dither.
+     - Minor
+     - The loop guide narrows its claim to VREF/512.
+     - None, documents only.
+     - open; ``idle`` runs VREF/512 alone
 
 Cases from the second review
 ============================

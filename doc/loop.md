@@ -165,7 +165,7 @@ The `idle` bench runs the loop with the corner's figures at a DC input of VREF/5
 
 The figure is the largest bin, tone or noise. Near the band edge the shaped noise alone reads about -93 to -95 dBFS in one bin, so a figure there is the noise floor, not a tone.
 
-In the CI run of main ffedabd, the idle bench read -95.46 dBFS at tt with no dither, in bin 8 (the limit cycle), and -92.90 dBFS with dither, in bin 16 (the band edge). Both meet the -90 dBFS stretch rows. In the run of main fb713d5 the figures were -93.68 and -91.01 dBFS, both in bin 16, and in the run of main 585ca56 -94.64 dBFS (bin 8) and -91.73 dBFS (bin 16). The dither takes the bin-8 tone down by 4 to 5 dB, but the shaped dither raises the band edge, so the largest bin moves there and reads higher. The circuit noise alone, 0.17 mV rms per sample at tt, already breaks up most of the tone.
+In the CI run of main ffedabd, the idle bench read -95.46 dBFS at tt with no dither, in bin 8 (the limit cycle), and -92.90 dBFS with dither, in bin 16 (the band edge). Both meet the -90 dBFS stretch rows at this input only. At VREF/256, where the limit cycle falls at the band edge, the tone lies over -90 dBFS with and without dither. In the run of main fb713d5 the figures were -93.68 and -91.01 dBFS, both in bin 16, and in the run of main 585ca56 -94.64 dBFS (bin 8) and -91.73 dBFS (bin 16). The dither takes the bin-8 tone down by 4 to 5 dB, but the shaped dither raises the band edge, so the largest bin moves there and reads higher. The circuit noise alone, 0.17 mV rms per sample at tt, already breaks up most of the tone.
 
 ## Numpy check
 
