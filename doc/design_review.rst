@@ -359,7 +359,7 @@ sections Verification and Studies outside CI.
        right except words 14 and 15, which read -2^20 in place of +2^20,
        and the comparison rejects it (``tests/decimator.test`` and the
        modulator's sign-off faults, ``doc/decimator.md``).
-   * - Session finding, idle tone at one input
+   * - Finding outside the review, idle tone at one input
      - At VREF/256 the band-edge limit cycle lies over -90 dBFS, with and
        without dither.
      - Minor
